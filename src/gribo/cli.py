@@ -1,0 +1,25 @@
+# ----------------------------------------------------------------------------
+# cli.py : the gribo command
+# ----------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import sys
+
+COMMANDS = {
+    "netlist": "gribo.netlist",
+}
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if not argv or argv[0] not in COMMANDS:
+        names = ", ".join(COMMANDS)
+        print(f"usage: gribo COMMAND [ARGS] (commands: {names})", file=sys.stderr)
+        return 2
+    module = __import__(COMMANDS[argv[0]], fromlist=["main"])
+    return module.main(argv[1:])
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,173 @@
+# ----------------------------------------------------------------------------
+# benchrun.py : runs the pair bench on reference netlists
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+# ----------------------------------------------------------------------------
+# Bench, cells and kit
+# ----------------------------------------------------------------------------
+
+ROOT    = Path(__file__).resolve().parent.parent
+DECK    = ROOT / "benches" / "pair.sp"
+RUNS    = ROOT / "build" / "tests" / "pair_bench"
+LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+FIGURE  = "offset_uv"
+
+# Deck order, which is also the order of the printed figures
+CELLS = ("pair_small", "pair_medium", "pair_large", "pair_pfet_medium")
+
+SPICEINIT = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1")
+
+FIGURE_LINE = re.compile(rf"\s*{FIGURE}\b(.*)")
+VALUE       = re.compile(r"\s*=\s*(\S+)\s*")
+NUMBER      = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+FAULT       = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|no simulations run|"
+                         r"timestep too small|unable to open|undefined parameter|no such vector|"
+                         r"could not find a valid modelname|too (few|many) parameters", re.I | re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Log parsing
+# ----------------------------------------------------------------------------
+
+def parse_offsets(text):
+    """The four offsets in uV, by cell, from an ngspice log."""
+    values = []
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        value = VALUE.fullmatch(match[1])
+        if not value or not NUMBER.fullmatch(value[1]):
+            raise BenchError(f"garbled figure line: {line.strip()!r}")
+        number = float(value[1])
+        if not math.isfinite(number):
+            raise BenchError(f"figure is not finite: {line.strip()!r}")
+        values.append(number)
+    if not values:
+        raise BenchError(f"no line '{FIGURE} = number' in the log")
+    if len(values) != len(CELLS):
+        raise BenchError(f"{len(values)} lines '{FIGURE} = number' in the log, not {len(CELLS)}")
+    return dict(zip(CELLS, values))
+
+
+def log_faults(text):
+    return [line.strip() for line in text.splitlines() if FAULT.search(line)]
+
+
+# ----------------------------------------------------------------------------
+# Netlist edits
+# ----------------------------------------------------------------------------
+
+def joined_lines(text):
+    return re.sub(r"\n[ \t]*\+", " ", text).splitlines()
+
+
+def with_source_resistor(text, cell, ohms):
+    """The netlist with a resistor between the source port and every device whose gate is inp."""
+    lines, inside, moved, closed = [], False, 0, False
+    for line in joined_lines(text):
+        words = line.split()
+        first = words[0].lower() if words else ""
+        if first == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            inside = True
+        elif inside and first == ".ends":
+            lines.append(f"Rsource_a source_a source {ohms:g}")
+            inside, closed = False, True
+        elif inside and first[:1] in ("x", "m") and len(words) > 4 and words[2] == "inp":
+            if words[3] != "source":
+                raise BenchError(f"device {words[0]} of {cell} has its source on {words[3]}, not on the port source")
+            words[3] = "source_a"
+            line = " ".join(words)
+            moved += 1
+        lines.append(line)
+    if not closed:
+        raise BenchError(f"no closed subcircuit {cell} in the netlist")
+    if not moved:
+        raise BenchError(f"no device of {cell} has its gate on inp")
+    return "\n".join(lines) + "\n"
+
+
+def without_subcircuit(text, cell):
+    """The netlist less the subcircuit cell, which must be there."""
+    pattern = re.compile(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b[^\n]*\n?")
+    if not pattern.search(text):
+        raise BenchError(f"no closed subcircuit {cell} in the netlist")
+    return pattern.sub("", text)
+
+
+# ----------------------------------------------------------------------------
+# Shift check
+# ----------------------------------------------------------------------------
+
+def shift_ratio(shift_uv, expected_uv):
+    """The measured shift over the expected one, which must be nonzero."""
+    if expected_uv == 0 or not math.isfinite(expected_uv) or not math.isfinite(shift_uv):
+        raise BenchError(f"shift {shift_uv} uV can't be compared with {expected_uv} uV")
+    return shift_uv / expected_uv
+
+
+def shift_holds(shift_uv, expected_uv, low=0.8, high=1.6):
+    return low <= shift_ratio(shift_uv, expected_uv) <= high
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def deck_text(cells_text, corner="tt", vdd=1.8, temp=27):
+    """The bench with the kit's library, supply, temperature and cells before its body."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise BenchError("PDK_ROOT is not set")
+    library = Path(pdk_root) / LIBRARY
+    if not library.is_file():
+        raise BenchError(f"the kit's library {library} is missing")
+    if not DECK.is_file():
+        raise BenchError(f"the bench {DECK} is missing")
+
+    title, *body = DECK.read_text().splitlines()
+    return "\n".join([title,
+                      f".lib {library} {corner}",
+                      f".param vdd={vdd}",
+                      f".temp {temp}",
+                      cells_text.rstrip(),
+                      *body,
+                      ""])
+
+
+def run_bench(name, cells_text, **corner):
+    """Run the bench once in its own folder and return ({cell: offset in uV}, log text)."""
+    program = shutil.which("ngspice")
+    if program is None:
+        raise BenchError("ngspice is not on PATH")
+
+    folder = RUNS / name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    deck = folder / "pair.sp"
+    deck.write_text(deck_text(cells_text, **corner))
+
+    # ngspice reads .spiceinit from the working folder
+    environment = os.environ | {"OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(folder)}
+    done = subprocess.run([program, "-b", deck.name], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+    text = done.stdout
+    (folder / "run.log").write_text(text)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode}; see {folder / 'run.log'}")
+    if faults := log_faults(text):
+        raise BenchError(f"ngspice reported {faults[0]!r}; see {folder / 'run.log'}")
+    return parse_offsets(text), text

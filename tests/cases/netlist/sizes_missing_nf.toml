@@ -1,0 +1,5 @@
+[pair_small]
+device  = "nfet_01v8_lvt"
+w       = 4.0
+l       = 0.5
+rows    = 1

@@ -1,0 +1,225 @@
+# ----------------------------------------------------------------------------
+# test_netlist.py : reference netlists of the pair from xschem
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from gribo import netlist
+
+ROOT       = Path(__file__).resolve().parents[1]
+CASES      = ROOT / "tests" / "cases" / "netlist"
+SIZES      = ROOT / "layout" / "sizes.toml"
+SCHEMATICS = ROOT / "xschem" / "primitives"
+PORTS      = ["inp", "inn", "outp", "outn", "source", "body"]
+
+
+def run(out, *extra, sizes=SIZES):
+    return netlist.main(["--sizes", str(sizes), "--out", str(out), "--schematics", str(SCHEMATICS), *extra])
+
+
+def devices(text):
+    found = []
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        if line[:1].lower() in ("x", "m"):
+            words = line.split()
+            first = next(index for index, word in enumerate(words) if "=" in word)
+            values = dict(word.split("=", 1) for word in words[first:])
+            found.append((words[0], words[1:first - 1], words[first - 1], values))
+    return found
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """Every cell of sizes.toml, netlisted with an empty HOME and no display."""
+    folder = tmp_path_factory.mktemp("netlist")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("HOME", str(folder / "empty_home"))
+        patch.delenv("DISPLAY", raising=False)
+        (folder / "empty_home").mkdir()
+        code = run(folder / "out")
+    return code, folder / "out"
+
+
+# ----------------------------------------------------------------------------
+# Netlists from xschem
+# ----------------------------------------------------------------------------
+
+def test_every_cell_has_its_card_and_sizes(built):
+    code, out = built
+    assert code == 0
+    sizes = tomllib.loads(SIZES.read_text())
+    assert sorted(path.stem for path in out.glob("*.spice")) == sorted(sizes)
+
+    for cell, size in sizes.items():
+        text = (out / f"{cell}.spice").read_text()
+        assert netlist.subcircuit_card(text) == (cell, PORTS)
+        found = devices(text)
+        assert len(found) == 2
+        for name, nets, model, values in found:
+            assert model == f"sky130_fd_pr__{size['device']}"
+            assert float(values["W"]) == size["w"]
+            assert float(values["L"]) == size["l"]
+            assert int(values["nf"]) == size["nf"]
+            assert int(values["m"]) == 1
+            assert nets[2:] == ["source", "body"]
+        assert sorted(nets[:2] for _, nets, _, _ in found) == [["outn", "inn"], ["outp", "inp"]]
+
+
+def test_no_parameter_name_remains(built):
+    _, out = built
+    for path in out.glob("*.spice"):
+        text = path.read_text()
+        assert not re.search(r"=\s*[{']?(W|L|nf|mult)\b", text)
+        assert ".param" not in text.lower()
+        assert not re.search(r"^\s*\.end\s*$", text, re.M | re.I)
+
+
+def test_chosen_cell_only(tmp_path):
+    assert run(tmp_path, "--cells", "pair_pfet_medium") == 0
+    assert [path.name for path in tmp_path.glob("*.spice")] == ["pair_pfet_medium.spice"]
+    text = (tmp_path / "pair_pfet_medium.spice").read_text()
+    assert {model for _, _, model, _ in devices(text)} == {"sky130_fd_pr__pfet_01v8_lvt"}
+
+
+def test_unknown_cell_fails(tmp_path, capsys):
+    assert run(tmp_path, "--cells", "pair_huge") == 1
+    assert "pair_huge" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Sizes file
+# ----------------------------------------------------------------------------
+
+def test_missing_sizes_fails(tmp_path, capsys):
+    assert run(tmp_path, sizes=tmp_path / "absent.toml") == 1
+    assert "missing" in capsys.readouterr().err
+
+
+def test_garbled_sizes_fails(tmp_path, capsys):
+    assert run(tmp_path, sizes=CASES / "sizes_garbled.toml") == 1
+    assert "garbled" in capsys.readouterr().err
+
+
+def test_unknown_device_fails(tmp_path, capsys):
+    assert run(tmp_path, sizes=CASES / "sizes_nokit.toml") == 1
+    assert "'nokit'" in capsys.readouterr().err
+    assert not list(tmp_path.glob("*.spice"))
+
+
+@pytest.mark.parametrize("case, message", [
+    ("sizes_missing_nf.toml", "missing key nf"),
+    ("sizes_w_infinite.toml", "w = inf"),
+    ("sizes_device_list.toml", "unknown device ['nfet_01v8_lvt']"),
+    ("sizes_nf_zero.toml",    "nf = 0"),
+    ("sizes_w_zero.toml",     "w = 0.0"),
+    ("sizes_w_text.toml",     "w = '4u'"),
+    ("sizes_empty.toml",      "holds no cell"),
+])
+def test_bad_sizes_fail(case, message):
+    with pytest.raises(netlist.NetlistError, match=re.escape(message)):
+        netlist.read_sizes(CASES / case)
+
+
+def test_single_finger_is_accepted():
+    assert netlist.read_sizes(CASES / "sizes_nf_one.toml")["pair_small"].nf == 1
+
+
+def test_project_sizes_are_read():
+    sizes = netlist.read_sizes(SIZES)
+    assert sizes["pair_large"] == netlist.Size("nfet_01v8_lvt", 16.0, 1.0, 8, 2)
+    assert sizes["pair_pfet_medium"].polarity == "p"
+
+
+# ----------------------------------------------------------------------------
+# Subcircuit card
+# ----------------------------------------------------------------------------
+
+def test_card_of_lvs_netlist():
+    assert netlist.subcircuit_card((CASES / "pair_lvs.spice").read_text()) == ("pair", PORTS)
+
+
+def test_commented_card_is_refused():
+    with pytest.raises(netlist.NetlistError, match="only a commented one"):
+        netlist.subcircuit_card((CASES / "commented_subckt.spice").read_text())
+
+
+@pytest.mark.parametrize("case, message", [
+    ("end_card.spice", r"\.end card"),
+    ("unclosed.spice", "never closed"),
+])
+def test_card_without_library_form_is_refused(case, message):
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.subcircuit_card((CASES / case).read_text())
+
+
+# ----------------------------------------------------------------------------
+# Substitution
+# ----------------------------------------------------------------------------
+
+MEDIUM = netlist.Size("nfet_01v8_lvt", 8.0, 0.5, 4, 1)
+
+
+def test_parameters_become_numbers():
+    text = netlist.cell_netlist((CASES / "pair_lvs.spice").read_text(), "pair_medium", MEDIUM, "pair.sch")
+    assert netlist.subcircuit_card(text) == ("pair_medium", PORTS)
+    assert [values for *_, values in devices(text)] == [{"L": "0.5", "W": "8", "nf": "4", "m": "1"}] * 2
+
+
+def test_braced_parameters_become_numbers():
+    text = netlist.cell_netlist((CASES / "braced.spice").read_text(), "pair_medium", MEDIUM, "pair.sch")
+    assert [values for *_, values in devices(text)] == [{"L": "0.5", "W": "8", "nf": "4", "m": "1"}] * 2
+
+
+def test_standard_threshold_model_replaces_lvt():
+    size = netlist.Size("nfet_01v8", 8.0, 0.5, 4, 1)
+    text = netlist.cell_netlist((CASES / "pair_lvs.spice").read_text(), "pair_medium", size, "pair.sch")
+    assert {model for _, _, model, _ in devices(text)} == {"sky130_fd_pr__nfet_01v8"}
+
+
+@pytest.mark.parametrize("case, size, message", [
+    ("expression.spice",       MEDIUM,                                      "left unsubstituted: W='W/2'"),
+    ("full_format.spice",      MEDIUM,                                      "left unsubstituted: ad="),
+    ("missing_symbol.spice",   MEDIUM,                                      "could not find"),
+    ("ports_swapped.spice",    MEDIUM,                                      "has the ports inn inp"),
+    ("no_length.spice",        MEDIUM,                                      "lacks the parameter l"),
+    ("stray_element.spice",    MEDIUM,                                      "not a device: R1"),
+    ("commented_subckt.spice", MEDIUM,                                      "only a commented one"),
+    ("pair_lvs.spice",         netlist.Size("pfet_01v8_lvt", 8.0, 0.5, 4, 1), "not a p-channel device"),
+])
+def test_bad_netlist_is_refused(case, size, message):
+    with pytest.raises(netlist.NetlistError, match=re.escape(message)):
+        netlist.cell_netlist((CASES / case).read_text(), "pair_medium", size, "pair.sch")
+
+
+# ----------------------------------------------------------------------------
+# xschem faults
+# ----------------------------------------------------------------------------
+
+def with_stand_in(tmp_path, monkeypatch, script):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "xschem").symlink_to(CASES / script)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_missing_xschem_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert run(tmp_path / "out", "--cells", "pair_small") == 1
+    assert "xschem is not on PATH" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("script, message", [
+    ("xschem_fails",      "xschem exited with 3"),
+    ("xschem_silent",     "xschem wrote no netlist"),
+    ("xschem_plain_deck", "only a commented one"),
+])
+def test_xschem_fault_fails(tmp_path, monkeypatch, capsys, script, message):
+    with_stand_in(tmp_path, monkeypatch, script)
+    assert run(tmp_path / "out", "--cells", "pair_small") == 1
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "out" / "pair_small.spice").exists()

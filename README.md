@@ -1,0 +1,53 @@
+# Gribo
+
+Gribo is a Python 3.11 library of layout primitives for matched analog circuits on SKY130. Each primitive is a parameterised Python object that writes a Magic 8.3 Tcl script. The script calls the kit's own device generators, places the devices, draws rings and routing, labels the ports on metal and writes GDS. Every layout is compared with an xschem schematic drawn apart from it.
+
+Release 0.1 holds the common-centroid pair (`CommonCentroidPair`) at three sizes in nfet_01v8_lvt and one in pfet_01v8_lvt. The mirrors, guard rings, isolated wells and the OTA follow, and `signoff/pending` lists what is not built or not met yet.
+
+## 1 Commands
+
+The two commands are listed in the following table. Each of them creates a virtual environment in `.venv/` and installs the package into it first, so both work alone on a fresh machine.
+
+| Command | Action |
+|---|---|
+| `make signoff` | builds every layout and netlist into `build/`, then runs `signoff run` on every configuration in `signoff/` |
+| `make test` | runs the unit tests, the build and the sign-off, then prints `signoff/pending` |
+
+`make test` is the project's test command, and `.ci/run` calls it. `make` alone builds the layouts and reference netlists.
+
+## 2 Tools
+
+The following tools must be on the machine. None of them is installed by the project.
+
+| Tool | Use |
+|---|---|
+| Magic 8.3 | device generators, layout, extraction |
+| netgen | LVS |
+| KLayout | the kit's DRC deck, GDS reading |
+| xschem 3.4 | reference schematics and their netlists |
+| ngspice 45 | benches |
+| SKY130 kit (`sky130A`) under `$PDK_ROOT` | devices, rules and models |
+| `signoff` | DRC, LVS, extraction, specification and lock checks |
+
+The Python packages `klayout`, `numpy` and `pytest` come from PyPI and are installed into the virtual environment.
+
+## 3 Sign-off
+
+`signoff` is the project's sign-off. The project configures it in `signoff/NAME.toml` and writes none of its checks. A configuration is signed off only when the last line that `signoff` prints is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`, which is not a sign-off.
+
+The locked specification is kept as an equal copy in `signoff/*.limits.toml`, and each configuration includes its own.
+
+## 4 Repository
+
+The repository is laid out as follows.
+
+| Path | Contents |
+|---|---|
+| `src/gribo/` | geometry on the 5 nm grid, Tcl writer, kit devices and rules, Magic runner, netlisting |
+| `src/gribo/primitives/` | the primitives |
+| `layout/` | one script for each family of top cells, and `sizes.toml` with every cell's size |
+| `xschem/primitives/` | reference cells of the primitives |
+| `benches/` | ngspice decks that `signoff` runs |
+| `signoff/` | configurations, locked limits and the pending list |
+| `docs/` | datasheets and the review table |
+| `tests/` | unit tests, with `cases/` (inputs written here) and `fixtures/` (files from elsewhere) |
