@@ -13,7 +13,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      ?= sky130A
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup netlists layouts signoff unit test pending clean
+.PHONY: all setup netlists layouts signoff unit built test pending clean
 
 all: netlists layouts
 
@@ -49,13 +49,16 @@ signoff: all
 	done; exit $$status
 
 unit: setup
-	$(VPYTHON) -m pytest -q tests
+	$(VPYTHON) -m pytest -q -m "not build" tests
+
+built: all
+	$(VPYTHON) -m pytest -q -m build tests
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: unit
+test: unit built
 	$(MAKE) signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:

@@ -43,8 +43,10 @@ class Transistor:
         if self.device not in MIN_LENGTH_NM:
             known = ", ".join(MIN_LENGTH_NM)
             raise DeviceError(f"unknown device {self.device!r} (known: {known})")
-        if isinstance(self.nf, bool) or not isinstance(self.nf, int) or self.nf < 1:
-            raise DeviceError(f"fingers {self.nf!r} below the minimum of 1")
+        if isinstance(self.nf, bool) or not isinstance(self.nf, int):
+            raise DeviceError(f"fingers {self.nf!r} is not a whole number")
+        if self.nf < 1:
+            raise DeviceError(f"fingers {self.nf} below the minimum of 1")
         if self.w_nm % self.nf:
             raise DeviceError(
                 f"W {nm_to_um_safe(self.w_nm)} um does not divide into {self.nf} equal fingers")

@@ -15,6 +15,7 @@ ERROR_MARKERS = (
     "invalid command name",
     "couldn't",
     "Couldn't",
+    "Cannot open",
     "No such file",
     "Error:",
     "error while",
@@ -47,18 +48,17 @@ def run(script: str, folder: Path, name: str, expect: list[Path] | None = None,
     path.write_text(script)
     command = [magic, "-dnull", "-noconsole", "-rcfile", str(rcfile()), path.name]
     try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True,
+        result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE,
+                                stderr=subprocess.STDOUT, text=True,
                                 timeout=TIME_LIMIT_S, stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired:
         raise MagicError(f"Magic ran over {TIME_LIMIT_S} s on {path}") from None
-    output = result.stdout + result.stderr
+    output = result.stdout
     (folder / f"{name}.magic.log").write_text(output)
     if result.returncode != 0:
         raise MagicError(f"Magic exited {result.returncode} on {path}\n{tail(output)}")
-    for marker in ERROR_MARKERS:
-        for line in output.splitlines():
-            if marker in line and not benign(line):
-                raise MagicError(f"Magic reported an error on {path}: {line.strip()}")
+    for line in reported_errors(output):
+        raise MagicError(f"Magic reported an error on {path}: {line.strip()}")
     for wanted in expect or []:
         target = wanted if wanted.is_absolute() else folder / wanted
         if not target.is_file() or target.stat().st_size == 0:
@@ -66,9 +66,21 @@ def run(script: str, folder: Path, name: str, expect: list[Path] | None = None,
     return output
 
 
-def benign(line: str) -> bool:
-    # Magic says this when a script loads a cell that does not exist yet
-    return "couldn't be read" in line and line.startswith("Cell ")
+def reported_errors(output: str) -> list[str]:
+    """Error lines of a Magic run, less the two that loading a new cell prints."""
+    errors = []
+    new_cell = False
+    for line in output.splitlines():
+        if line.startswith("Cell ") and "couldn't be read" in line:
+            new_cell = True
+            continue
+        if new_cell and line.strip() == "No such file or directory":
+            new_cell = False
+            continue
+        new_cell = False
+        if any(marker in line for marker in ERROR_MARKERS):
+            errors.append(line)
+    return errors
 
 
 def tail(text: str, lines: int = 15) -> str:

@@ -1,0 +1,3 @@
+* Extracted netlist without a device
+.subckt pair_case inp inn outp outn source body
+.ends

@@ -1,0 +1,193 @@
+# ----------------------------------------------------------------------------
+# test_tcl.py : Magic Tcl of a small common-centroid pair
+# ----------------------------------------------------------------------------
+
+import json
+import re
+from decimal import Decimal
+from pathlib import Path
+
+import pytest
+
+from gribo.devices import DeviceError, Transistor, load_geometry
+from gribo.geometry import Rect
+from gribo.primitives.pair import PORTS, CommonCentroidPair
+from gribo.tcl import TclWriter
+
+TESTS    = Path(__file__).resolve().parent
+KIT      = TESTS / "fixtures" / "kit_cells"
+EXPECTED = TESTS / "cases" / "pair_test.tcl"
+
+# Kit cells generated with w 1 l 0.5
+CELLS = {
+    "nfet_01v8_lvt": {"unit":  "sky130_fd_pr__nfet_01v8_lvt_CNDXGL.mag",
+                      "dummy": "sky130_fd_pr__nfet_01v8_lvt_35FXM2.mag"},
+    "pfet_01v8_lvt": {"unit":  "sky130_fd_pr__pfet_01v8_lvt_MKZNH2.mag",
+                      "dummy": "sky130_fd_pr__pfet_01v8_lvt_MMZNH2.mag"},
+}
+
+GRID_UM = Decimal("0.005")
+
+
+def geometries(pair):
+    cells = CELLS[pair.transistor.device]
+    return {name: load_geometry(KIT / cells[name], fingers)
+            for name, (_, _, fingers) in pair.devices().items()}
+
+
+def drawn(device="nfet_01v8_lvt", w=4.0, nf=4, rows=1, cell="pair_test"):
+    pair = CommonCentroidPair(cell, Transistor.from_um(device, w, 0.5, nf), rows)
+    layout = pair.layout(geometries(pair))
+    layout.tcl.write_gds(f"{cell}.gds")
+    return layout
+
+
+@pytest.fixture(scope="module")
+def small():
+    return drawn()
+
+
+# ----------------------------------------------------------------------------
+# Frozen text
+# ----------------------------------------------------------------------------
+
+def test_small_pair_text_matches_the_frozen_file(small):
+    produced = small.tcl.text().splitlines()
+    expected = EXPECTED.read_text().splitlines()
+    for number, (line, frozen) in enumerate(zip(produced, expected), 1):
+        assert line == frozen, f"line {number} of the Tcl differs"
+    assert len(produced) == len(expected)
+
+
+# ----------------------------------------------------------------------------
+# Structure
+# ----------------------------------------------------------------------------
+
+def test_devices_come_from_the_generator_at_one_finger_width(small):
+    calls = [line for line in small.tcl.lines if "gencell_makecell" in line]
+    assert calls == [
+        "set unit [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt "
+        "w 1 l 0.5 nf 2 m 1 guard 0 topc 1 botc 0]",
+        "set dummy [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt "
+        "w 1 l 0.5 nf 1 m 1 guard 0 topc 1 botc 0]",
+    ]
+
+
+def test_six_ports_in_the_reference_order(small):
+    ports = [line.split() for line in small.tcl.lines if line.startswith("port ")]
+    assert [(words[1], words[3]) for words in ports] == [
+        (name, str(number)) for number, name in enumerate(PORTS, 1)]
+    assert all(words[2] == "make" and len(words) == 4 for words in ports)
+    assert [name for name, _, _ in small.ports] == list(PORTS)
+
+
+def test_every_box_is_on_the_grid_in_um(small):
+    boxes = [line.split()[1:] for line in small.tcl.lines if line.startswith("box ")]
+    assert boxes[0] == ["0", "0", "0", "0"]
+    for values in boxes[1:]:
+        assert len(values) == 4
+        for value in values:
+            assert value.endswith("um"), value
+            assert Decimal(value[:-2]) % GRID_UM == 0, value
+
+
+def test_groups_name_both_devices_and_the_dummies(small):
+    groups = json.loads(small.groups_json())
+    assert groups["cell"] == "pair_test"
+    members = {group["name"]: group for group in groups["sets"][0]["groups"]}
+    assert members["A"]["drain"] == "outp" and members["A"]["gate"] == "inp"
+    assert members["B"]["drain"] == "outn" and members["B"]["gate"] == "inn"
+    assert groups["dummies"] == "source"
+    assert groups["rings"][0]["net"] == "body"
+
+
+def test_abba_order_between_dummies(small):
+    pair = CommonCentroidPair("pair_test", Transistor.from_um("nfet_01v8_lvt", 4.0, 0.5, 4))
+    assert pair.islands(0) == ["D", "A", "B", "B", "A", "D"]
+    cells = [line.split()[1] for line in small.tcl.lines if line.startswith("getcell ")]
+    assert cells == ["$dummy", "$unit", "$unit", "$unit", "$unit", "$dummy"]
+
+
+# ----------------------------------------------------------------------------
+# Tap ring and well
+# ----------------------------------------------------------------------------
+
+def painted(layout, layer):
+    return sum(1 for line in layout.tcl.lines if line == f"paint {layer}")
+
+
+def test_nfet_pair_has_a_psubdiff_ring_and_no_well(small):
+    assert painted(small, "psubdiff") == 4
+    assert painted(small, "psubdiffcont") == 4
+    assert painted(small, "nsubdiff") == 0
+    assert painted(small, "nwell") == 0
+
+
+def test_pfet_pair_has_an_nsubdiff_ring_in_an_nwell():
+    layout = drawn("pfet_01v8_lvt", 8.0, 4, cell="pair_pfet_test")
+    assert painted(layout, "nsubdiff") == 4
+    assert painted(layout, "nsubdiffcont") == 4
+    assert painted(layout, "psubdiff") == 0
+    assert painted(layout, "nwell") == 1
+    assert json.loads(layout.groups_json())["rings"][0]["kind"] == "n"
+    assert layout.bbox.width > 0
+
+
+# ----------------------------------------------------------------------------
+# Rows and finger counts
+# ----------------------------------------------------------------------------
+
+def test_two_rows_place_twelve_islands():
+    layout = drawn(w=8.0, nf=8, rows=2, cell="pair_rows_test")
+    names = [line.split()[1] for line in layout.tcl.lines if line.startswith("identify ")]
+    assert names == [f"row{row}_{index}" for row in range(2) for index in range(6)]
+    assert sum(1 for line in layout.tcl.lines if line.startswith("getcell ")) == 12
+    assert painted(layout, "metal3") == 10
+
+
+def test_second_row_is_baab():
+    pair = CommonCentroidPair("pair_rows_test", Transistor.from_um("nfet_01v8_lvt", 8.0, 0.5, 8), 2)
+    assert pair.islands(1) == ["D", "B", "A", "A", "B", "D"]
+    assert pair.unit == 2
+
+
+@pytest.mark.parametrize("nf, rows", [(6, 1), (2, 1), (4, 2), (12, 2)])
+def test_fingers_that_do_not_split_into_abba_units_are_rejected(nf, rows):
+    with pytest.raises(DeviceError, match=rf"fingers {nf} do not split into ABBA units"):
+        CommonCentroidPair("pair_test", Transistor.from_um("nfet_01v8_lvt", nf * 1.0, 0.5, nf), rows)
+
+
+@pytest.mark.parametrize("rows", [0, 3])
+def test_rows_other_than_one_or_two_are_rejected(rows):
+    with pytest.raises(DeviceError, match=rf"rows {rows} is neither 1 nor 2"):
+        CommonCentroidPair("pair_test", Transistor.from_um("nfet_01v8_lvt", 12.0, 0.5, 12), rows)
+
+
+def test_missing_device_geometry_fails():
+    pair = CommonCentroidPair("pair_test", Transistor.from_um("nfet_01v8_lvt", 4.0, 0.5, 4))
+    found = geometries(pair)
+    del found["dummy"]
+    with pytest.raises(DeviceError, match="no device geometry for dummy"):
+        pair.layout(found)
+
+
+def test_geometry_with_the_wrong_finger_count_fails():
+    pair = CommonCentroidPair("pair_test", Transistor.from_um("nfet_01v8_lvt", 4.0, 0.5, 4))
+    found = geometries(pair)
+    found["unit"], found["dummy"] = found["dummy"], found["unit"]
+    with pytest.raises(DeviceError, match="unit geometry has 2 stripes, 3 expected"):
+        pair.layout(found)
+
+
+# ----------------------------------------------------------------------------
+# Writer
+# ----------------------------------------------------------------------------
+
+def test_writer_numbers_ports_and_ends_with_quit():
+    tcl = TclWriter("cell_test")
+    tcl.port("a", "metal1", Rect(0, 0, 100, 100))
+    tcl.port("b", "metal2", Rect(-5, 0, 5, 10))
+    text = tcl.text()
+    assert re.findall(r"^port (\w+) make (\d+)$", text, re.M) == [("a", "1"), ("b", "2")]
+    assert "box -0.005um 0um 0.005um 0.01um\n" in text
+    assert text.endswith("quit -noprompt\n")
