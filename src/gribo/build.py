@@ -10,7 +10,6 @@ from pathlib import Path
 
 from . import magic
 from .devices import DeviceError, Transistor, load_geometry
-from .geometry import nm_to_um
 
 
 def read_sizes(path: Path) -> dict[str, dict]:
@@ -76,7 +75,3 @@ def build_cell(primitive, root: Path) -> Path:
     magic.run(script, run_folder / "draw", cell, expect=[gds])
     return gds
 
-
-def area_um2(layout) -> str:
-    box = layout.bbox
-    return f"{nm_to_um(box.width)} x {nm_to_um(box.height)}"

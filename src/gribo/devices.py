@@ -4,7 +4,6 @@
 
 from __future__ import annotations
 
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -183,10 +182,6 @@ def device_geometry(text: str, nf: int) -> DeviceGeometry:
                   for rect in rects]
     return DeviceGeometry(tuple(stripes), tuple(gates), bounding(diffusions),
                           bounding(everything))
-
-
-def cell_name_pattern(device: str) -> re.Pattern:
-    return re.compile(rf"^sky130_fd_pr__{device}_[A-Z0-9]+$")
 
 
 def load_geometry(path: Path, nf: int) -> DeviceGeometry:

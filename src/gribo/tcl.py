@@ -63,11 +63,6 @@ class TclWriter:
     # Output
     # ------------------------------------------------------------------------
 
-    def save_device(self, variable: str) -> None:
-        self.lines.append(f"load ${variable}")
-        self.lines.append(f"save ${variable}")
-        self.lines.append(f"load {self.cell}")
-
     def write_gds(self, path: str) -> None:
         self.lines += [
             f"load {self.cell}",

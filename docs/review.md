@@ -55,3 +55,4 @@ The wall time of `.ci/run` at each landing is recorded in the following table.
 
 | Landing | Content | Wall time | Cores |
 |---|---|---|---|
+| release 0.1, common-centroid pair | pair cells through DRC, LVS, extraction and the pair row, unit tests | 55 s (8 cores), 63 s (2 cores by `taskset -c 0,1`) | 8 and 2 |
