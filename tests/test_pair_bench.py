@@ -17,7 +17,6 @@ from benchrun import CELLS, ROOT, BenchError
 
 CASES       = Path(__file__).resolve().parent / "cases"
 NETLISTS    = ROOT / "build" / "netlist"
-NETLISTER   = ROOT / "src" / "gribo" / "netlist.py"
 LIMIT_UV    = 100.0
 SOURCE_OHMS = 1000.0
 
@@ -48,13 +47,12 @@ def expected_shift_uv(cell):
 
 @pytest.fixture(scope="module")
 def cells_text():
-    if NETLISTER.is_file():
-        command = [sys.executable, "-c",
-                   "import sys; sys.path.insert(0, 'src'); from gribo.netlist import main; "
-                   "sys.exit(main(['--sizes', 'layout/sizes.toml', '--out', 'build/netlist']))"]
-        done = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
-        if done.returncode != 0:
-            pytest.fail(f"gribo netlist exited with {done.returncode}: {done.stderr.strip()}")
+    command = [sys.executable, "-c",
+               "import sys; sys.path.insert(0, 'src'); from gribo.netlist import main; "
+               "sys.exit(main(['--sizes', 'layout/sizes.toml', '--out', 'build/netlist']))"]
+    done = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    if done.returncode != 0:
+        pytest.fail(f"gribo netlist exited with {done.returncode}: {done.stderr.strip()}")
 
     paths = [NETLISTS / f"{cell}.spice" for cell in CELLS]
     if missing := [str(path.relative_to(ROOT)) for path in paths if not path.is_file()]:

@@ -1,4 +1,4 @@
-* Flat extracted netlist of a four-finger pair, written by hand
+* Flat extracted netlist of a four-finger pair, written here for the width parser tests
 
 X0 source source source body sky130_fd_pr__nfet_01v8_lvt ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.5
 X1 outp inp source body sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
