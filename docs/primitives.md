@@ -48,4 +48,6 @@ The `pair` bench holds both drains of each pair at one voltage, feeds the tail w
 | ff | 27 C | 5.5 | 11.8 | 16.0 | -11.7 |
 | ff | 125 C | 5.5 | 11.2 | 16.0 | -11.8 |
 
+The rails are stacked, so `inp` and `outp` lie nearer the row than `inn` and `outn`. The tt 27 C deck of the same run was repeated with the drain resistors of the extracted netlists set to 1 mOhm, which moved every figure by under 0.4 uV. Setting the source resistors to 1 mOhm instead brought every figure under 0.4 uV, so the residual offset comes from the extracted source network and not from the stacked drain rails.
+
 The sign and scale of the figure were checked on the schematic at tt and 27 C (`tests/test_pair_bench.py`). A 1 kOhm resistor in the source lead of A moves the offset of `pair_small` by +11.6 mV against I R = +10 mV, and that of `pair_pfet_medium` by -24.3 mV against -20 mV. The excess over I R is the body effect of the raised source.
