@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from gribo import netlist
+from gribo.sizes import Size, SizesError
 
 ROOT       = Path(__file__).resolve().parents[1]
 CASES      = ROOT / "tests" / "cases" / "netlist"
@@ -121,7 +122,7 @@ def test_unknown_device_fails(tmp_path, capsys):
     ("sizes_empty.toml",      "holds no cell"),
 ])
 def test_bad_sizes_fail(case, message):
-    with pytest.raises(netlist.NetlistError, match=re.escape(message)):
+    with pytest.raises(SizesError, match=re.escape(message)):
         netlist.read_sizes(CASES / case)
 
 
@@ -131,7 +132,7 @@ def test_single_finger_is_accepted():
 
 def test_project_sizes_are_read():
     sizes = netlist.read_sizes(SIZES)
-    assert sizes["pair_large"] == netlist.Size("nfet_01v8_lvt", 16.0, 1.0, 8, 2)
+    assert sizes["pair_large"] == Size("nfet_01v8_lvt", 16.0, 1.0, 8, 2)
     assert sizes["pair_pfet_medium"].polarity == "p"
 
 
@@ -161,7 +162,7 @@ def test_card_without_library_form_is_refused(case, message):
 # Substitution
 # ----------------------------------------------------------------------------
 
-MEDIUM = netlist.Size("nfet_01v8_lvt", 8.0, 0.5, 4, 1)
+MEDIUM = Size("nfet_01v8_lvt", 8.0, 0.5, 4, 1)
 
 
 def test_parameters_become_numbers():
@@ -176,7 +177,7 @@ def test_braced_parameters_become_numbers():
 
 
 def test_standard_threshold_model_replaces_lvt():
-    size = netlist.Size("nfet_01v8", 8.0, 0.5, 4, 1)
+    size = Size("nfet_01v8", 8.0, 0.5, 4, 1)
     text = netlist.cell_netlist((CASES / "pair_lvs.spice").read_text(), "pair_medium", size, "pair.sch")
     assert {model for _, _, model, _ in devices(text)} == {"sky130_fd_pr__nfet_01v8"}
 
@@ -189,7 +190,7 @@ def test_standard_threshold_model_replaces_lvt():
     ("no_length.spice",        MEDIUM,                                      "lacks the parameter l"),
     ("stray_element.spice",    MEDIUM,                                      "not a device: R1"),
     ("commented_subckt.spice", MEDIUM,                                      "only a commented one"),
-    ("pair_lvs.spice",         netlist.Size("pfet_01v8_lvt", 8.0, 0.5, 4, 1), "not a p-channel device"),
+    ("pair_lvs.spice",         Size("pfet_01v8_lvt", 8.0, 0.5, 4, 1), "not a p-channel device"),
 ])
 def test_bad_netlist_is_refused(case, size, message):
     with pytest.raises(netlist.NetlistError, match=re.escape(message)):

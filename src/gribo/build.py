@@ -5,30 +5,15 @@
 from __future__ import annotations
 
 import shutil
-import tomllib
 from pathlib import Path
 
 from . import magic
-from .devices import DeviceError, Transistor, load_geometry
+from .devices import Transistor, load_geometry
+from .sizes import Size
 
 
-def read_sizes(path: Path) -> dict[str, dict]:
-    if not path.is_file():
-        raise DeviceError(f"sizes file {path} is missing")
-    try:
-        sizes = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise DeviceError(f"sizes file {path} is garbled: {error}") from None
-    if not sizes:
-        raise DeviceError(f"sizes file {path} holds no cell")
-    return sizes
-
-
-def transistor_of(cell: str, entry: dict) -> Transistor:
-    try:
-        return Transistor.from_um(entry["device"], entry["w"], entry["l"], entry["nf"])
-    except KeyError as missing:
-        raise DeviceError(f"cell {cell} lacks {missing.args[0]!r} in the sizes file") from None
+def transistor_of(size: Size) -> Transistor:
+    return Transistor.from_um(size.device, size.w, size.l, size.nf)
 
 
 def probe_geometry(device: str, params: dict[str, str], nf: int, folder: Path):

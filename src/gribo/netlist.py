@@ -3,15 +3,14 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import dataclasses
-import math
 import os
 import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
+
+from .sizes import DEVICES, SizesError, number_text, read_sizes
 
 # ----------------------------------------------------------------------------
 # Kit, devices and cells
@@ -20,16 +19,9 @@ from pathlib import Path
 KIT            = "sky130A"
 MODEL_PREFIX   = "sky130_fd_pr__"
 PORTS          = ("inp", "inn", "outp", "outn", "source", "body")
-REQUIRED_KEYS  = ("device", "w", "l", "nf", "rows")
 DEVICE_KEYS    = ("l", "w", "nf", "m")
 XSCHEM_SECONDS = 300
 
-DEVICES = {
-    "nfet_01v8":     "n",
-    "nfet_01v8_lvt": "n",
-    "pfet_01v8":     "p",
-    "pfet_01v8_lvt": "p",
-}
 
 SCHEMATICS = {
     ("pair", "n"): "pair",
@@ -37,82 +29,10 @@ SCHEMATICS = {
 }
 
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
-NAME   = re.compile(r"[A-Za-z_]\w*")
 
 
 class NetlistError(Exception):
     pass
-
-
-@dataclasses.dataclass(frozen=True)
-class Size:
-    device: str
-    w:      float
-    l:      float
-    nf:     int
-    rows:   int
-    mult:   int = 1
-
-    @property
-    def polarity(self):
-        return DEVICES[self.device]
-
-    def values(self):
-        return {"W": number_text(self.w), "L": number_text(self.l), "nf": str(self.nf), "mult": str(self.mult)}
-
-
-def number_text(value):
-    return format(value, ".12g")
-
-
-# ----------------------------------------------------------------------------
-# Sizes
-# ----------------------------------------------------------------------------
-
-def read_sizes(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise NetlistError(f"the sizes file {path} is missing") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise NetlistError(f"the sizes file {path} can't be read: {error}") from None
-    try:
-        table = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise NetlistError(f"the sizes file {path} is garbled: {error}") from None
-    if not table:
-        raise NetlistError(f"the sizes file {path} holds no cell")
-    return {cell: cell_size(path, cell, entry) for cell, entry in table.items()}
-
-
-def cell_size(path, cell, entry):
-    where = f"{path}, cell {cell}"
-    if not isinstance(entry, dict):
-        raise NetlistError(f"the sizes file {path} is garbled: {cell} is not a table")
-    if not NAME.fullmatch(cell):
-        raise NetlistError(f"{where}: the name can't be a subcircuit name")
-    if missing := [key for key in REQUIRED_KEYS if key not in entry]:
-        raise NetlistError(f"{where}: missing key {', '.join(missing)}")
-
-    device = entry["device"]
-    if not isinstance(device, str) or device not in DEVICES:
-        raise NetlistError(f"{where}: unknown device {device!r} (known: {', '.join(DEVICES)})")
-
-    def length(key):
-        value = entry[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
-            raise NetlistError(f"{where}: {key} = {value!r} is not a positive length in um")
-        return float(value)
-
-    def count(key):
-        value = entry[key]
-        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-            raise NetlistError(f"{where}: {key} = {value!r} is not a positive whole number")
-        return value
-
-    mult = count("mult") if "mult" in entry else 1
-    return Size(device, length("w"), length("l"), count("nf"), count("rows"), mult)
 
 
 def schematic_for(cell, size, folder):
@@ -310,7 +230,7 @@ def main(argv=None):
 
     try:
         written = build(options.sizes, options.out, options.schematics, options.cells)
-    except NetlistError as error:
+    except (NetlistError, SizesError) as error:
         print(f"gribo netlist: {error}", file=sys.stderr)
         return 1
     for path in written:

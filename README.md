@@ -43,7 +43,7 @@ The repository is laid out as follows.
 
 | Path | Contents |
 |---|---|
-| `src/gribo/` | geometry on the 5 nm grid, Tcl writer, kit devices and rules, Magic runner, netlisting |
+| `src/gribo/` | geometry on the 5 nm grid, Tcl writer, kit devices and rules, the size table reader, Magic runner, netlisting |
 | `src/gribo/primitives/` | the primitives |
 | `layout/` | one script for each family of top cells, and `sizes.toml` with every cell's size |
 | `xschem/primitives/` | reference cells of the primitives |
