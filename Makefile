@@ -37,7 +37,7 @@ netlists: setup
 	$(GRIBO) netlist --sizes layout/sizes.toml --out build/netlist
 
 layouts: setup
-	$(VPYTHON) layout/pair.py --sizes layout/sizes.toml --build build
+	$(GRIBO) layout --sizes layout/sizes.toml --build build
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests

@@ -30,32 +30,44 @@ def test_project_sizes_give_transistors():
 
 def test_finger_under_the_limit_is_refused():
     with pytest.raises(DeviceError, match="finger width 0.415 um is under the minimum"):
-        transistor_of(Size("nfet_01v8_lvt", 0.83, 0.5, 2, 1))
+        transistor_of(Size("pair", "nfet_01v8_lvt", 0.83, 0.5, 2, 1))
+
+
+def layout_command(*arguments):
+    return subprocess.run([sys.executable, "-m", "gribo.cli", "layout", *arguments],
+                          cwd=ROOT, capture_output=True, text=True)
 
 
 @pytest.mark.parametrize("case, message", [
-    ("sizes_garbled.toml",    "is garbled"),
-    ("sizes_nokit.toml",      "unknown device 'nokit'"),
+    ("sizes_garbled.toml",           "is garbled"),
+    ("sizes_nokit.toml",             "unknown device 'nokit'"),
+    ("sizes_primitive_unknown.toml", "unknown primitive 'differential_pair'"),
 ])
-def test_layout_script_refuses_a_bad_sizes_file(case, message):
-    result = subprocess.run([sys.executable, "layout/pair.py", "--sizes", str(CASES / case)],
-                            cwd=ROOT, capture_output=True, text=True)
+def test_layout_command_refuses_a_bad_sizes_file(case, message):
+    result = layout_command("--sizes", str(CASES / case))
     assert result.returncode == 1
     assert message in result.stderr
 
 
-def test_layout_script_refuses_a_missing_sizes_file(tmp_path):
-    result = subprocess.run([sys.executable, "layout/pair.py", "--sizes", str(tmp_path / "none.toml")],
-                            cwd=ROOT, capture_output=True, text=True)
+def test_layout_command_refuses_a_missing_sizes_file(tmp_path):
+    result = layout_command("--sizes", str(tmp_path / "none.toml"))
     assert result.returncode == 1
     assert "is missing" in result.stderr
 
 
-def test_layout_script_refuses_an_unknown_cell():
-    result = subprocess.run([sys.executable, "layout/pair.py", "pair_none"], cwd=ROOT,
-                            capture_output=True, text=True)
+def test_layout_command_refuses_an_unknown_cell():
+    result = layout_command("pair_none")
     assert result.returncode == 1
     assert "no cell pair_none" in result.stderr
+
+
+def test_layout_command_refuses_a_size_it_cannot_draw(tmp_path):
+    sizes = tmp_path / "sizes.toml"
+    sizes.write_text((CASES / "sizes_nf_one.toml").read_text())
+    result = layout_command("--sizes", str(sizes), "--build", str(tmp_path / "build"))
+    assert result.returncode == 1
+    assert "pair_small: fingers 1 do not split into ABBA units" in result.stderr
+    assert not (tmp_path / "build").exists()
 
 
 # ----------------------------------------------------------------------------

@@ -1,10 +1,9 @@
 # ----------------------------------------------------------------------------
-# test_netlist.py : reference netlists of the pair from xschem
+# test_netlist.py : reference netlists of the primitives from xschem
 # ----------------------------------------------------------------------------
 
 import os
 import re
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -17,6 +16,16 @@ CASES      = ROOT / "tests" / "cases" / "netlist"
 SIZES      = ROOT / "layout" / "sizes.toml"
 SCHEMATICS = ROOT / "xschem" / "primitives"
 PORTS      = ["inp", "inn", "outp", "outn", "source", "body"]
+
+# Ports of each primitive's reference cell
+PRIMITIVE_PORTS = {
+    ("pair",          "n"): PORTS,
+    ("pair",          "p"): PORTS,
+    ("guard_ring",    "n"): ["d", "g", "s", "body"],
+    ("guard_ring",    "p"): ["d", "g", "s", "body"],
+    ("isolated_well", "n"): ["d", "g", "s", "body", "tub", "sub"],
+    ("isolated_well", "p"): ["d", "g", "s", "body", "sub"],
+}
 
 
 def run(out, *extra, sizes=SIZES):
@@ -53,22 +62,26 @@ def built(tmp_path_factory):
 def test_every_cell_has_its_card_and_sizes(built):
     code, out = built
     assert code == 0
-    sizes = tomllib.loads(SIZES.read_text())
+    sizes = netlist.read_sizes(SIZES)
     assert sorted(path.stem for path in out.glob("*.spice")) == sorted(sizes)
 
     for cell, size in sizes.items():
         text = (out / f"{cell}.spice").read_text()
-        assert netlist.subcircuit_card(text) == (cell, PORTS)
+        ports = PRIMITIVE_PORTS[size.primitive, size.polarity]
+        assert netlist.subcircuit_card(text) == (cell, ports)
         found = devices(text)
-        assert len(found) == 2
+        assert len(found) == (2 if size.primitive == "pair" else 1)
         for name, nets, model, values in found:
-            assert model == f"sky130_fd_pr__{size['device']}"
-            assert float(values["W"]) == size["w"]
-            assert float(values["L"]) == size["l"]
-            assert int(values["nf"]) == size["nf"]
+            assert model == f"sky130_fd_pr__{size.device}"
+            assert float(values["W"]) == size.w
+            assert float(values["L"]) == size.l
+            assert int(values["nf"]) == size.nf
             assert int(values["m"]) == 1
-            assert nets[2:] == ["source", "body"]
-        assert sorted(nets[:2] for _, nets, _, _ in found) == [["outn", "inn"], ["outp", "inp"]]
+        if size.primitive == "pair":
+            assert all(nets[2:] == ["source", "body"] for _, nets, _, _ in found)
+            assert sorted(nets[:2] for _, nets, _, _ in found) == [["outn", "inn"], ["outp", "inp"]]
+        else:
+            assert [nets for _, nets, _, _ in found] == [["d", "g", "s", "body"]]
 
 
 def test_no_parameter_name_remains(built):
@@ -113,6 +126,12 @@ def test_unknown_device_fails(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("case, message", [
+    ("sizes_no_primitive.toml",      "missing key primitive"),
+    ("sizes_primitive_unknown.toml", "unknown primitive 'differential_pair'"),
+    ("sizes_stray_key.toml",         "key rows does not belong to a guard_ring"),
+    ("sizes_kind_missing.toml",      "missing key kind"),
+    ("sizes_kind_unknown.toml",      "kind = 'deep' is neither"),
+    ("sizes_kind_polarity.toml",     "kind n holds n-channel devices, and pfet_01v8_lvt is p-channel"),
     ("sizes_missing_nf.toml", "missing key nf"),
     ("sizes_w_infinite.toml", "w = inf"),
     ("sizes_device_list.toml", "unknown device ['nfet_01v8_lvt']"),
@@ -132,8 +151,22 @@ def test_single_finger_is_accepted():
 
 def test_project_sizes_are_read():
     sizes = netlist.read_sizes(SIZES)
-    assert sizes["pair_large"] == Size("nfet_01v8_lvt", 16.0, 1.0, 8, 2)
+    assert sizes["pair_large"] == Size("pair", "nfet_01v8_lvt", 16.0, 1.0, 8, 2)
     assert sizes["pair_pfet_medium"].polarity == "p"
+
+
+def test_cell_names_need_no_prefix():
+    sizes = netlist.read_sizes(CASES / "sizes_any_name.toml")
+    assert sizes["input_pair"].primitive == "pair"
+    assert sizes["boost_well"] == Size("isolated_well", "nfet_01v8_lvt", 4.0, 0.5, 2, 1, "n")
+    assert netlist.schematic_for("input_pair", sizes["input_pair"], SCHEMATICS).name == "pair.sch"
+    assert netlist.schematic_for("boost_well", sizes["boost_well"], SCHEMATICS).name == "tub_n.sch"
+
+
+def test_every_primitive_has_a_reference_schematic():
+    for (primitive, polarity), (stem, ports) in netlist.SCHEMATICS.items():
+        assert (SCHEMATICS / f"{stem}.sch").is_file(), stem
+        assert list(ports) == PRIMITIVE_PORTS[primitive, polarity]
 
 
 # ----------------------------------------------------------------------------
@@ -162,7 +195,7 @@ def test_card_without_library_form_is_refused(case, message):
 # Substitution
 # ----------------------------------------------------------------------------
 
-MEDIUM = Size("nfet_01v8_lvt", 8.0, 0.5, 4, 1)
+MEDIUM = Size("pair", "nfet_01v8_lvt", 8.0, 0.5, 4, 1)
 
 
 def test_parameters_become_numbers():
@@ -177,7 +210,7 @@ def test_braced_parameters_become_numbers():
 
 
 def test_standard_threshold_model_replaces_lvt():
-    size = Size("nfet_01v8", 8.0, 0.5, 4, 1)
+    size = Size("pair", "nfet_01v8", 8.0, 0.5, 4, 1)
     text = netlist.cell_netlist((CASES / "pair_lvs.spice").read_text(), "pair_medium", size, "pair.sch")
     assert {model for _, _, model, _ in devices(text)} == {"sky130_fd_pr__nfet_01v8"}
 
@@ -190,7 +223,8 @@ def test_standard_threshold_model_replaces_lvt():
     ("no_length.spice",        MEDIUM,                                      "lacks the parameter l"),
     ("stray_element.spice",    MEDIUM,                                      "not a device: R1"),
     ("commented_subckt.spice", MEDIUM,                                      "only a commented one"),
-    ("pair_lvs.spice",         Size("pfet_01v8_lvt", 8.0, 0.5, 4, 1), "not a p-channel device"),
+    ("pair_lvs.spice",         Size("pair", "pfet_01v8_lvt", 8.0, 0.5, 4, 1), "not a p-channel device"),
+    ("pair_lvs.spice",         Size("guard_ring", "nfet_01v8", 8.0, 0.5, 4), "not d g s body"),
 ])
 def test_bad_netlist_is_refused(case, size, message):
     with pytest.raises(netlist.NetlistError, match=re.escape(message)):

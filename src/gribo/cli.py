@@ -7,6 +7,7 @@ from __future__ import annotations
 import sys
 
 COMMANDS = {
+    "layout":  "gribo.cells",
     "netlist": "gribo.netlist",
 }
 

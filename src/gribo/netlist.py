@@ -18,14 +18,17 @@ from .sizes import DEVICES, SizesError, number_text, read_sizes
 
 KIT            = "sky130A"
 MODEL_PREFIX   = "sky130_fd_pr__"
-PORTS          = ("inp", "inn", "outp", "outn", "source", "body")
 DEVICE_KEYS    = ("l", "w", "nf", "m")
 XSCHEM_SECONDS = 300
 
-
+# Reference schematic and port order by primitive and channel type
 SCHEMATICS = {
-    ("pair", "n"): "pair",
-    ("pair", "p"): "pair_pfet",
+    ("pair",          "n"): ("pair",       ("inp", "inn", "outp", "outn", "source", "body")),
+    ("pair",          "p"): ("pair_pfet",  ("inp", "inn", "outp", "outn", "source", "body")),
+    ("guard_ring",    "n"): ("guard",      ("d", "g", "s", "body")),
+    ("guard_ring",    "p"): ("guard_pfet", ("d", "g", "s", "body")),
+    ("isolated_well", "n"): ("tub_n",      ("d", "g", "s", "body", "tub", "sub")),
+    ("isolated_well", "p"): ("tub_p",      ("d", "g", "s", "body", "sub")),
 }
 
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
@@ -35,11 +38,17 @@ class NetlistError(Exception):
     pass
 
 
+def reference_of(cell, size):
+    """(schematic stem, ports) of the cell's primitive."""
+    key = (size.primitive, size.polarity)
+    if key not in SCHEMATICS:
+        raise NetlistError(f"no reference schematic for cell {cell} "
+                           f"({size.primitive}, {size.polarity}-channel)")
+    return SCHEMATICS[key]
+
+
 def schematic_for(cell, size, folder):
-    primitive = cell.split("_")[0]
-    if (primitive, size.polarity) not in SCHEMATICS:
-        raise NetlistError(f"no reference schematic for cell {cell} ({primitive}, {size.polarity}-channel)")
-    return Path(folder) / f"{SCHEMATICS[primitive, size.polarity]}.sch"
+    return Path(folder) / f"{reference_of(cell, size)[0]}.sch"
 
 
 # ----------------------------------------------------------------------------
@@ -159,8 +168,9 @@ def device_line(line, size):
 def cell_netlist(text, cell, size, source):
     """The subcircuit library of one cell from the schematic's netlist text."""
     name, ports = subcircuit_card(text)
-    if ports != list(PORTS):
-        raise NetlistError(f"the subcircuit {name} has the ports {' '.join(ports)}, not {' '.join(PORTS)}")
+    wanted = list(reference_of(cell, size)[1])
+    if ports != wanted:
+        raise NetlistError(f"the subcircuit {name} has the ports {' '.join(ports)}, not {' '.join(wanted)}")
 
     devices, inside = [], False
     for line in (line.strip() for line in joined_lines(text)):
@@ -182,7 +192,7 @@ def cell_netlist(text, cell, size, source):
 
     summary = f"W={number_text(size.w)} L={number_text(size.l)} nf={size.nf} mult={size.mult}"
     return "\n".join([f"* {cell} : {size.device} {name} from {source}, {summary}",
-                      f".subckt {cell} {' '.join(PORTS)}",
+                      f".subckt {cell} {' '.join(wanted)}",
                       *devices,
                       ".ends",
                       ""])

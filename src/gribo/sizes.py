@@ -8,8 +8,7 @@ import re
 import tomllib
 from pathlib import Path
 
-REQUIRED_KEYS = ("device", "w", "l", "nf", "rows")
-NAME          = re.compile(r"[A-Za-z_]\w*")
+NAME = re.compile(r"[A-Za-z_]\w*")
 
 DEVICES = {
     "nfet_01v8":     "n",
@@ -18,6 +17,15 @@ DEVICES = {
     "pfet_01v8_lvt": "p",
 }
 
+# Keys of each primitive, besides "primitive" itself
+KEYS = {
+    "pair":          ("device", "w", "l", "nf", "rows"),
+    "guard_ring":    ("device", "w", "l", "nf"),
+    "isolated_well": ("device", "w", "l", "nf", "kind"),
+}
+
+WELL_KINDS = ("n", "p")
+
 
 class SizesError(ValueError):
     pass
@@ -25,12 +33,16 @@ class SizesError(ValueError):
 
 @dataclasses.dataclass(frozen=True)
 class Size:
-    device: str
-    w:      float
-    l:      float
-    nf:     int
-    rows:   int
-    mult:   int = 1
+    primitive: str
+    device:    str
+    w:         float
+    l:         float
+    nf:        int
+    rows:      int = 1
+    kind:      str = ""
+
+    # Every primitive draws one instance of each device, so the netlists carry m=1
+    mult = 1
 
     @property
     def polarity(self):
@@ -67,8 +79,18 @@ def cell_size(path, cell, entry):
         raise SizesError(f"the sizes file {path} is garbled: {cell} is not a table")
     if not NAME.fullmatch(cell):
         raise SizesError(f"{where}: the name can't be a subcircuit name")
-    if missing := [key for key in REQUIRED_KEYS if key not in entry]:
+
+    # primitive and its keys
+    if "primitive" not in entry:
+        raise SizesError(f"{where}: missing key primitive (one of {', '.join(KEYS)})")
+    primitive = entry["primitive"]
+    if not isinstance(primitive, str) or primitive not in KEYS:
+        raise SizesError(f"{where}: unknown primitive {primitive!r} (known: {', '.join(KEYS)})")
+    keys = KEYS[primitive]
+    if missing := [key for key in keys if key not in entry]:
         raise SizesError(f"{where}: missing key {', '.join(missing)}")
+    if stray := [key for key in entry if key != "primitive" and key not in keys]:
+        raise SizesError(f"{where}: key {', '.join(stray)} does not belong to a {primitive}")
 
     device = entry["device"]
     if not isinstance(device, str) or device not in DEVICES:
@@ -86,5 +108,14 @@ def cell_size(path, cell, entry):
             raise SizesError(f"{where}: {key} = {value!r} is not a positive whole number")
         return value
 
-    mult = count("mult") if "mult" in entry else 1
-    return Size(device, length("w"), length("l"), count("nf"), count("rows"), mult)
+    kind = ""
+    if "kind" in keys:
+        kind = entry["kind"]
+        if kind not in WELL_KINDS:
+            raise SizesError(f"{where}: kind = {kind!r} is neither 'n' nor 'p'")
+        if DEVICES[device] != kind:
+            raise SizesError(f"{where}: kind {kind} holds {kind}-channel devices, "
+                             f"and {device} is {DEVICES[device]}-channel")
+
+    rows = count("rows") if "rows" in keys else 1
+    return Size(primitive, device, length("w"), length("l"), count("nf"), rows, kind)

@@ -1,9 +1,11 @@
 [pair_small]
-device  = "nfet_01v8_lvt"
-w       = 4.0
-l       = 0.5
-nf      = 4
-rows    = 1
+primitive = "pair"
+device    = "nfet_01v8_lvt"
+w         = 4.0
+l         = 0.5
+nf        = 4
+rows      = 1
 
 [pair_medium
-device  = "nfet_01v8_lvt"
+primitive = "pair"
+device    = "nfet_01v8_lvt"

@@ -1,5 +1,6 @@
 [pair_small]
-device  = "nfet_01v8_lvt"
-w       = 4.0
-l       = 0.5
-rows    = 1
+primitive = "pair"
+device    = "nfet_01v8_lvt"
+w         = 4.0
+l         = 0.5
+rows      = 1

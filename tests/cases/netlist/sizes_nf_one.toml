@@ -1,6 +1,7 @@
 [pair_small]
-device  = "nfet_01v8_lvt"
-w       = 4.0
-l       = 0.5
-nf      = 1
-rows    = 1
+primitive = "pair"
+device    = "nfet_01v8_lvt"
+w         = 4.0
+l         = 0.5
+nf        = 1
+rows      = 1

@@ -1,6 +1,7 @@
 [pair_small]
-device  = "nfet_01v8_lvt"
-w       = 0.0
-l       = 0.5
-nf      = 4
-rows    = 1
+primitive = "pair"
+device    = "nfet_01v8_lvt"
+w         = 0.0
+l         = 0.5
+nf        = 4
+rows      = 1
