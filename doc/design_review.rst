@@ -1,0 +1,233 @@
+=========================
+Gribo Design Review Table
+=========================
+
+1 Findings
+==========
+
+The plan was reviewed in three rounds, which raised 21 findings (Gribo Design Review, sections 2, 3 and 4). Each finding is listed below with the case in which the plan fails, the fix or the reason for none, and the test or run in the project that covers it. A finding whose part is not built names the rows of ``signoff/pending`` that stand for it, and it is not covered until that part lands and those rows are cleared.
+
+A finding is graded high when the circuit as planned would fail a binding row or sign-off could pass a block that fails its specification, medium when a check or a planted fault would reject correct work or judge nothing, or when the circuit loses margin without failing a row, and low when only an estimate, a stretch row or the schedule is affected.
+
+1.1 First review
+----------------
+
+The findings of the first review are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 24 7 20 27
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R1
+     - The p-channel cascodes of the auxiliary amplifiers are off in pfet_01v8.
+     - With its gate at 0.9 V, M13 needs its source near 2.0 V. A pfet_01v8 9/0.5 at 0.8 V source-gate conducts 59 nA at tt and 0.8 nA at ss -40 C, so the boost is absent and the gain row fails.
+     - high
+     - M12 in nfet_01v8_lvt, M13 and the p input pair in pfet_01v8_lvt. Every primitive accepts pfet_01v8_lvt, and ``IsolatedWell`` holds it in its own n-well.
+     - Covered for the primitives. pfet_01v8_lvt is a library device with its own 0.35 um length limit (``tests/test_devices.py``), and ``pair_pfet_medium`` is drawn in it and passes DRC, LVS, extraction and ``pair_systematic_offset`` in ``make test``. Not covered yet for the OTA and the well, whose parts are not built (``gribo:design:ota_sizing``, ``ota:spec:dc_gain``, ``gribo:cells:isolated_well``). The ``op`` bench will print ``headroom_mv`` at ss -40 C and ff 125 C.
+   * - R2
+     - The auxiliary offset leaks into the input offset.
+     - An auxiliary offset of about 5 mV sigma appears as about 22 mV at node X (gmbs/gm of 0.23). With M1 at 100 mV drain-source, its output conductance turns this into about 8 mV of input 3 sigma at 27 C, over the limit of ``input_offset``.
+     - high
+     - The offset budget counts the auxiliary path and holds its term under 0.5 mV. M1 and M4 are kept 150 mV above saturation.
+     - Not covered yet. The sizing test that prints each offset term and the ``input_offset`` row over 40 samples wait for the OTA (``gribo:design:ota_sizing``, ``ota:spec:input_offset``, ``ota:spec:input_offset/schematic``).
+   * - R3
+     - The quarter-width boost fault may not fail the gain row.
+     - If the replicas are cut as well, the boost gmbs falls from 24.4 to 15.5 uS (about 4 dB), and a design with more gain margin still meets the gain row.
+     - medium
+     - Only the boost devices' own key is patched. The effect is predicted by hand and simulated on the patched schematic at all nine points, and a second failing row gets its own entry.
+     - Not covered yet (``ota:faults:boost_quarter_width``). The hand prediction and the patched run will be entered in this table when the OTA exists, and a miss stays listed.
+   * - R4
+     - The checker rejects correct cells.
+     - Cascode-mirror drains and OTA folding nodes are unlabelled internal nets. Dummies that share a diffusion are neither dummies nor members of a group.
+     - medium
+     - A groups file lists internal nets under plain labels, names the dummies' net and names each ring with the groups it encloses.
+     - The pair generator writes ``build/tcl/CELL.groups.json`` naming the groups by drain net, the dummies' net (``source``) and the ring with the groups it encloses (``tests/test_tcl.py``). The checker is not built, so the run of clean cells through it is not covered yet (``gribo:check:matched_groups``).
+   * - R5
+     - Moving one finger in the GDS breaks the device or changes nothing.
+     - A 1 um move lands poly on a contact. Moving a device cell under fixed routing keeps its connectivity.
+     - medium
+     - The off-centroid copy is an ABAB patch to the pair generator, rebuilt.
+     - Not covered yet, because the checker that the ``[[fault]]`` entry quotes is not built (``gribo:faults:off_centroid``).
+   * - R6
+     - The ring fault on a ``GuardRing`` cell is judged by nothing, and a ring cell without a device fails LVS.
+     - ``GuardRing`` cells held no device and no group.
+     - medium
+     - Each ``GuardRing`` cell encloses one transistor. The ring fault damages the built ``pair_medium`` GDS.
+     - Not covered yet, because neither the checker nor the ``GuardRing`` cells are built (``gribo:faults:open_ring``, ``gribo:cells:guard_ring``).
+   * - R7
+     - LVS references from xschem carry no ``.subckt`` card and the wrong width.
+     - xschem writes the top level as a comment. W in the symbol is the total over nf, while Magic's ``w`` is one finger.
+     - medium
+     - The top level is netlisted as a subcircuit renamed for each size. ``devices.py`` passes W/nf and refuses off-grid fingers.
+     - Covered for the pair by ``tests/test_netlist.py`` (a real card named after each size, sizes as numbers), ``tests/test_devices.py`` (W/nf, off-grid and undersized fingers refused), ``tests/test_widths.py`` (drawn widths of every size against its netlist) and ``lvs`` passing on the four pair cells in ``make test``.
+   * - R8
+     - The forward-bias row can pass on a bad script.
+     - A script that parses no devices prints 0. Swapped source and drain read -100 mV for a +100 mV boost bias, and a pfet sign error hides 350 mV.
+     - high
+     - Both diffusion terminals are judged, and the boost devices are found by their body net. The script fails on no devices or a wrong count.
+     - Not covered yet (``gribo:bench:op_junction_script``, ``ota:spec:junction_forward_bias``). The script's tests (nfet +350 mV, pfet +350 mV, swapped terminals, reverse bias, garbled netlist) and one comparison with ``@m...[vbs]`` come with the ``op`` bench.
+   * - R9
+     - Rail-to-rail input is never exercised.
+     - Every row runs at vcm, and ``icmr`` and ``settle`` had no row, so signoff never runs them and a dead p pair passes.
+     - high
+     - Binding rows ``input_range_low`` and ``input_range_high`` and the stretch row ``settling_time`` are added. The halved input device of the fault is in the n pair.
+     - Not covered yet (``ota:spec:input_range_low``, ``ota:spec:input_range_high`` and their ``/schematic`` rows, ``ota:faults:input_half_width``, ``gribo:stretch:settling_time``). The offset fault is predicted by hand as about 23 mV times the n pair's share of Gm.
+   * - R10
+     - Stretch rows in the pending list fail CI, and no release could be cut.
+     - A stretch row yields no item, so signoff reports that nothing fails under the pending row. OTA rows block release 0.1.
+     - medium
+     - The pending list holds binding rows, views, cells and faults, and ``gribo:stretch:`` rows only while their bench is missing. A release scope is completed by ``signoff run --release`` on its configurations, and a tag waits for an empty list.
+     - Covered for the list. ``signoff/pending`` holds only such rows, and ``make test`` prints it and ends ``SIGNOFF OPEN`` with a failing item under each of its three ``primitives`` rows. The ``--release`` run of release 0.1 waits until its scope has no pending row.
+   * - R11
+     - The 1.2 V table is out of reach for this topology.
+     - 2 V_T + 4 V_DS,sat is 1.33 V at tt and 1.65 V at ss -40 C, so at 1.2 V neither input pair conducts.
+     - low
+     - None in this topology. The 1.2 V rows stay stretch rows and are printed, a bulk-driven 1.2 V variant is later work, and ss -40 C at 1.2 V joins the crossing run.
+     - Not covered yet (``gribo:runs:crossings``, ``gribo:stretch:dc_gain_1v2`` and the eight other ``_1v2`` rows).
+   * - R12
+     - CI time was underestimated.
+     - An operating point of a 400-transistor netlist with mismatch costs about 1.7 s, so the ``ota`` configuration needs about 35 to 40 minutes of processor time.
+     - low
+     - The budget was corrected to about 25 minutes of wall time on 2 cores.
+     - Covered from release 0.1 on by the CI wall time of section 3, recorded at each landing.
+
+1.2 Second review
+-----------------
+
+The three cases of the second review are listed in the following table. Section 2 gives the run or arithmetic that confirmed each of them and the rule that binds its part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 24 7 20 27
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R13
+     - Internal loops can oscillate while every binding row passes.
+     - A boost loop with right-half-plane poles near 200 MHz at ff -40 C leaves the DC and AC rows intact and ``pm_deg`` above 55. Only the stretch ``settle`` bench runs a transient.
+     - high
+     - Every boost and replica loop is probed (section 2.1). ``settle`` prints the ringing.
+     - Not covered yet (``gribo:bench:internal_loops``). A planted unstable boost loop on the schematic must fail the ``loop`` bench.
+   * - R14
+     - M1 cannot hold both the 100 mV body bias and its saturation margin.
+     - M1 is in triode at 100 mV drain-source at 27 C and 125 C, and with its margin node X forward-biases M11n past the junction limit (section 2.2).
+     - high
+     - The boost sources are lifted by a replica-tracked MOS drop, and the gates of M12 and M13 move with it (section 2.2).
+     - The case is confirmed by the run of section 2.2. The fix is not covered yet (``gribo:design:boost_source_bias``, ``gribo:design:ota_sizing``). The sizing test and the ``op`` bench's ``headroom_mv`` and ``vbs_forward_mv`` at nine points come with the OTA.
+   * - R15
+     - The input-range bench passes a dead zone inside the range.
+     - A gain of 62 dB at 0.3 V, 50 dB at 1.0 V and 62 dB at 1.5 V prints 0.3 V and 1.5 V, and both rows pass.
+     - high
+     - ``icmr`` sweeps outwards from vcm (section 2.3).
+     - Not covered yet (``gribo:bench:icmr_outward_sweep``). The bench script's test on a gain table with a dip inside the range comes with the bench.
+
+1.3 Review of the lifted sources
+--------------------------------
+
+The findings on the lifted boost sources of R14 are listed in the following table. The reviewer built the lifted half circuit with the kit's models at tt, ss and ff and at -40, 27 and 125 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 24 7 20 27
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R16
+     - The lift moves neither X nor Y, so the body bias is not held.
+     - With the replica cascode gate held at analog ground, X and Y are the same with and without the lift. At ff 125 C M14p is 373 mV forward, and at ss -40 C M4 has 13 mV of margin and M14p is in triode.
+     - high
+     - The replica loop compares the replica's X with the lift node plus 100 mV and sets V_Nrepl (V_Prepl).
+     - Not covered yet (``ota:spec:junction_forward_bias``, ``gribo:stretch:boost_body_bias_n``, ``gribo:stretch:boost_body_bias_p``, ``gribo:design:ota_sizing``). The ``op`` bench's ``vbs_forward_mv``, ``boost_n_vbs_mv`` and ``boost_p_vsb_mv`` and the sizing margins at nine points come with the OTA.
+   * - R17
+     - The top of the swing is cut at ff 125 C.
+     - Y at 1.28 V and M3's V_DS,sat of 0.18 V put M3 in triode above 1.09 V, with 5.6 dB of gain lost at 1.0 Vpp.
+     - high
+     - Y is held at vdd minus the lift minus 100 mV by the loop of R16.
+     - Not covered yet (``ota:spec:output_swing``, ``ota:spec:output_swing/schematic``).
+   * - R18
+     - The lift drifts with temperature, and a fixed gate shift of M12 does not follow it.
+     - A triode drop goes from 90 mV (ff -40 C) to 242 mV (ss 125 C), and M11n's margin falls to -91 mV at ss 125 C.
+     - high
+     - The gates of M12 and M13 are taken from the lift node plus a replica V_GS, and the margins are checked at all nine points.
+     - Not covered yet (``gribo:design:boost_source_bias``, ``gribo:design:ota_sizing``). The sizing test at nine points and the ``op`` bench's ``headroom_mv`` come with the OTA.
+   * - R19
+     - A drop for each boost device degenerates it.
+     - A (gm + gmbs) R_drop of 1.9 to 5.5 costs 4.5 to 7.8 dB of boost.
+     - medium
+     - One drop is shared by the two halves of each side, a virtual ground for the differential body signal. The gain expression gains a degeneration term for the common-mode path.
+     - Not covered yet (``gribo:study:gain_expression``). The gain expression must agree with simulation at tt within its stated tolerance.
+   * - R20
+     - The plan's own numbers break its 150 mV margin rule at 125 C.
+     - X near 250 mV against 157 mV of V_DS,sat leaves 93 mV.
+     - medium
+     - X is set to at least about 310 mV when hot, and the low end of the swing is checked again.
+     - Not covered yet (``gribo:design:ota_sizing``, ``ota:spec:output_swing``).
+   * - R21
+     - One loop goes unprobed.
+     - Each replica holds a boost loop nested in its own loop, so there are ten loops, not eight.
+     - high
+     - Every probe point is named, and the ``loop`` bench fails when fewer are probed.
+     - Not covered yet (``gribo:bench:internal_loops``). The count check goes into the ``loop`` bench's tests.
+
+2 Second review cases
+=====================
+
+The three cases of the second review (R13 to R15) were raised against the plan from reading alone. Each was checked with the shortest run that shows it, or by arithmetic where the part is not built. The rules below bind the parts when they are built, and each case has its own row in ``signoff/pending`` until then.
+
+2.1 Internal loops can oscillate while every binding row passes
+---------------------------------------------------------------
+
+As first planned, the ``loop`` bench probed only the outer differential loop and the common-mode loop. A boost loop (auxiliary amplifier, cascode, node X back to the body) or a replica loop with right-half-plane poles would leave the DC and AC rows unaffected, and only the stretch ``settle`` bench runs a transient. The case holds for the plan. No OTA exists yet, so nothing was simulated.
+
+Rule for the ``loop`` bench: every boost loop and replica loop (ten in all, R21) is broken by a probe at all nine points. The bench fails when any of them has less than 45 degrees of phase margin, no crossing or a right-half-plane pole, and when fewer loops are probed. Pending row ``gribo:bench:internal_loops``.
+
+2.2 M1 cannot hold both the body bias and its saturation margin
+---------------------------------------------------------------
+
+The body of M11n is node X, the drain of M1. With M11n's source on the rail, the replica's 100 mV body bias sets M1's drain-source voltage to 100 mV, while the offset budget keeps M1 150 mV above saturation. The run ``ngspice -b benches/review/m1_saturation.sp`` (nfet_01v8, W/L = 20/1, 40 uA, tt) gives the saturation voltages in the following table.
+
++-------------+---------+----------+---------------------+
+| Temperature | V_GS    | V_DS,sat | X for 150 mV margin |
++=============+=========+==========+=====================+
+| -40 C       | 0.731 V | 99 mV    | 249 mV              |
++-------------+---------+----------+---------------------+
+| 27 C        | 0.699 V | 124 mV   | 274 mV              |
++-------------+---------+----------+---------------------+
+| 125 C       | 0.659 V | 157 mV   | 307 mV              |
++-------------+---------+----------+---------------------+
+
+At 100 mV M1 is in triode at 27 C and 125 C, and at the margin node X would forward-bias M11n by up to 307 mV, over the 300 mV limit of ``junction_forward_bias``. The case holds.
+
+Rule for the OTA sizing: the sources of M11n and M14p are lifted off their rails by a replica-tracked drop of about 150 mV, shared by the two halves of each side (R19). The replica loop holds X at the lift node plus 100 mV (R16), the gates of M12 and M13 follow the lift node plus a replica V_GS (R18), and X stays at about 310 mV or more when hot (R20). The sizing test prints the drain-source voltage, saturation voltage and body-source bias of M1, M4, M11n and M14p at all nine points. Pending row ``gribo:design:boost_source_bias``.
+
+2.3 The input-range bench passes a dead zone inside the range
+-------------------------------------------------------------
+
+``icmr`` prints the lowest and highest common modes at which the gain is 60 dB, but nothing requires 60 dB between them. A gap near the hand-over of the two pairs (about 1.0 V at ss -40 C) would pass both rows. The case holds for the plan. No OTA exists yet, so nothing was simulated.
+
+Rule for the ``icmr`` bench: the sweep starts at vcm and steps outwards each way in steps of at most 50 mV, stops at the first point under 60 dB and prints the last passing value. The bench fails when the gain at vcm itself is under 60 dB. Its script is tested on a gain table with a dip inside the range, which must narrow the printed range. Pending row ``gribo:bench:icmr_outward_sweep``.
+
+3 CI wall time
+==============
+
+The wall time of ``.ci/run`` at each landing is recorded in the following table.
+
++-----------------------------------+----------------------------------------------------------------------+------------------------------------------------------+---------+
+| Landing                           | Content                                                              | Wall time                                            | Cores   |
++===================================+======================================================================+======================================================+=========+
+| release 0.1, common-centroid pair | pair cells through DRC, LVS, extraction and the pair row, unit tests | 55 s (8 cores), 63 s (2 cores by ``taskset -c 0,1``) | 8 and 2 |
++-----------------------------------+----------------------------------------------------------------------+------------------------------------------------------+---------+

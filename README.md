@@ -49,5 +49,5 @@ The repository is laid out as follows.
 | `xschem/primitives/` | reference cells of the primitives |
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | configurations, locked limits and the pending list |
-| `docs/` | datasheets and the review table |
+| `doc/` | datasheets and the review table, in reStructuredText |
 | `tests/` | unit tests, with `cases/` (inputs written here) and `fixtures/` (files from elsewhere) |
