@@ -8,33 +8,18 @@ import json
 from dataclasses import dataclass, field
 
 from ..devices import DeviceGeometry, Transistor, DeviceError
-from ..geometry import Rect, bounding, centred
-from ..rules import VIA1_AREA_LONG, VIA1_AREA_SHORT, VIA2_AREA_SHORT
+from ..geometry import Rect
 from ..tcl import TclWriter
 from .ring import Ring, draw_ring, ring_around
+from .row import Island, Row, Rows
 
-# ----------------------------------------------------------------------------
-# Placement constants (nm)
-# ----------------------------------------------------------------------------
-
-RAIL_WIDTH    = 300
-RAIL_SPACE    = 200
-RAIL_GAP      = 250
-RAIL_MARGIN   = 400
-STUB_WIDTH    = VIA1_AREA_SHORT
-MODULE_GAP    = 600
-STRAP_WIDTH   = 400
-STRAP_SPACE   = 400
-STRAP_GAP     = 500
-STRAP_END     = 100
-RING_CLEAR    = 400
-ISLAND_GAP    = 400
+RING_CLEAR = 400
 
 # Ports in the order of the reference cell
 PORTS = ("inp", "inn", "outp", "outn", "source", "body")
 
-GATE_NET  = {"A": "inp", "B": "inn"}
-DRAIN_NET = {"A": "outp", "B": "outn"}
+GATE_NET   = {"A": "inp", "B": "inn"}
+DRAIN_NET  = {"A": "outp", "B": "outn"}
 SD_RAILS   = ("source", "outp", "outn")
 GATE_RAILS = ("inp", "inn")
 
@@ -89,133 +74,39 @@ class CommonCentroidPair:
         return [DRAIN_NET[device] if stripe % 2 == 0 else "source"
                 for stripe in range(self.unit + 1)]
 
+    def rows_plan(self) -> Rows:
+        rows = []
+        for row in range(self.rows):
+            units = [Island(tuple(self.unit_nets(device)), GATE_NET[device])
+                     for device in self.order(row)]
+            islands = [Island.dummy("source")] + units + [Island.dummy("source")]
+            rows.append(Row(self.transistor, islands, SD_RAILS, GATE_RAILS))
+        return Rows(rows)
+
     def devices(self) -> dict[str, tuple[str, dict[str, str], int]]:
         """Generated cells this primitive places: name, kit device, parameters, fingers."""
-        return {
-            "unit":  (self.transistor.device, self.transistor.generator_params(self.unit),
-                      self.unit),
-            "dummy": (self.transistor.device, self.transistor.generator_params(1), 1),
-        }
+        return self.rows_plan().devices()
 
     # ------------------------------------------------------------------------
     # Drawing
     # ------------------------------------------------------------------------
 
     def layout(self, geometries: dict[str, DeviceGeometry]) -> Layout:
-        for name, (_, _, fingers) in self.devices().items():
-            if name not in geometries:
-                raise DeviceError(f"no device geometry for {name}")
-            if len(geometries[name].stripes) != fingers + 1:
-                raise DeviceError(
-                    f"{name} geometry has {len(geometries[name].stripes)} stripes, "
-                    f"{fingers + 1} expected")
         tcl = TclWriter(self.cell)
         out = Layout(self.cell, tcl)
-        drawn: list[Rect] = []
-
-        # islands of one row, diffusion bottoms aligned on y = 0
-        placed = []
-        cursor = 0
-        for index, island in enumerate(self.islands(0)):
-            geometry = geometries["dummy" if island == "D" else "unit"]
-            x = cursor - geometry.diffusion.x0
-            y = -geometry.diffusion.y0
-            placed.append((island, geometry, x, y))
-            cursor = x + geometry.diffusion.x1 + ISLAND_GAP
-        stripe_bottom = min(stripe.y0 + y for _, geometry, _, y in placed
-                            for stripe in geometry.stripes)
-        gate_top = max(gate.y1 + y for _, geometry, _, y in placed for gate in geometry.gates)
-        first = placed[0][1].stripes[0].x0 + placed[0][2]
-        last = placed[-1][1].stripes[-1].x1 + placed[-1][2]
-
-        # rails about the row
-        pitch = RAIL_WIDTH + RAIL_SPACE
-        sd_rail_y = {net: stripe_bottom - RAIL_GAP - k * pitch - RAIL_WIDTH
-                     for k, net in enumerate(SD_RAILS)}
-        gate_rail_y = {net: gate_top + RAIL_GAP + k * pitch
-                       for k, net in enumerate(GATE_RAILS)}
-        bottom = min(sd_rail_y.values())
-        top = max(gate_rail_y.values()) + RAIL_WIDTH
-        step = top - bottom + MODULE_GAP
-
-        left = first - RAIL_MARGIN
-        right = last + RAIL_MARGIN
-        nets = SD_RAILS + GATE_RAILS
-        strap_pitch = STRAP_WIDTH + STRAP_SPACE
-        if self.rows > 1:
-            left -= STRAP_GAP + len(nets) * strap_pitch
-            right += STRAP_GAP + len(nets) * strap_pitch
-
-        for name, (device, params, _) in self.devices().items():
-            tcl.gencell(name, device, params)
-        rails: dict[str, list[Rect]] = {net: [] for net in nets}
-
-        for row in range(self.rows):
-            origin = row * step
-            for net, y in list(sd_rail_y.items()) + list(gate_rail_y.items()):
-                rail = Rect(left, origin + y, right, origin + y + RAIL_WIDTH)
-                rails[net].append(rail)
-                tcl.paint("metal2", rail)
-
-            for index, (island, geometry, x, y) in enumerate(placed):
-                device = self.islands(row)[index]
-                dy = origin + y
-                tcl.place("dummy" if device == "D" else "unit", f"row{row}_{index}", x, dy)
-                drawn.append(geometry.bbox.moved(x, dy))
-                stripes = [stripe.moved(x, dy) for stripe in geometry.stripes]
-                gates = [gate.moved(x, dy) for gate in geometry.gates]
-                nets_here = (["source"] * len(stripes) if device == "D"
-                             else self.unit_nets(device))
-
-                # sources and drains down to their rails
-                for stripe, net in zip(stripes, nets_here):
-                    rail = rails[net][row]
-                    tcl.paint("metal1", Rect(stripe.x0, rail.y0, stripe.x1, stripe.y0 + 5))
-                    self._via1(tcl, stripe.cx2 // 2, rail)
-
-                # a dummy's gate joins its outer stripe, away from the units
-                if device == "D":
-                    outer = stripes[0] if index == 0 else stripes[-1]
-                    gate = gates[0]
-                    tcl.paint("metal1", Rect(outer.x0, outer.y1 - 5, outer.x1, gate.y1))
-                    tcl.paint("metal1", Rect(min(outer.x0, gate.x0), gate.y0,
-                                             max(outer.x1, gate.x1), gate.y1))
-                    continue
-
-                # gates up to their rails
-                rail = rails[GATE_NET[device]][row]
-                for gate in gates:
-                    cx = gate.cx2 // 2
-                    tcl.paint("metal1", Rect(cx - STUB_WIDTH // 2, gate.y0,
-                                             cx + STUB_WIDTH // 2, rail.y1))
-                    self._via1(tcl, cx, rail)
-
-        # straps joining the rows' rails
-        if self.rows > 1:
-            for k, net in enumerate(nets):
-                for side in (-1, 1):
-                    edge = left if side < 0 else right
-                    cx = edge - side * (RAIL_MARGIN // 2 + k * strap_pitch + STRAP_WIDTH // 2)
-                    low, high = rails[net][0], rails[net][-1]
-                    tcl.paint("metal3", Rect(cx - STRAP_WIDTH // 2, low.y0 - STRAP_END,
-                                             cx + STRAP_WIDTH // 2, high.y1 + STRAP_END))
-                    for rail in rails[net]:
-                        tcl.paint("via2", centred(cx, rail.cy2 // 2, VIA2_AREA_SHORT,
-                                                  VIA2_AREA_SHORT))
-
-        drawn += [rail for net in nets for rail in rails[net]]
-        content = bounding(drawn)
+        drawing = self.rows_plan().draw(tcl, geometries)
 
         # guard ring, with its own well around p-channel devices
-        ring = ring_around(content.grown(RING_CLEAR), "n" if self.transistor.is_pfet else "p")
+        ring = ring_around(drawing.content.grown(RING_CLEAR),
+                           "n" if self.transistor.is_pfet else "p")
         if self.transistor.is_pfet:
             tcl.paint("nwell", ring.well)
         draw_ring(tcl, ring)
         out.bbox = ring.well if self.transistor.is_pfet else ring.outer
 
         # ports on metal in the top cell
-        for net in nets:
-            out.ports.append((net, "metal2", rails[net][0]))
+        for net, rect in drawing.port_rects().items():
+            out.ports.append((net, "metal2", rect))
         out.ports.append(("body", "metal1", ring.port_rect))
         out.ports.sort(key=lambda port: PORTS.index(port[0]))
         for name, layer, rect in out.ports:
@@ -223,10 +114,6 @@ class CommonCentroidPair:
 
         out.groups = self.groups(ring)
         return out
-
-    def _via1(self, tcl: TclWriter, cx: int, rail: Rect) -> None:
-        # long sides across the rail, so that both metals overlap the cut by 85 nm
-        tcl.paint("via1", centred(cx, rail.cy2 // 2, VIA1_AREA_SHORT, VIA1_AREA_LONG))
 
     def groups(self, ring: Ring) -> dict:
         return {
