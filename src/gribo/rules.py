@@ -34,6 +34,13 @@ DIFF_TAP_SPACE    = 270
 NWELL_ENCLOSE_TAP = 180
 NWELL_ENCLOSE_DIFF = 180
 LICON_SIZE        = 170
+PTAP_NWELL_SPACE  = 130    # diff/tap.11
+LATCHUP_REACH     = 15000  # LU.2, LU.2.1, LU.3 (tap contact to diffusion)
+
+# Deep n-well
+DNWELL_WIDTH      = 3000   # dnwell.2 in Magic, dnwell.1 in KLayout
+NWELL_OVER_DNWELL = 400    # nwell.5a (n-well beyond the deep n-well edge)
+DNWELL_OVER_NWELL = 1030   # nwell.5a, nwell.6 (n-well inside the deep n-well edge)
 
 # Via areas as Magic draws them (metal borders included)
 VIA1_AREA_SHORT   = VIA1_CUT + 2 * VIA1_BORDER

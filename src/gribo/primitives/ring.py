@@ -46,6 +46,15 @@ class Ring:
     def well(self) -> Rect:
         return self.outer.grown(NWELL_ENCLOSE_TAP + 20)
 
+    def reach(self, rect: Rect) -> int:
+        """Largest distance from a point of rect, inside the ring, to the nearest contact row."""
+        edge = (TAP_WIDTH - LICON_SIZE) // 2 + LICON_SIZE
+        left, right = self.outer.x0 + edge, self.outer.x1 - edge
+        bottom, top = self.outer.y0 + edge, self.outer.y1 - edge
+        x = min(max((left + right) // 2, rect.x0), rect.x1)
+        y = min(max((bottom + top) // 2, rect.y0), rect.y1)
+        return min(x - left, right - x, y - bottom, top - y)
+
 
 def ring_around(inner: Rect, kind: str) -> Ring:
     if kind not in LAYERS:

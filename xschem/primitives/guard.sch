@@ -1,0 +1,29 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Guard ring cell, n-channel. The ring is the body port.} -140 -220 0 0 0.3 0.3 {}
+N -100 0 -20 0 {lab=g}
+N 20 -100 20 -30 {lab=d}
+N 20 30 20 100 {lab=s}
+N 20 0 100 0 {lab=body}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
+W=W
+L=L
+nf=nf
+mult=mult
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {iopin.sym} 20 -100 0 0 {name=p1 lab=d}
+C {ipin.sym} -100 0 0 0 {name=p2 lab=g}
+C {iopin.sym} 20 100 0 0 {name=p3 lab=s}
+C {iopin.sym} 100 0 0 1 {name=p4 lab=body}
