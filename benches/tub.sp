@@ -2,17 +2,18 @@
 * ----------------------------------------------------------------------------
 * tub.sp : gmb/gm of every isolated-well cell at forced current
 * ----------------------------------------------------------------------------
-* Each cell is placed twice, once driven at the gate and once at the body, with
-* its drain held by an ammeter. An ideal loop sets the gate until the drain
-* current equals iset. It reaches the gate through lopen and the AC drive
-* through cshort, so the loop is open at the measurement frequency and every
-* corner sits at the same current. Figures print in the order n small, medium,
-* large, p small, medium, large.
+* Each cell is placed twice, once driven at the gate and once at the body,
+* with its drain held by an ammeter. An ideal loop moves the gate until the
+* drain current equals iset. It reaches the gate through lopen and the AC drive
+* through cshort, so the loop is open at 1 kHz and every corner sits at the
+* same current. Figures print in the order n small, medium, large, p small,
+* medium, large.
 
 * The boost device carries the whole branch of its auxiliary amplifier, and
 * four amplifiers share 24 uA, so every size runs at that 6 uA share.
 .param iset   = 6u
 
+* Lifted source and forward body bias
 .param lift   = 0.15
 .param vbs    = 0.1
 .param vsn    = {lift}
@@ -20,6 +21,8 @@
 .param vsp    = {vdd - lift}
 .param vbp    = {vdd - lift - vbs}
 .param vdrain = {vdd/2}
+
+* Forcing loop
 .param vgn    = {lift + 0.5}
 .param vgp    = {vdd - lift - 0.5}
 .param gain   = 1e9
@@ -144,8 +147,8 @@ Cb_pl    gb_pl    0        {cshort}
 * ----------------------------------------------------------------------------
 * Small-signal run and figures
 * ----------------------------------------------------------------------------
-* Both responses share the sign of the drain current, so a swapped gate and
-* body gives a ratio near 4 and a wrong well polarity a negative one.
+* The ratio keeps its sign, so a body that works against the gate reads
+* negative and fails the row.
 
 .control
 set num_threads = 1
