@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# benchrun.py : runs the pair bench on reference netlists
+# benchrun.py : runs the primitive benches on reference netlists
 # ----------------------------------------------------------------------------
 
 import math
@@ -16,6 +16,7 @@ from pathlib import Path
 ROOT    = Path(__file__).resolve().parent.parent
 DECK    = ROOT / "benches" / "pair.sp"
 RUNS    = ROOT / "build" / "tests" / "pair_bench"
+SIMS    = ROOT / "build" / "tests"
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 FIGURE  = "offset_uv"
 
@@ -24,7 +25,6 @@ CELLS = ("pair_small", "pair_medium", "pair_large", "pair_pfet_medium")
 
 SPICEINIT = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1")
 
-FIGURE_LINE = re.compile(rf"\s*{FIGURE}\b(.*)")
 VALUE       = re.compile(r"\s*=\s*(\S+)\s*")
 NUMBER      = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 FAULT       = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|no simulations run|"
@@ -40,11 +40,12 @@ class BenchError(Exception):
 # Log parsing
 # ----------------------------------------------------------------------------
 
-def parse_offsets(text):
-    """The four offsets in uV, by cell, from an ngspice log."""
+def parse_figures(text, figure, cells):
+    """The values printed as 'figure = number' in an ngspice log, one for each cell in order."""
+    line_pattern = re.compile(rf"\s*{re.escape(figure)}\b(.*)")
     values = []
     for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
+        match = line_pattern.match(line)
         if not match:
             continue
         value = VALUE.fullmatch(match[1])
@@ -55,10 +56,15 @@ def parse_offsets(text):
             raise BenchError(f"figure is not finite: {line.strip()!r}")
         values.append(number)
     if not values:
-        raise BenchError(f"no line '{FIGURE} = number' in the log")
-    if len(values) != len(CELLS):
-        raise BenchError(f"{len(values)} lines '{FIGURE} = number' in the log, not {len(CELLS)}")
-    return dict(zip(CELLS, values))
+        raise BenchError(f"no line '{figure} = number' in the log")
+    if len(values) != len(cells):
+        raise BenchError(f"{len(values)} lines '{figure} = number' in the log, not {len(cells)}")
+    return dict(zip(cells, values))
+
+
+def parse_offsets(text):
+    """The four offsets in uV, by cell, from an ngspice log."""
+    return parse_figures(text, FIGURE, CELLS)
 
 
 def log_faults(text):
@@ -122,6 +128,30 @@ def shift_holds(shift_uv, expected_uv, low=0.8, high=1.6):
 
 
 # ----------------------------------------------------------------------------
+# Agreement check
+# ----------------------------------------------------------------------------
+
+def relative_error(value, reference):
+    """|value - reference| over |reference|, which must be finite and nonzero."""
+    if reference == 0 or not math.isfinite(reference) or not math.isfinite(value):
+        raise BenchError(f"{value} can't be compared with {reference}")
+    return abs(value - reference) / abs(reference)
+
+
+def agrees(value, reference, limit=0.10):
+    return relative_error(value, reference) <= limit
+
+
+def worst_disagreement(figures, references):
+    """(cell, relative error) of the cell whose figure lies furthest from its reference."""
+    if not figures or figures.keys() != references.keys():
+        raise BenchError(f"figures of {sorted(figures)} can't be compared with references of {sorted(references)}")
+    errors = {cell: relative_error(figures[cell], references[cell]) for cell in figures}
+    cell = max(errors, key=errors.get)
+    return cell, errors[cell]
+
+
+# ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 
@@ -171,3 +201,35 @@ def run_bench(name, cells_text, **corner):
     if faults := log_faults(text):
         raise BenchError(f"ngspice reported {faults[0]!r}; see {folder / 'run.log'}")
     return parse_offsets(text), text
+
+
+def run_log(folder, bench):
+    """The one ngspice log that signoff sim left for bench under folder."""
+    logs = sorted(Path(folder).glob(f"spec/{bench}/*/run.log"))
+    if len(logs) != 1:
+        raise BenchError(f"{len(logs)} run logs of bench {bench} under {folder}, not 1")
+    return logs[0]
+
+
+def run_signoff_sim(config, bench, name, corner="tt", temp=27, defines=()):
+    """Run one bench of config on the schematics by signoff sim and return its one run log."""
+    program = shutil.which("signoff")
+    if program is None:
+        raise BenchError("signoff is not on PATH")
+
+    folder = SIMS / name
+    command = [program, "sim", str(config), bench, "--schematic", "--corner", corner,
+               "--at", f"temp={temp}", "--out", str(folder)]
+    for define in defines:
+        command += ["-D", define]
+    environment = os.environ | {"OMP_NUM_THREADS": "1"}
+    done = subprocess.run(command, cwd=ROOT, env=environment, stdin=subprocess.DEVNULL,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+    if done.returncode != 0:
+        raise BenchError(f"signoff sim exited with {done.returncode}: {done.stdout.strip()}")
+
+    log = run_log(folder, bench)
+    text = log.read_text(errors="replace")
+    if faults := log_faults(text):
+        raise BenchError(f"ngspice reported {faults[0]!r}; see {log}")
+    return text
