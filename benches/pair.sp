@@ -4,19 +4,22 @@
 * ----------------------------------------------------------------------------
 * Both drains of a pair sit at one voltage, and an ideal loop drives inp until
 * the two drain currents are equal. Figures print in the order small, medium,
-* large, pfet medium.
+* large, pfet medium, short, pfet std.
 
 .param vcm  = {vdd/2}
+.param vcmq = 0.2
 .param vdn  = 1.2
 .param vdp  = 0.6
+.param vdq  = 0.2
 .param gain = 1e7
 
 * ----------------------------------------------------------------------------
 * Supply and common mode
 * ----------------------------------------------------------------------------
 
-Vvdd  vdd  0  {vdd}
-Vcm   cm   0  {vcm}
+Vvdd  vdd  0     {vdd}
+Vcm   cm   0     {vcm}
+Vcmq  cm_q 0     {vcmq}
 
 * ----------------------------------------------------------------------------
 * pair_small
@@ -69,6 +72,34 @@ Vsb_p    outn_p ddb_p  0
 Bloop_p  inp_p  0      v = v(cm) + gain*(i(Vsa_p) - i(Vsb_p))
 
 * ----------------------------------------------------------------------------
+* pair_short
+* ----------------------------------------------------------------------------
+
+Xshort   inp_t  cm     outp_t  outn_t  src_t  0  pair_short
+Itail_t  src_t  0      20u
+Vda_t    dda_t  0      {vdn}
+Vsa_t    dda_t  outp_t 0
+Vdb_t    ddb_t  0      {vdn}
+Vsb_t    ddb_t  outn_t 0
+Bloop_t  inp_t  0      v = v(cm) + gain*(i(Vsb_t) - i(Vsa_t))
+
+* ----------------------------------------------------------------------------
+* pair_pfet_std
+* ----------------------------------------------------------------------------
+* pfet_01v8 needs 1.0 to 1.3 V of source-gate voltage over the corners, so it
+* would starve at vdd/2. Its gates sit at 0.2 V instead, which keeps its source
+* at or under 1.5 V (ss, -40 C) and leaves about 0.3 V for a tail source. The
+* drains sit at the gate voltage, so every device stays saturated by |V_th|.
+
+Xstd     inp_q  cm_q   outp_q  outn_q  src_q  vdd  pair_pfet_std
+Itail_q  vdd    src_q  40u
+Vda_q    dda_q  0      {vdq}
+Vsa_q    outp_q dda_q  0
+Vdb_q    ddb_q  0      {vdq}
+Vsb_q    outn_q ddb_q  0
+Bloop_q  inp_q  0      v = v(cm_q) + gain*(i(Vsa_q) - i(Vsb_q))
+
+* ----------------------------------------------------------------------------
 * Operating point and figures
 * ----------------------------------------------------------------------------
 
@@ -79,10 +110,14 @@ let offset_small  = 1e6*(v(inp_s) - v(cm))
 let offset_medium = 1e6*(v(inp_m) - v(cm))
 let offset_large  = 1e6*(v(inp_l) - v(cm))
 let offset_pfet   = 1e6*(v(inp_p) - v(cm))
+let offset_short  = 1e6*(v(inp_t) - v(cm))
+let offset_std    = 1e6*(v(inp_q) - v(cm_q))
 echo "offset_uv = $&offset_small"
 echo "offset_uv = $&offset_medium"
 echo "offset_uv = $&offset_large"
 echo "offset_uv = $&offset_pfet"
+echo "offset_uv = $&offset_short"
+echo "offset_uv = $&offset_std"
 .endc
 
 .end

@@ -22,10 +22,12 @@
 .param vbp    = {vdd - lift - vbs}
 .param vdrain = {vdd/2}
 
-* Forcing loop
+* Forcing loop. The drain current misses iset by (gate - vgn)/gain, under
+* 50 nA (1 % of iset) for a gate 0.5 V from its start. At a gain of 1e9 the
+* operating point of the extracted cells did not converge at tt 125 C.
 .param vgn    = {lift + 0.5}
 .param vgp    = {vdd - lift - 0.5}
-.param gain   = 1e9
+.param gain   = 1e7
 .param lopen  = 1e9
 .param cshort = 1e9
 

@@ -65,7 +65,7 @@ The findings of the first review are listed in the following table.
      - xschem writes the top level as a comment. W in the symbol is the total over nf, while Magic's ``w`` is one finger.
      - medium
      - The top level is netlisted as a subcircuit renamed for each size. ``devices.py`` passes W/nf and refuses off-grid fingers.
-     - Covered for the pair by ``tests/test_netlist.py`` (a real card named after each size, sizes as numbers), ``tests/test_devices.py`` (W/nf, off-grid and undersized fingers refused), ``tests/test_widths.py`` (drawn widths of every size against its netlist) and ``lvs`` passing on the four pair cells in ``make test``.
+     - Covered for the pair by ``tests/test_netlist.py`` (a real card named after each size, sizes as numbers), ``tests/test_devices.py`` (W/nf, off-grid and undersized fingers refused) and ``lvs``, which compares device sizes, passing on every cell of the size table in ``make test``.
    * - R8
      - The forward-bias row can pass on a bad script.
      - A script that parses no devices prints 0. Swapped source and drain read -100 mV for a +100 mV boost bias, and a pfet sign error hides 350 mV.

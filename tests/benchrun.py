@@ -21,7 +21,8 @@ LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 FIGURE  = "offset_uv"
 
 # Deck order, which is also the order of the printed figures
-CELLS = ("pair_small", "pair_medium", "pair_large", "pair_pfet_medium")
+CELLS = ("pair_small", "pair_medium", "pair_large", "pair_pfet_medium", "pair_short",
+         "pair_pfet_std")
 
 SPICEINIT = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1")
 
@@ -63,7 +64,7 @@ def parse_figures(text, figure, cells):
 
 
 def parse_offsets(text):
-    """The four offsets in uV, by cell, from an ngspice log."""
+    """The offset of every cell in uV, by cell, from an ngspice log."""
     return parse_figures(text, FIGURE, CELLS)
 
 

@@ -25,6 +25,8 @@ TAIL_AMPS = {
     "pair_medium":      40e-6,
     "pair_large":       40e-6,
     "pair_pfet_medium": 40e-6,
+    "pair_short":       20e-6,
+    "pair_pfet_std":    40e-6,
 }
 
 # A resistor in the source lead of device A lowers its gate drive by I*R, so
@@ -32,6 +34,7 @@ TAIL_AMPS = {
 SIGN = {
     "pair_small":       +1,
     "pair_pfet_medium": -1,
+    "pair_pfet_std":    -1,
 }
 
 UNTOUCHED = [cell for cell in CELLS if cell not in SIGN]
@@ -128,13 +131,15 @@ def test_shift_against_zero_expectation_fails():
 # Log parser
 # ----------------------------------------------------------------------------
 
-def test_parser_reads_four_lines_in_cell_order():
+def test_parser_reads_six_lines_in_cell_order():
     offsets = benchrun.parse_offsets((CASES / "pair_log_good.txt").read_text())
     assert offsets == {
         "pair_small":       -3.6382e-07,
         "pair_medium":      12.5,
         "pair_large":       -0.75,
         "pair_pfet_medium": 1.45517e-06,
+        "pair_short":       4.2,
+        "pair_pfet_std":    -8.25,
     }
 
 
@@ -145,6 +150,7 @@ def test_parser_reads_four_lines_in_cell_order():
     ("pair_log_nan.txt",     "garbled"),
     ("pair_log_three.txt",   "3 lines"),
     ("pair_log_five.txt",    "5 lines"),
+    ("pair_log_seven.txt",   "7 lines"),
 ])
 def test_parser_refuses(case, says):
     with pytest.raises(BenchError, match=says):

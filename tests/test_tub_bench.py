@@ -72,7 +72,8 @@ def schematic(netlists):
 def test_bench_agrees_with_operating_point(schematic, cell):
     bench, operating = figures(schematic)
     error = benchrun.relative_error(bench[cell], operating[cell])
-    assert error <= LIMIT, f"{cell}: gmb_ratio {bench[cell]} against gmbs/gm {operating[cell]} ({100*error:.1f} %)"
+    assert benchrun.agrees(bench[cell], operating[cell], LIMIT), \
+        f"{cell}: gmb_ratio {bench[cell]} against gmbs/gm {operating[cell]} ({100*error:.1f} %)"
 
 
 @pytest.mark.build
@@ -83,7 +84,7 @@ def test_device_saturated(schematic, cell):
 
 
 @pytest.mark.build
-def test_swapped_gate_and_body_fail(netlists):
+def test_swapped_gate_and_body_void_the_run(netlists):
     folder = benchrun.SIMS / "tub_swapped_netlists"
     if folder.exists():
         shutil.rmtree(folder)

@@ -11,7 +11,9 @@ from pathlib import Path
 from .build import build_cell, transistor_of
 from .devices import DeviceError
 from .magic import MagicError
+from .primitives.guard import GuardRing
 from .primitives.pair import CommonCentroidPair
+from .primitives.tub import IsolatedWell
 from .sizes import SizesError, read_sizes
 
 
@@ -21,7 +23,9 @@ class CellError(Exception):
 
 # Primitive objects by the size table's primitive key
 MAKERS = {
-    "pair": lambda cell, size: CommonCentroidPair(cell, transistor_of(size), size.rows),
+    "pair":          lambda cell, size: CommonCentroidPair(cell, transistor_of(size), size.rows),
+    "guard_ring":    lambda cell, size: GuardRing(cell, transistor_of(size)),
+    "isolated_well": lambda cell, size: IsolatedWell(cell, transistor_of(size), size.kind),
 }
 
 

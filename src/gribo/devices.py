@@ -24,6 +24,11 @@ MIN_LENGTH_NM = {
 
 MAGIC_UNIT_NM = 5
 
+# Below this length the kit's generator puts the poly contacts of a device with
+# more than one finger alternately above and below the diffusion, whatever topc
+# and botc say (min_allc in its Tcl). Such devices are drawn one finger a call.
+INTERLEAVED_CONTACT_LENGTH_NM = 260
+
 
 class DeviceError(ValueError):
     pass
@@ -84,6 +89,10 @@ class Transistor:
     @property
     def is_pfet(self) -> bool:
         return self.device.startswith("pfet")
+
+    @property
+    def short_gate(self) -> bool:
+        return self.l_nm < INTERLEAVED_CONTACT_LENGTH_NM
 
     @property
     def gate_area_um2(self) -> float:

@@ -35,7 +35,7 @@ NWELL_ENCLOSE_TAP = 180
 NWELL_ENCLOSE_DIFF = 180
 LICON_SIZE        = 170
 PTAP_NWELL_SPACE  = 130    # diff/tap.11
-LATCHUP_REACH     = 15000  # LU.2, LU.2.1, LU.3 (tap contact to diffusion)
+LATCHUP_REACH     = 15000  # LU.2, LU.2.1, LU.3 (tap contact centre to diffusion)
 
 # Deep n-well
 DNWELL_WIDTH      = 3000   # dnwell.2 in Magic, dnwell.1 in KLayout

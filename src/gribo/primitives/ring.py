@@ -47,8 +47,8 @@ class Ring:
         return self.outer.grown(NWELL_ENCLOSE_TAP + 20)
 
     def reach(self, rect: Rect) -> int:
-        """Largest distance from a point of rect, inside the ring, to the nearest contact row."""
-        edge = (TAP_WIDTH - LICON_SIZE) // 2 + LICON_SIZE
+        """Largest distance from a point of rect, inside the ring, to the nearest contact centre line."""
+        edge = TAP_WIDTH // 2
         left, right = self.outer.x0 + edge, self.outer.x1 - edge
         bottom, top = self.outer.y0 + edge, self.outer.y1 - edge
         x = min(max((left + right) // 2, rect.x0), rect.x1)

@@ -61,7 +61,12 @@ class Island:
 
 @dataclass
 class Row:
-    """Islands of one transistor side by side, rails below and above, nearest first."""
+    """Islands of one transistor side by side, rails below and above, nearest first.
+
+    A short-gate unit of several fingers is drawn as one island a finger, each
+    keeping its own stripe nets, because the generator would put some of its
+    gate contacts under the diffusion, where the source and drain straps run.
+    """
 
     transistor: Transistor
     islands: list[Island]
@@ -84,6 +89,12 @@ class Row:
         units = {island.fingers for island in self.islands if not island.is_dummy}
         if len(units) > 1:
             raise DeviceError(f"units of one row differ in fingers: {sorted(units)}")
+        self.drawn = [part for island in self.islands for part in self._split(island)]
+
+    def _split(self, island: Island) -> list[Island]:
+        if island.is_dummy or not self.transistor.short_gate:
+            return [island]
+        return [Island(island.nets[k:k + 2], island.gate) for k in range(island.fingers)]
 
     @property
     def rails(self) -> tuple[str, ...]:
@@ -98,7 +109,7 @@ class Row:
     def devices(self) -> dict[str, tuple[str, dict[str, str], int]]:
         """Generated cells of this row: name, kit device, parameters, fingers."""
         cells = {}
-        for island in sorted(self.islands, key=lambda island: island.is_dummy):
+        for island in sorted(self.drawn, key=lambda island: island.is_dummy):
             name = self.cell_of(island)
             if name not in cells:
                 cells[name] = (self.transistor.device,
@@ -111,11 +122,25 @@ class Drawing:
     """What the rows leave for the primitive: content bounds and every rail by row."""
 
     content: Rect
+    diffusion: Rect
     rails: dict[str, list[Rect]]
 
     def port_rects(self) -> dict[str, Rect]:
         """The first row's rail of every net, where its port label goes."""
         return {net: rails[0] for net, rails in self.rails.items()}
+
+
+# ----------------------------------------------------------------------------
+# Geometry checks
+# ----------------------------------------------------------------------------
+
+def check_contacts_on_top(name: str, geometry: DeviceGeometry) -> None:
+    """Refuses a device with a gate contact that is not wholly above its diffusion."""
+    for gate in geometry.gates:
+        if gate.y0 < geometry.diffusion.y1:
+            raise DeviceError(
+                f"{name} has a gate contact at y {gate.y0} nm, under the top of its "
+                f"diffusion at {geometry.diffusion.y1} nm; the straps would short it")
 
 
 # ----------------------------------------------------------------------------
@@ -173,6 +198,7 @@ class Rows:
                 raise DeviceError(
                     f"{name} geometry has {len(geometries[name].stripes)} stripes, "
                     f"{fingers + 1} expected")
+            check_contacts_on_top(name, geometries[name])
 
     def draw(self, tcl: TclWriter, geometries: dict[str, DeviceGeometry]) -> Drawing:
         self.check(geometries)
@@ -212,6 +238,8 @@ class Rows:
             right += STRAP_GAP + len(straps) * STRAP_PITCH
 
         drawn: list[Rect] = []
+        diffusions = [item.geometry.diffusion.moved(item.x, origin + item.y)
+                      for islands, origin in zip(placed, origins) for item in islands]
         rails: dict[str, list[Rect]] = {}
         for number, (row, islands, frame, origin) in enumerate(zip(self.rows, placed, frames, origins)):
             here = {}
@@ -235,12 +263,12 @@ class Rows:
                     via2_on_rail(tcl, cx, rail)
 
         drawn += [rail for net_rails in rails.values() for rail in net_rails]
-        return Drawing(bounding(drawn), rails)
+        return Drawing(bounding(drawn), bounding(diffusions), rails)
 
     def _place(self, row: Row, geometries: dict[str, DeviceGeometry]) -> list[_Placed]:
         placed = []
         cursor = 0
-        for island in row.islands:
+        for island in row.drawn:
             cell = row.cell_of(island)
             geometry = geometries[cell]
             x = cursor - geometry.diffusion.x0
@@ -286,18 +314,20 @@ class Rows:
 # ----------------------------------------------------------------------------
 
 class SingleTransistor:
-    """One transistor with stripes alternating d and s, rails s and d below and g above."""
+    """One transistor with stripes alternating s and d, rails s and d below and g above.
+
+    The outer stripes are sources, so that an even finger count leaves the drain
+    with the fewer stripes and the smaller junction capacitance.
+    """
 
     def __init__(self, transistor: Transistor) -> None:
-        nets = tuple("d" if stripe % 2 == 0 else "s" for stripe in range(transistor.nf + 1))
+        nets = tuple("s" if stripe % 2 == 0 else "d" for stripe in range(transistor.nf + 1))
         self.transistor = transistor
         self.rows = Rows([Row(transistor, [Island(nets, "g")], below=("s", "d"), above=("g",))])
 
     def devices(self) -> dict[str, tuple[str, dict[str, str], int]]:
         return self.rows.devices()
 
-    def draw(self, tcl: TclWriter, geometries: dict[str, DeviceGeometry]) -> tuple[Rect, dict[str, Rect]]:
-        """Draws the transistor and returns its content bounds and the metal 2 ports d, g and s."""
-        drawing = self.rows.draw(tcl, geometries)
-        ports = drawing.port_rects()
-        return drawing.content, {net: ports[net] for net in ("d", "g", "s")}
+    def draw(self, tcl: TclWriter, geometries: dict[str, DeviceGeometry]) -> Drawing:
+        """Draws the transistor; the first rail of d, g and s is its port."""
+        return self.rows.draw(tcl, geometries)
