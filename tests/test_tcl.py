@@ -191,3 +191,99 @@ def test_writer_numbers_ports_and_ends_with_quit():
     assert re.findall(r"^port (\w+) make (\d+)$", text, re.M) == [("a", "1"), ("b", "2")]
     assert "box -0.005um 0um 0.005um 0.01um\n" in text
     assert text.endswith("quit -noprompt\n")
+
+
+# ----------------------------------------------------------------------------
+# Short gates
+# ----------------------------------------------------------------------------
+# The generator puts every other poly contact of a short multi-finger device
+# under its diffusion, where the straps run. These cells are the generator's
+# own at L = 0.15 um.
+
+SHORT_FINGER = KIT / "sky130_fd_pr__nfet_01v8_P23XDU.mag"
+SHORT_PAIR   = KIT / "sky130_fd_pr__nfet_01v8_723XQ7.mag"
+
+BOX_LINE   = re.compile(r"box (\S+)um (\S+)um (\S+)um (\S+)um$")
+PLACE_LINE = re.compile(r"getcell \$(\w+) child 0 0 parent (\S+)um (\S+)um$")
+
+
+def nm(text):
+    return int(Decimal(text) * 1000)
+
+
+def metal1_nets(layout, geometries):
+    """Rail nets reached through via 1 by each gate contact, read back from the Tcl."""
+    import klayout.db as db
+
+    rails = {net: rect for net, layer, rect in layout.ports if layer == "metal2"}
+    metal, vias, gates, box = db.Region(), [], [], None
+    for line in layout.tcl.lines:
+        if match := BOX_LINE.match(line):
+            box = tuple(nm(value) for value in match.groups())
+        elif line == "paint metal1":
+            metal.insert(db.Box(*box))
+        elif line == "paint via1":
+            vias.append(db.Box(*box))
+        elif match := PLACE_LINE.match(line):
+            geometry = geometries[match[1]]
+            x, y = nm(match[2]), nm(match[3])
+            for rect in geometry.stripes + geometry.gates:
+                metal.insert(db.Box(rect.x0 + x, rect.y0 + y, rect.x1 + x, rect.y1 + y))
+            gates += [db.Box(gate.x0 + x, gate.y0 + y, gate.x1 + x, gate.y1 + y)
+                      for gate in geometry.gates]
+    pieces = list(metal.merged().each())
+
+    def reached(piece):
+        nets = set()
+        for via in vias:
+            if piece.bbox().contains(via.center()) and piece.inside(via.center()):
+                nets |= {net for net, rail in rails.items() if rail.y0 < via.center().y < rail.y1}
+        return nets
+
+    found = []
+    for gate in gates:
+        [piece] = [piece for piece in pieces if piece.inside(gate.center())]
+        found.append((gate.center().x, reached(piece)))
+    return sorted(found)
+
+
+def short_pair():
+    pair = CommonCentroidPair("pair_short_test", Transistor.from_um("nfet_01v8", 4.0, 0.15, 4))
+    finger = load_geometry(SHORT_FINGER, 1)
+    return pair, {name: finger for name in pair.devices()}
+
+
+def test_short_gate_units_are_drawn_one_finger_a_call():
+    pair, _ = short_pair()
+    assert {name: fingers for name, (_, _, fingers) in pair.devices().items()} == {"unit": 1, "dummy": 1}
+
+
+def test_every_short_gate_contact_reaches_only_its_own_gate_rail():
+    pair, geometries = short_pair()
+    layout = pair.layout(geometries)
+    found = metal1_nets(layout, geometries)
+    gate_nets = [nets for _, nets in found]
+
+    # dummies tie their gates to source; ABBA gives two fingers of A, four of B, two of A
+    assert gate_nets == ([{"source"}] + [{"inp"}] * 2 + [{"inn"}] * 4 + [{"inp"}] * 2 +
+                         [{"source"}])
+
+
+def test_a_strap_onto_a_gate_contact_is_seen_as_a_short():
+    pair, geometries = short_pair()
+    layout = pair.layout(geometries)
+    rails = {net: rect for net, _, rect in layout.ports}
+    [(x, _), *_] = metal1_nets(layout, geometries)[1:2]
+    # deliberate damage in the test's copy: metal 1 and a via from the first A gate to the outp rail
+    outp = rails["outp"]
+    layout.tcl.paint("metal1", Rect(x - 100, outp.y0, x + 100, rails["inp"].y1))
+    layout.tcl.paint("via1", Rect(x - 75, (outp.y0 + outp.y1) // 2 - 75, x + 75, (outp.y0 + outp.y1) // 2 + 75))
+    assert {"inp", "outp"} <= metal1_nets(layout, geometries)[1][1]
+
+
+def test_two_finger_short_gate_cell_is_refused():
+    geometry = load_geometry(SHORT_PAIR, 2)
+    assert min(gate.y0 for gate in geometry.gates) < geometry.diffusion.y1
+    pair = CommonCentroidPair("pair_short_test", Transistor.from_um("nfet_01v8_lvt", 4.0, 0.5, 4))
+    with pytest.raises(DeviceError, match="gate contact"):
+        pair.layout({"unit": geometry, "dummy": load_geometry(SHORT_FINGER, 1)})
