@@ -13,7 +13,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      ?= sky130A
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup netlists layouts signoff unit built test pending clean
+.PHONY: all setup netlists layouts signoff probe unit built test pending clean
 
 all: netlists layouts
 
@@ -48,6 +48,12 @@ signoff: all
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
+# off-table sizes of every primitive, drawn and checked but not simulated
+probe: setup
+	$(GRIBO) netlist --sizes tests/cases/probe_sizes.toml --out build/probe/netlist
+	$(GRIBO) layout --sizes tests/cases/probe_sizes.toml --build build/probe
+	$(SIGNOFF) run tests/cases/probe.toml --only drc,lvs,pex
+
 unit: setup
 	$(VPYTHON) -m pytest -q -m "not build" tests
 
@@ -58,7 +64,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: unit built
+test: unit built probe
 	$(MAKE) signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:

@@ -44,8 +44,19 @@ def test_width_that_does_not_divide_into_the_fingers_is_rejected():
 
 def test_finger_width_off_the_grid_is_rejected():
     with pytest.raises(DeviceError,
-                       match=r"finger width 421 nm \(W 0\.842 um over 2 fingers\) is off the 5 nm grid"):
+                       match=r"finger width 421 nm \(W 0\.842 um over 2 fingers\) is off the "
+                             r"generator's 10 nm grid"):
         Transistor.from_um("nfet_01v8", 0.842, 0.15, 2)
+
+
+@pytest.mark.parametrize("w, drawn", [(0.85, False), (0.86, True)])
+def test_finger_width_on_the_generators_grid(w, drawn):
+    # 0.425 um would be drawn 0.43 um wide by the kit's generator
+    if drawn:
+        assert Transistor.from_um("nfet_01v8", w, 0.15, 2).finger_nm == 430
+    else:
+        with pytest.raises(DeviceError, match=r"finger width 425 nm .* off the generator's 10 nm grid"):
+            Transistor.from_um("nfet_01v8", w, 0.15, 2)
 
 
 def test_width_that_is_not_a_whole_nm_is_rejected():
@@ -68,6 +79,29 @@ def test_length_limit(device, shortest, under):
     with pytest.raises(DeviceError, match=rf"length {under} um of {device} is under the "
                                           rf"minimum of {shortest} um"):
         Transistor.from_um(device, 1.0, under, 1)
+
+
+@pytest.mark.parametrize("l, drawn", [(0.255, False), (0.26, True)])
+def test_length_on_the_generators_grid(l, drawn):
+    # 0.255 um would be drawn 0.26 um long by the kit's generator
+    if drawn:
+        assert Transistor.from_um("nfet_01v8", 1.0, l, 1).l_nm == 260
+    else:
+        with pytest.raises(DeviceError, match=r"length 255 nm is off the generator's 10 nm grid"):
+            Transistor.from_um("nfet_01v8", 1.0, l, 1)
+
+
+@pytest.mark.parametrize("w, l, refused", [
+    (28.0, 28.01, False),
+    (28.01, 28.0, False),
+    (28.01, 28.01, True),
+])
+def test_finger_that_the_generator_would_shrink_is_refused(w, l, refused):
+    if refused:
+        with pytest.raises(DeviceError, match="generator would shrink the finger to 29 um"):
+            Transistor.from_um("nfet_01v8", w, l, 1)
+    else:
+        assert Transistor.from_um("nfet_01v8", w, l, 1).nf == 1
 
 
 def test_length_off_the_grid_is_rejected():

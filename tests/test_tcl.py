@@ -287,3 +287,31 @@ def test_two_finger_short_gate_cell_is_refused():
     pair = CommonCentroidPair("pair_short_test", Transistor.from_um("nfet_01v8_lvt", 4.0, 0.5, 4))
     with pytest.raises(DeviceError, match="gate contact"):
         pair.layout({"unit": geometry, "dummy": load_geometry(SHORT_FINGER, 1)})
+
+
+# ----------------------------------------------------------------------------
+# Latch-up reach
+# ----------------------------------------------------------------------------
+
+def tall_device(height, fingers):
+    """A geometry with a tall diffusion, a stripe between fingers and the gates above."""
+    from gribo.devices import DeviceGeometry
+    width = 600 * fingers + 200
+    return DeviceGeometry(
+        stripes=tuple(Rect(600 * k, 0, 600 * k + 200, height) for k in range(fingers + 1)),
+        gates=tuple(Rect(600 * k + 300, height + 100, 600 * k + 500, height + 300)
+                    for k in range(fingers)),
+        diffusion=Rect(0, 0, width, height),
+        bbox=Rect(0, 0, width, height + 300))
+
+
+@pytest.mark.parametrize("height, refused", [(20000, False), (40000, True)])
+def test_pair_too_far_from_its_ring_is_refused(height, refused):
+    # units of 24 fingers make the row over 30 um long, so the height decides
+    pair = CommonCentroidPair("pair_tall", Transistor.from_um("nfet_01v8", 48.0, 0.5, 48))
+    devices = {"unit": tall_device(height, 24), "dummy": tall_device(height, 1)}
+    if refused:
+        with pytest.raises(DeviceError, match="over the latch-up limit of 15 um"):
+            pair.layout(devices)
+    else:
+        assert pair.layout(devices).ports

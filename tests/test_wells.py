@@ -297,7 +297,7 @@ def test_size_at_the_limits_is_drawn(device, w, l, kind):
 
 @pytest.mark.parametrize("l, nf, fingers", [
     (0.15,  2, "1"),
-    (0.255, 2, "1"),
+    (0.25,  2, "1"),
     (0.26,  2, "2"),
     (0.15,  1, "1"),
 ])

@@ -24,6 +24,14 @@ MIN_LENGTH_NM = {
 
 MAGIC_UNIT_NM = 5
 
+# The kit's generator draws a finger about its centre lines, so it rounds the
+# finger width and the length up to whole multiples of 10 nm.
+DEVICE_GRID_NM = 10
+
+# With one finger over 28 um both wide and long, the generator's tap-spacing
+# estimate sets the width to 29 um (mos_check in its Tcl).
+MAX_SIDE_NM = 28000
+
 # Below this length the kit's generator puts the poly contacts of a device with
 # more than one finger alternately above and below the diffusion, whatever topc
 # and botc say (min_allc in its Tcl). Such devices are drawn one finger a call.
@@ -55,21 +63,26 @@ class Transistor:
             raise DeviceError(
                 f"W {nm_to_um_safe(self.w_nm)} um does not divide into {self.nf} equal fingers")
         finger = self.w_nm // self.nf
-        if finger % GRID_NM:
-            raise DeviceError(
-                f"finger width {finger} nm (W {nm_to_um_safe(self.w_nm)} um over {self.nf} fingers) "
-                f"is off the {GRID_NM} nm grid")
         if finger < MIN_FINGER_WIDTH_NM:
             raise DeviceError(
                 f"finger width {finger / 1000:g} um is under the minimum of "
                 f"{MIN_FINGER_WIDTH_NM / 1000:g} um")
-        if self.l_nm % GRID_NM:
-            raise DeviceError(f"length {self.l_nm} nm is off the {GRID_NM} nm grid")
+        if finger % DEVICE_GRID_NM:
+            raise DeviceError(
+                f"finger width {finger} nm (W {nm_to_um_safe(self.w_nm)} um over {self.nf} fingers) "
+                f"is off the generator's {DEVICE_GRID_NM} nm grid")
         minimum = MIN_LENGTH_NM[self.device]
         if self.l_nm < minimum:
             raise DeviceError(
                 f"length {self.l_nm / 1000:g} um of {self.device} is under the minimum of "
                 f"{minimum / 1000:g} um")
+        if self.l_nm % DEVICE_GRID_NM:
+            raise DeviceError(f"length {self.l_nm} nm is off the generator's {DEVICE_GRID_NM} nm grid")
+        if finger > MAX_SIDE_NM and self.l_nm > MAX_SIDE_NM:
+            raise DeviceError(
+                f"finger width {finger / 1000:g} um and length {self.l_nm / 1000:g} um are both over "
+                f"{MAX_SIDE_NM / 1000:g} um, and the kit's generator would shrink the finger to "
+                f"29 um for its tap spacing; use more fingers")
 
     @classmethod
     def from_um(cls, device: str, w: float, l: float, nf: int) -> Transistor:

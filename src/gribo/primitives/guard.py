@@ -5,12 +5,11 @@
 from __future__ import annotations
 
 
-from ..devices import DeviceError, DeviceGeometry, Transistor
+from ..devices import DeviceGeometry, Transistor
 from ..geometry import Rect
-from ..rules import LATCHUP_REACH
 from ..tcl import TclWriter
-from .pair import RING_CLEAR, Layout
-from .ring import Ring, draw_ring, ring_around
+from .pair import Layout
+from .ring import Ring, body_ring
 from .row import SingleTransistor
 
 PORTS = ("d", "g", "s", "body")
@@ -38,15 +37,7 @@ class GuardRing:
              ) -> tuple[Ring, list[tuple[str, str, Rect]]]:
         """Draws the transistor and its ring; returns the ring and the ports d, g, s, body."""
         drawing = self.device.draw(tcl, geometries)
-        ring = ring_around(drawing.content.grown(RING_CLEAR), self.kind)
-        reach = ring.reach(drawing.diffusion)
-        if reach > LATCHUP_REACH:
-            raise DeviceError(
-                f"{self.cell}: diffusion lies {reach / 1000:g} um from the ring's contacts, "
-                f"over the latch-up limit of {LATCHUP_REACH / 1000:g} um; use narrower fingers")
-        if self.transistor.is_pfet:
-            tcl.paint("nwell", ring.well)
-        draw_ring(tcl, ring)
+        ring = body_ring(tcl, self.cell, drawing.content, drawing.diffusion, self.transistor.is_pfet)
         rails = drawing.port_rects()
         ports = [(net, "metal2", rails[net]) for net in ("d", "g", "s")]
         ports.append(("body", "metal1", ring.port_rect))

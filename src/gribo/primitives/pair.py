@@ -10,10 +10,8 @@ from dataclasses import dataclass, field
 from ..devices import DeviceGeometry, Transistor, DeviceError
 from ..geometry import Rect
 from ..tcl import TclWriter
-from .ring import Ring, draw_ring, ring_around
+from .ring import Ring, body_ring
 from .row import Island, Row, Rows
-
-RING_CLEAR = 400
 
 # Ports in the order of the reference cell
 PORTS = ("inp", "inn", "outp", "outn", "source", "body")
@@ -97,11 +95,7 @@ class CommonCentroidPair:
         drawing = self.rows_plan().draw(tcl, geometries)
 
         # guard ring, with its own well around p-channel devices
-        ring = ring_around(drawing.content.grown(RING_CLEAR),
-                           "n" if self.transistor.is_pfet else "p")
-        if self.transistor.is_pfet:
-            tcl.paint("nwell", ring.well)
-        draw_ring(tcl, ring)
+        ring = body_ring(tcl, self.cell, drawing.content, drawing.diffusion, self.transistor.is_pfet)
         out.bbox = ring.well if self.transistor.is_pfet else ring.outer
 
         # ports on metal in the top cell

@@ -6,9 +6,12 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+from ..devices import DeviceError
 from ..geometry import Rect
-from ..rules import MCON_M1_END, MCON_SIZE, NWELL_ENCLOSE_TAP, LICON_SIZE, TAP_WIDTH
+from ..rules import LATCHUP_REACH, MCON_M1_END, MCON_SIZE, NWELL_ENCLOSE_TAP, LICON_SIZE, TAP_WIDTH
 from ..tcl import TclWriter
+
+RING_CLEAR = 400
 
 M1_BAND = MCON_SIZE + 2 * MCON_M1_END
 LI_BAND = LICON_SIZE + 2 * 80
@@ -60,6 +63,21 @@ def ring_around(inner: Rect, kind: str) -> Ring:
     if kind not in LAYERS:
         raise ValueError(f"ring kind {kind!r} is neither 'p' nor 'n'")
     return Ring(inner, inner.grown(TAP_WIDTH), kind)
+
+
+def body_ring(tcl: TclWriter, cell: str, content: Rect, diffusion: Rect, pfet: bool) -> Ring:
+    """The body ring around a group of devices: a substrate tap for nfets, a well tap in
+    its own n-well for pfets. Refuses devices that the ring's contacts reach too far from."""
+    ring = ring_around(content.grown(RING_CLEAR), "n" if pfet else "p")
+    reach = ring.reach(diffusion)
+    if reach > LATCHUP_REACH:
+        raise DeviceError(
+            f"{cell}: diffusion lies {reach / 1000:g} um from the ring's contacts, "
+            f"over the latch-up limit of {LATCHUP_REACH / 1000:g} um; use narrower fingers")
+    if pfet:
+        tcl.paint("nwell", ring.well)
+    draw_ring(tcl, ring)
+    return ring
 
 
 def draw_ring(tcl: TclWriter, ring: Ring) -> None:

@@ -1,0 +1,129 @@
+# ----------------------------------------------------------------------------
+# probe_sizes.toml : off-table sizes that every primitive must draw cleanly
+# ----------------------------------------------------------------------------
+# Sizes that no library cell uses: short gates over two rows, odd finger
+# counts, one finger, the shortest lengths and widths of each device, the
+# first length drawn in whole fingers, and wide and large devices. make probe
+# draws them and runs drc, lvs and pex on them through tests/cases/probe.toml.
+[p_short8_2rows]
+primitive = "pair"
+device    = "nfet_01v8"
+w         = 8.0
+l         = 0.15
+nf        = 8
+rows      = 2
+
+[p_pfet_short]
+primitive = "pair"
+device    = "pfet_01v8"
+w         = 4.0
+l         = 0.15
+nf        = 4
+rows      = 1
+
+[p_l026]
+primitive = "pair"
+device    = "nfet_01v8"
+w         = 2.0
+l         = 0.26
+nf        = 4
+rows      = 1
+
+[p_plvt_min]
+primitive = "pair"
+device    = "pfet_01v8_lvt"
+w         = 1.68
+l         = 0.35
+nf        = 4
+rows      = 1
+
+[g_nf1]
+primitive = "guard_ring"
+device    = "nfet_01v8"
+w         = 0.42
+l         = 0.15
+nf        = 1
+
+[g_odd]
+primitive = "guard_ring"
+device    = "pfet_01v8"
+w         = 3.0
+l         = 0.15
+nf        = 3
+
+[g_wide]
+primitive = "guard_ring"
+device    = "nfet_01v8_lvt"
+w         = 40.0
+l         = 2.0
+nf        = 4
+
+[g_plvt]
+primitive = "guard_ring"
+device    = "pfet_01v8_lvt"
+w         = 1.0
+l         = 0.35
+nf        = 1
+
+[t_n_short4]
+primitive = "isolated_well"
+device    = "nfet_01v8_lvt"
+w         = 4.0
+l         = 0.15
+nf        = 4
+kind      = "n"
+
+[t_n_std]
+primitive = "isolated_well"
+device    = "nfet_01v8"
+w         = 1.0
+l         = 0.15
+nf        = 1
+kind      = "n"
+
+[t_n_odd]
+primitive = "isolated_well"
+device    = "nfet_01v8"
+w         = 6.0
+l         = 0.5
+nf        = 3
+kind      = "n"
+
+[t_p_std_short]
+primitive = "isolated_well"
+device    = "pfet_01v8"
+w         = 2.0
+l         = 0.15
+nf        = 2
+kind      = "p"
+
+[t_p_odd]
+primitive = "isolated_well"
+device    = "pfet_01v8_lvt"
+w         = 3.0
+l         = 0.35
+nf        = 3
+kind      = "p"
+
+[t_n_big]
+primitive = "isolated_well"
+device    = "nfet_01v8_lvt"
+w         = 40.0
+l         = 4.0
+nf        = 8
+kind      = "n"
+
+[p_wide_finger]
+primitive = "pair"
+device    = "nfet_01v8"
+w         = 80.0
+l         = 0.5
+nf        = 4
+rows      = 1
+
+[g_wide_finger]
+primitive = "guard_ring"
+device    = "pfet_01v8"
+w         = 25.0
+l         = 1.0
+nf        = 1
