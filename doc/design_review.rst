@@ -29,7 +29,7 @@ The findings of the first review are listed in the following table.
      - With its gate at 0.9 V, M13 needs its source near 2.0 V. A pfet_01v8 9/0.5 at 0.8 V source-gate conducts 59 nA at tt and 0.8 nA at ss -40 C, so the boost is absent and the gain row fails.
      - high
      - M12 in nfet_01v8_lvt, M13 and the p input pair in pfet_01v8_lvt. Every primitive accepts pfet_01v8_lvt, and ``IsolatedWell`` holds it in its own n-well.
-     - Covered for the primitives. pfet_01v8_lvt is a library device with its own 0.35 um length limit (``tests/test_devices.py``), and ``pair_pfet_medium`` is drawn in it and passes DRC, LVS, extraction and ``pair_systematic_offset`` in ``make test``. Not covered yet for the OTA and the well, whose parts are not built (``gribo:design:ota_sizing``, ``ota:spec:dc_gain``, ``gribo:cells:isolated_well``). The ``op`` bench will print ``headroom_mv`` at ss -40 C and ff 125 C.
+     - Covered for the primitives. pfet_01v8_lvt is a library device with its own 0.35 um length limit (``tests/test_devices.py``). ``pair_pfet_medium`` is drawn in it and passes DRC, LVS, extraction and ``pair_systematic_offset``, and ``tub_p_small``, ``tub_p_medium`` and ``tub_p_large`` hold it in its own n-well and pass DRC, LVS, extraction and ``tub_body_transconductance``, all in ``make test``. Not covered yet for the OTA, which is not built (``gribo:design:ota_sizing``, ``ota:spec:dc_gain``). The ``op`` bench will print ``headroom_mv`` at ss -40 C and ff 125 C.
    * - R2
      - The auxiliary offset leaks into the input offset.
      - An auxiliary offset of about 5 mV sigma appears as about 22 mV at node X (gmbs/gm of 0.23). With M1 at 100 mV drain-source, its output conductance turns this into about 8 mV of input 3 sigma at 27 C, over the limit of ``input_offset``.
@@ -59,13 +59,13 @@ The findings of the first review are listed in the following table.
      - ``GuardRing`` cells held no device and no group.
      - medium
      - Each ``GuardRing`` cell encloses one transistor. The ring fault damages the built ``pair_medium`` GDS.
-     - Not covered yet, because neither the checker nor the ``GuardRing`` cells are built (``gribo:faults:open_ring``, ``gribo:cells:guard_ring``).
+     - Covered for the cells: ``guard_small``, ``guard_medium`` and ``guard_large`` each enclose one transistor, name it in their groups file and pass DRC, LVS and extraction in ``make test``. The ring fault on ``pair_medium`` is not covered yet, because the checker that it quotes is not built (``gribo:faults:open_ring``).
    * - R7
      - LVS references from xschem carry no ``.subckt`` card and the wrong width.
      - xschem writes the top level as a comment. W in the symbol is the total over nf, while Magic's ``w`` is one finger.
      - medium
      - The top level is netlisted as a subcircuit renamed for each size. ``devices.py`` passes W/nf and refuses off-grid fingers.
-     - Covered for the pair by ``tests/test_netlist.py`` (a real card named after each size, sizes as numbers), ``tests/test_devices.py`` (W/nf, off-grid and undersized fingers refused) and ``lvs``, which compares device sizes, passing on every cell of the size table in ``make test``.
+     - Covered for every primitive by ``tests/test_netlist.py`` (a real card named after each size, sizes as numbers), ``tests/test_devices.py`` (W/nf, off-grid and undersized fingers refused) and ``lvs``, which compares device sizes, passing on every cell of the size table in ``make test``.
    * - R8
      - The forward-bias row can pass on a bad script.
      - A script that parses no devices prints 0. Swapped source and drain read -100 mV for a +100 mV boost bias, and a pfet sign error hides 350 mV.
@@ -83,7 +83,7 @@ The findings of the first review are listed in the following table.
      - A stretch row yields no item, so signoff reports that nothing fails under the pending row. OTA rows block release 0.1.
      - medium
      - The pending list holds binding rows, views, cells and faults, and ``gribo:stretch:`` rows only while their bench is missing. A release scope is completed by ``signoff run --release`` on its configurations, and a tag waits for an empty list.
-     - Covered for the list. ``signoff/pending`` holds only such rows, and ``make test`` prints it and ends ``SIGNOFF OPEN`` with a failing item under each of its three ``primitives`` rows. The ``--release`` run of release 0.1 waits until its scope has no pending row.
+     - Covered for the list. ``signoff/pending`` holds only such rows, and ``make test`` prints it and ends ``SIGNOFF OPEN`` with a failing item under each of its two ``primitives`` rows. The ``--release`` run of release 0.1 waits until its scope has no pending row.
    * - R11
      - The 1.2 V table is out of reach for this topology.
      - 2 V_T + 4 V_DS,sat is 1.33 V at tt and 1.65 V at ss -40 C, so at 1.2 V neither input pair conducts.
@@ -182,6 +182,52 @@ The findings on the lifted boost sources of R14 are listed in the following tabl
      - high
      - Every probe point is named, and the ``loop`` bench fails when fewer are probed.
      - Not covered yet (``gribo:bench:internal_loops``). The count check goes into the ``loop`` bench's tests.
+
+1.4 Findings of the project's own runs
+--------------------------------------
+
+The findings below came from trying the library as a user would and from its own runs, not from the review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 24 7 20 27
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - P1
+     - Short-gate pairs are shorted.
+     - A pair of nfet_01v8 at L = 0.15 um built DRC-clean, and LVS found ``inp``, ``inn``, ``outp``, ``outn`` and ``source`` shorted. Below L = 0.26 um the kit's generator puts every other poly contact under the diffusion, where the straps run.
+     - high
+     - A short-gate unit is drawn one finger a generator call, each finger keeping the unit's stripe nets. A device cell with a gate contact under its diffusion is refused.
+     - ``pair_short`` passes DRC, LVS, extraction and ``pair_systematic_offset`` in ``make test``. ``tests/test_tcl.py`` reads the drawn Tcl back with the generator's own cells at L = 0.15 um: every gate contact reaches only its own gate rail, a strap planted onto one is seen, and the two-finger cell is refused.
+   * - P2
+     - A cell's primitive was taken from its name.
+     - A cell named ``input_pair`` failed with "no reference schematic for cell input_pair (input, n-channel)".
+     - medium
+     - Every entry of ``layout/sizes.toml`` has a ``primitive`` key, which the netlister and ``gribo layout`` read, and an unknown one is refused.
+     - ``tests/test_netlist.py`` (any cell name, a missing, unknown or stray key, an isolated-well kind missing, unknown or of the wrong polarity) and ``tests/test_build.py``.
+   * - P3
+     - A length or finger width off the generator's 10 nm grid is redrawn.
+     - L = 0.255 um on the 5 nm grid was drawn 0.26 um by the generator, and LVS failed on the size.
+     - medium
+     - Finger widths and lengths off the 10 nm grid are refused, and so is a finger over 28 um both wide and long, which the generator would narrow to 29 um.
+     - ``tests/test_devices.py`` (0.255 and 0.26 um, 0.425 and 0.43 um fingers, 28.01 um by 28.01 um), and ``make probe``, which runs DRC, LVS and extraction on sixteen sizes that no cell uses.
+   * - P4
+     - The pair had no latch-up check.
+     - Only ``GuardRing`` refused a device over 15 um from its ring's contacts, so a pair of very wide fingers could be drawn against rule LU.2.
+     - medium
+     - The pair and the guard ring draw their ring by one function, which holds the limit.
+     - ``tests/test_tcl.py`` (a pair of 40 um high diffusion refused, 20 um drawn) and ``tests/test_wells.py`` (the limit at 27.99 and 28 um of square diffusion).
+   * - P5
+     - The ``tub`` bench lost its operating point after extraction.
+     - With a loop gain of 1e9 V/A the operating point of the extracted cells did not converge at tt 125 C. The transient fallback left five of six figures between -7.9e7 and -25.
+     - high
+     - The loop gain is 1e7 V/A, which leaves a current error under 1 % of the 6 uA.
+     - ``tub_body_transconductance`` on the extracted cells at all nine points in ``make test``, and the agreement with the schematic's gmbs/gm at tt and 27 C (``tests/test_tub_bench.py``).
 
 2 Second review cases
 =====================

@@ -2,22 +2,23 @@
 
 Gribo is a Python 3.11 library of layout primitives for matched analog circuits on SKY130. Each primitive is a parameterised Python object that writes a Magic 8.3 Tcl script. The script calls the kit's own device generators, places the devices, draws rings and routing, labels the ports on metal and writes GDS. Every layout is compared with an xschem schematic drawn apart from it.
 
-Release 0.1 holds the common-centroid pair (`CommonCentroidPair`) at three sizes in nfet_01v8_lvt and one in pfet_01v8_lvt. The mirrors, guard rings, isolated wells and the OTA follow, and `signoff/pending` lists what is not built or not met yet.
+Release 0.1 holds the common-centroid pair (`CommonCentroidPair`) at six sizes, the guard ring (`GuardRing`) at three and the isolated well (`IsolatedWell`) at three sizes of each kind, an nfet in its own p-well over deep n-well and a pfet in its own n-well. The mirrors and the OTA follow, and `signoff/pending` lists what is not built or not met yet.
 
 ## 1 Commands
 
-The two commands are listed in the following table. Each of them creates a virtual environment in `.venv/` and installs the package into it first, so both work alone on a fresh machine.
+The commands are listed in the following table. Each of them creates a virtual environment in `.venv/` and installs the package into it first, so each works alone on a fresh machine.
 
 | Command | Action |
 |---|---|
 | `make signoff` | builds every layout and netlist into `build/`, then runs `signoff run` on every configuration in `signoff/` |
-| `make test` | runs the unit tests, the build and the sign-off, then prints `signoff/pending` |
+| `make probe` | draws the off-table sizes of `tests/cases/probe_sizes.toml` into `build/probe/` and runs DRC, LVS and extraction on them |
+| `make test` | runs the unit tests, the build, the off-table sizes and the sign-off, then prints `signoff/pending` |
 
-`make test` is the project's test command, and `.ci/run` calls it. `make` alone builds the layouts and reference netlists.
+`make test` is the project's test command, and `.ci/run` calls it. `make` alone builds the layouts and reference netlists. After `make test` on a clean tree, `python3 doc/tables.py` writes the datasheet's tables from that run into `doc/generated/`.
 
 ## 2 Tools
 
-The following tools must be on the machine. None of them is installed by the project.
+The following tools must be on the machine. None of them is installed by the project, and `.ci/run` stops when one is missing. It installs `make`, `rsync` and `patch` with `apt-get` where they are missing.
 
 | Tool | Use |
 |---|---|
@@ -45,9 +46,9 @@ The repository is laid out as follows.
 |---|---|
 | `src/gribo/` | geometry on the 5 nm grid, Tcl writer, kit devices and rules, the size table reader, Magic runner, netlisting |
 | `src/gribo/primitives/` | the primitives |
-| `layout/` | one script for each family of top cells, and `sizes.toml` with every cell's size |
+| `layout/` | `sizes.toml`, with every cell's primitive and size; `gribo layout` draws every cell of it |
 | `xschem/primitives/` | reference cells of the primitives |
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | configurations, locked limits and the pending list |
-| `doc/` | datasheets and the review table, in reStructuredText |
+| `doc/` | datasheets and the review table, in reStructuredText; `tables.py` writes `generated/` from a run |
 | `tests/` | unit tests, with `cases/` (inputs written here) and `fixtures/` (files from elsewhere) |
