@@ -40,7 +40,7 @@ The findings of the first review are listed in the following table.
      - The quarter-width boost fault may not fail the gain row.
      - If the replicas are cut as well, the boost gmbs falls from 24.4 to 15.5 uS (about 4 dB), and a design with more gain margin still meets the gain row.
      - medium
-     - Only the boost devices' own key is patched. The effect is predicted by hand and simulated on the patched schematic at all nine points, and a second failing row gets its own entry.
+     - The fault patches only the boost devices' own key. Its effect is to be predicted by a hand calculation and simulated on the patched schematic at all nine points, and a second failing row gets its own entry.
      - Not covered yet (``ota:faults:boost_quarter_width``). The hand prediction and the patched run will be entered in this table when the OTA exists, and a miss stays listed.
    * - R4
      - The checker rejects correct cells.
@@ -77,7 +77,7 @@ The findings of the first review are listed in the following table.
      - Every row runs at vcm, and ``icmr`` and ``settle`` had no row, so signoff never runs them and a dead p pair passes.
      - high
      - Binding rows ``input_range_low`` and ``input_range_high`` and the stretch row ``settling_time`` are added. The halved input device of the fault is in the n pair.
-     - Not covered yet (``ota:spec:input_range_low``, ``ota:spec:input_range_high`` and their ``/schematic`` rows, ``ota:faults:input_half_width``, ``gribo:stretch:settling_time``). The offset fault is predicted by hand as about 23 mV times the n pair's share of Gm.
+     - Not covered yet (``ota:spec:input_range_low``, ``ota:spec:input_range_high`` and their ``/schematic`` rows, ``ota:faults:input_half_width``, ``gribo:stretch:settling_time``). The design review puts the offset of the fault at about 23 mV times the n pair's share of Gm.
    * - R10
      - Stretch rows in the pending list fail CI, and no release could be cut.
      - A stretch row yields no item, so signoff reports that nothing fails under the pending row. OTA rows block release 0.1.

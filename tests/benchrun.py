@@ -7,6 +7,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 # ----------------------------------------------------------------------------
@@ -155,6 +156,20 @@ def worst_disagreement(figures, references):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
+
+def write_reference_netlists(cells):
+    """Writes build/netlist afresh from the size table and returns its folder."""
+    command = [sys.executable, "-c",
+               "import sys; sys.path.insert(0, 'src'); from gribo.netlist import main; "
+               "sys.exit(main(['--sizes', 'layout/sizes.toml', '--out', 'build/netlist']))"]
+    done = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"gribo netlist exited with {done.returncode}: {done.stderr.strip()}")
+    folder = ROOT / "build" / "netlist"
+    if missing := [cell for cell in cells if not (folder / f"{cell}.spice").is_file()]:
+        raise BenchError(f"reference netlists missing in {folder}: {', '.join(missing)}")
+    return folder
+
 
 def deck_text(cells_text, corner="tt", vdd=1.8, temp=27):
     """The bench with the kit's library, supply, temperature and cells before its body."""

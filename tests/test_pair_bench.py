@@ -2,8 +2,6 @@
 # test_pair_bench.py : sign and scale of the pair offset bench
 # ----------------------------------------------------------------------------
 
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -16,7 +14,6 @@ from benchrun import CELLS, ROOT, BenchError
 # ----------------------------------------------------------------------------
 
 CASES       = Path(__file__).resolve().parent / "cases"
-NETLISTS    = ROOT / "build" / "netlist"
 LIMIT_UV    = 100.0
 SOURCE_OHMS = 1000.0
 
@@ -50,17 +47,11 @@ def expected_shift_uv(cell):
 
 @pytest.fixture(scope="module")
 def cells_text():
-    command = [sys.executable, "-c",
-               "import sys; sys.path.insert(0, 'src'); from gribo.netlist import main; "
-               "sys.exit(main(['--sizes', 'layout/sizes.toml', '--out', 'build/netlist']))"]
-    done = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    if done.returncode != 0:
-        pytest.fail(f"gribo netlist exited with {done.returncode}: {done.stderr.strip()}")
-
-    paths = [NETLISTS / f"{cell}.spice" for cell in CELLS]
-    if missing := [str(path.relative_to(ROOT)) for path in paths if not path.is_file()]:
-        pytest.fail(f"reference netlists missing: {', '.join(missing)}")
-    return "\n".join(path.read_text() for path in paths)
+    try:
+        folder = benchrun.write_reference_netlists(CELLS)
+    except BenchError as error:
+        pytest.fail(str(error))
+    return "\n".join((folder / f"{cell}.spice").read_text() for cell in CELLS)
 
 
 @pytest.fixture(scope="module")

@@ -4,8 +4,6 @@
 
 import os
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -45,13 +43,10 @@ def netlists():
     if folder := os.environ.get(NETLISTS_VARIABLE):
         folder = (ROOT / folder).resolve()
     else:
-        command = [sys.executable, "-c",
-                   "import sys; sys.path.insert(0, 'src'); from gribo.netlist import main; "
-                   "sys.exit(main(['--sizes', 'layout/sizes.toml', '--out', 'build/netlist']))"]
-        done = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
-        if done.returncode != 0:
-            pytest.fail(f"gribo netlist exited with {done.returncode}: {done.stderr.strip()}")
-        folder = ROOT / "build" / "netlist"
+        try:
+            folder = benchrun.write_reference_netlists(CELLS)
+        except BenchError as error:
+            pytest.fail(str(error))
 
     if missing := [cell for cell in CELLS if not (folder / f"{cell}.spice").is_file()]:
         pytest.fail(f"netlists missing in {folder}: {', '.join(missing)}")
