@@ -272,8 +272,10 @@ Rule for the ``icmr`` bench: the sweep starts at vcm and steps outwards each way
 
 The wall time of ``.ci/run`` at each landing is recorded in the following table.
 
-+-----------------------------------+----------------------------------------------------------------------+------------------------------------------------------+---------+
-| Landing                           | Content                                                              | Wall time                                            | Cores   |
-+===================================+======================================================================+======================================================+=========+
-| release 0.1, common-centroid pair | pair cells through DRC, LVS, extraction and the pair row, unit tests | 55 s (8 cores), 63 s (2 cores by ``taskset -c 0,1``) | 8 and 2 |
-+-----------------------------------+----------------------------------------------------------------------+------------------------------------------------------+---------+
++---------------------------------------------+--------------------------------------------------------------------------------------------------------------------------------+------------------------------------------------------+---------+
+| Landing                                     | Content                                                                                                                        | Wall time                                            | Cores   |
++=============================================+================================================================================================================================+======================================================+=========+
+| release 0.1, common-centroid pair           | pair cells through DRC, LVS, extraction and the pair row, unit tests                                                           | 55 s (8 cores), 63 s (2 cores by ``taskset -c 0,1``) | 8 and 2 |
++---------------------------------------------+--------------------------------------------------------------------------------------------------------------------------------+------------------------------------------------------+---------+
+| release 0.1, guard rings and isolated wells | 15 cells through DRC, LVS, extraction, the pair and tub rows and three faults; 16 off-table sizes; unit tests (commit 0a55135) | 137 s (2 cores by ``taskset -c 0,1``)                | 2       |
++---------------------------------------------+--------------------------------------------------------------------------------------------------------------------------------+------------------------------------------------------+---------+
