@@ -22,6 +22,9 @@ MIN_LENGTH_NM = {
     "pfet_01v8_lvt": 350,
 }
 
+# Channel type of each kit device
+POLARITY = {device: "p" if device.startswith("pfet") else "n" for device in MIN_LENGTH_NM}
+
 MAGIC_UNIT_NM = 5
 
 # The kit's generator draws a finger about its centre lines, so it rounds the

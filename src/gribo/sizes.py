@@ -8,14 +8,9 @@ import re
 import tomllib
 from pathlib import Path
 
-NAME = re.compile(r"[A-Za-z_]\w*")
+from .devices import POLARITY as DEVICES
 
-DEVICES = {
-    "nfet_01v8":     "n",
-    "nfet_01v8_lvt": "n",
-    "pfet_01v8":     "p",
-    "pfet_01v8_lvt": "p",
-}
+NAME = re.compile(r"[A-Za-z_]\w*")
 
 # Keys of each primitive, besides "primitive" itself
 KEYS = {

@@ -4,11 +4,10 @@
 
 from __future__ import annotations
 
-
 from ..devices import DeviceGeometry, Transistor
 from ..geometry import Rect
 from ..tcl import TclWriter
-from .pair import Layout
+from .layout import Layout, label_ports
 from .ring import Ring, body_ring
 from .row import SingleTransistor
 
@@ -54,14 +53,8 @@ class GuardRing:
 
 
 # ----------------------------------------------------------------------------
-# Ports and groups
+# Groups
 # ----------------------------------------------------------------------------
-
-def label_ports(out: Layout, ports: list[tuple[str, str, Rect]], order: tuple[str, ...]) -> None:
-    out.ports = sorted(ports, key=lambda port: order.index(port[0]))
-    for name, layer, rect in out.ports:
-        out.tcl.port(name, layer, rect)
-
 
 def ring_groups(cell: str, rings: list[tuple[str, Ring]]) -> dict:
     """Groups file of a one-transistor cell, rings listed from the inside out."""

@@ -4,12 +4,9 @@
 
 from __future__ import annotations
 
-import json
-from dataclasses import dataclass, field
-
 from ..devices import DeviceGeometry, Transistor, DeviceError
-from ..geometry import Rect
 from ..tcl import TclWriter
+from .layout import Layout, label_ports
 from .ring import Ring, body_ring
 from .row import Island, Row, Rows
 
@@ -20,20 +17,6 @@ GATE_NET   = {"A": "inp", "B": "inn"}
 DRAIN_NET  = {"A": "outp", "B": "outn"}
 SD_RAILS   = ("source", "outp", "outn")
 GATE_RAILS = ("inp", "inn")
-
-
-@dataclass
-class Layout:
-    """What a primitive hands on: its Tcl, ports and matched groups."""
-
-    cell: str
-    tcl: TclWriter
-    ports: list[tuple[str, str, Rect]] = field(default_factory=list)
-    groups: dict = field(default_factory=dict)
-    bbox: Rect | None = None
-
-    def groups_json(self) -> str:
-        return json.dumps(self.groups, indent=2) + "\n"
 
 
 class CommonCentroidPair:
@@ -99,12 +82,8 @@ class CommonCentroidPair:
         out.bbox = ring.well if self.transistor.is_pfet else ring.outer
 
         # ports on metal in the top cell
-        for net, rect in drawing.port_rects().items():
-            out.ports.append((net, "metal2", rect))
-        out.ports.append(("body", "metal1", ring.port_rect))
-        out.ports.sort(key=lambda port: PORTS.index(port[0]))
-        for name, layer, rect in out.ports:
-            tcl.port(name, layer, rect)
+        ports = [(net, "metal2", rect) for net, rect in drawing.port_rects().items()]
+        label_ports(out, ports + [("body", "metal1", ring.port_rect)], PORTS)
 
         out.groups = self.groups(ring)
         return out

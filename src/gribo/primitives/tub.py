@@ -4,18 +4,17 @@
 
 from __future__ import annotations
 
-from ..devices import DeviceError, DeviceGeometry, Transistor
+from ..devices import POLARITY, DeviceError, DeviceGeometry, Transistor
 from ..geometry import Rect
 from ..rules import DNWELL_OVER_NWELL, NWELL_OVER_DNWELL, PTAP_NWELL_SPACE, TAP_WIDTH
 from ..tcl import TclWriter
-from .guard import GuardRing, label_ports, ring_groups
-from .pair import Layout
+from .guard import GuardRing, ring_groups
+from .layout import Layout, label_ports
 from .ring import draw_ring, ring_around
 
-KINDS = {
-    "n": ("nfet_01v8", "nfet_01v8_lvt"),
-    "p": ("pfet_01v8", "pfet_01v8_lvt"),
-}
+# Kit devices that each kind holds: its own channel type
+KINDS = {kind: tuple(device for device, polarity in POLARITY.items() if polarity == kind)
+         for kind in ("n", "p")}
 
 PORTS = {
     "n": ("d", "g", "s", "body", "tub", "sub"),
