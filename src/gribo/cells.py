@@ -12,6 +12,7 @@ from .build import build_cell, transistor_of
 from .devices import DeviceError
 from .magic import MagicError
 from .primitives.guard import GuardRing
+from .primitives.mirror import CascodeMirror, InterdigitatedMirror
 from .primitives.pair import CommonCentroidPair
 from .primitives.tub import IsolatedWell
 from .sizes import SizesError, read_sizes
@@ -23,9 +24,11 @@ class CellError(Exception):
 
 # Primitive objects by the size table's primitive key
 MAKERS = {
-    "pair":          lambda cell, size: CommonCentroidPair(cell, transistor_of(size), size.rows),
-    "guard_ring":    lambda cell, size: GuardRing(cell, transistor_of(size)),
-    "isolated_well": lambda cell, size: IsolatedWell(cell, transistor_of(size), size.kind),
+    "pair":           lambda cell, size: CommonCentroidPair(cell, transistor_of(size), size.rows),
+    "guard_ring":     lambda cell, size: GuardRing(cell, transistor_of(size)),
+    "isolated_well":  lambda cell, size: IsolatedWell(cell, transistor_of(size), size.kind),
+    "mirror":         lambda cell, size: InterdigitatedMirror(cell, transistor_of(size), size.ratio, size.rows),
+    "cascode_mirror": lambda cell, size: CascodeMirror(cell, transistor_of(size), size.ratio, size.rows),
 }
 
 

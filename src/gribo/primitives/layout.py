@@ -20,6 +20,7 @@ class Layout:
     ports: list[tuple[str, str, Rect]] = field(default_factory=list)
     groups: dict = field(default_factory=dict)
     bbox: Rect | None = None
+    rails: dict[str, list[Rect]] = field(default_factory=dict)
 
     def groups_json(self) -> str:
         return json.dumps(self.groups, indent=2) + "\n"

@@ -5,9 +5,9 @@
 from __future__ import annotations
 
 from ..devices import DeviceGeometry, Transistor, DeviceError
-from ..tcl import TclWriter
-from .layout import Layout, label_ports
-from .ring import Ring, body_ring
+from .layout import Layout
+from .matched import draw_matched
+from .ring import Ring
 from .row import Island, Row, Rows
 
 # Ports in the order of the reference cell
@@ -17,6 +17,9 @@ GATE_NET   = {"A": "inp", "B": "inn"}
 DRAIN_NET  = {"A": "outp", "B": "outn"}
 SD_RAILS   = ("source", "outp", "outn")
 GATE_RAILS = ("inp", "inn")
+
+# Matched rails change places at the middle of every row
+SWAPS      = (("outp", "outn"), ("inp", "inn"))
 
 
 class CommonCentroidPair:
@@ -52,7 +55,7 @@ class CommonCentroidPair:
 
     def unit_nets(self, device: str) -> list[str]:
         """Drains at both ends and between finger pairs, sources between."""
-        return [DRAIN_NET[device] if stripe % 2 == 0 else "source"
+        return ["source" if stripe % 2 == 0 else DRAIN_NET[device]
                 for stripe in range(self.unit + 1)]
 
     def rows_plan(self) -> Rows:
@@ -61,7 +64,7 @@ class CommonCentroidPair:
             units = [Island(tuple(self.unit_nets(device)), GATE_NET[device])
                      for device in self.order(row)]
             islands = [Island.dummy("source")] + units + [Island.dummy("source")]
-            rows.append(Row(self.transistor, islands, SD_RAILS, GATE_RAILS))
+            rows.append(Row(self.transistor, islands, SD_RAILS, GATE_RAILS, SWAPS))
         return Rows(rows)
 
     def devices(self) -> dict[str, tuple[str, dict[str, str], int]]:
@@ -73,18 +76,7 @@ class CommonCentroidPair:
     # ------------------------------------------------------------------------
 
     def layout(self, geometries: dict[str, DeviceGeometry]) -> Layout:
-        tcl = TclWriter(self.cell)
-        out = Layout(self.cell, tcl)
-        drawing = self.rows_plan().draw(tcl, geometries)
-
-        # guard ring, with its own well around p-channel devices
-        ring = body_ring(tcl, self.cell, drawing.content, drawing.diffusion, self.transistor.is_pfet)
-        out.bbox = ring.well if self.transistor.is_pfet else ring.outer
-
-        # ports on metal in the top cell
-        ports = [(net, "metal2", rect) for net, rect in drawing.port_rects().items()]
-        label_ports(out, ports + [("body", "metal1", ring.port_rect)], PORTS)
-
+        out, ring = draw_matched(self.cell, self.transistor, self.rows_plan(), geometries, PORTS)
         out.groups = self.groups(ring)
         return out
 
@@ -101,4 +93,5 @@ class CommonCentroidPair:
             "dummies": "source",
             "rings": [{"name": "ring", "net": "body", "kind": ring.kind,
                        "encloses": ["A", "B"]}],
+            "wiring": [["inp", "inn"], ["outp", "outn"]],
         }
