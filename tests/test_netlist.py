@@ -19,12 +19,16 @@ PORTS      = ["inp", "inn", "outp", "outn", "source", "body"]
 
 # Ports of each primitive's reference cell
 PRIMITIVE_PORTS = {
-    ("pair",          "n"): PORTS,
-    ("pair",          "p"): PORTS,
-    ("guard_ring",    "n"): ["d", "g", "s", "body"],
-    ("guard_ring",    "p"): ["d", "g", "s", "body"],
-    ("isolated_well", "n"): ["d", "g", "s", "body", "tub", "sub"],
-    ("isolated_well", "p"): ["d", "g", "s", "body", "sub"],
+    ("pair",           "n"): PORTS,
+    ("pair",           "p"): PORTS,
+    ("guard_ring",     "n"): ["d", "g", "s", "body"],
+    ("guard_ring",     "p"): ["d", "g", "s", "body"],
+    ("isolated_well",  "n"): ["d", "g", "s", "body", "tub", "sub"],
+    ("isolated_well",  "p"): ["d", "g", "s", "body", "sub"],
+    ("mirror",         "n"): ["in", "out", "source", "body"],
+    ("mirror",         "p"): ["in", "out", "source", "body"],
+    ("cascode_mirror", "n"): ["in", "out", "cascode_gate", "source", "body"],
+    ("cascode_mirror", "p"): ["in", "out", "cascode_gate", "source", "body"],
 }
 
 
@@ -41,6 +45,28 @@ def devices(text):
             values = dict(word.split("=", 1) for word in words[first:])
             found.append((words[0], words[1:first - 1], words[first - 1], values))
     return found
+
+
+def expected_devices(size):
+    """Nets, W and nf of every device of the size's reference cell, by instance name."""
+    reference = (size.w, size.nf)
+    output = (size.w * size.ratio, size.nf * size.ratio)
+    if size.primitive == "pair":
+        return {"XM1": (["outp", "inp", "source", "body"], *reference),
+                "XM2": (["outn", "inn", "source", "body"], *reference)}
+    if size.primitive == "mirror":
+        return {"XM1": (["in", "in", "source", "body"], *reference),
+                "XM2": (["out", "in", "source", "body"], *output)}
+    if size.primitive == "cascode_mirror":
+        return {"XM1": (["mid_in", "in", "source", "body"], *reference),
+                "XM2": (["mid_out", "in", "source", "body"], *output),
+                "XM3": (["in", "cascode_gate", "mid_in", "body"], *reference),
+                "XM4": (["out", "cascode_gate", "mid_out", "body"], *output)}
+    return {"XM1": (["d", "g", "s", "body"], *reference)}
+
+
+def gate_area(size):
+    return sum(w * size.l for _, w, _ in expected_devices(size).values())
 
 
 @pytest.fixture(scope="module")
@@ -68,27 +94,26 @@ def test_every_cell_has_its_card_and_sizes(built):
     for cell, size in sizes.items():
         text = (out / f"{cell}.spice").read_text()
         ports = PRIMITIVE_PORTS[size.primitive, size.polarity]
-        assert netlist.subcircuit_card(text) == (cell, ports)
+        assert netlist.subcircuit_card(text) == (cell, ports), cell
         found = devices(text)
-        assert len(found) == (2 if size.primitive == "pair" else 1)
+        expected = expected_devices(size)
+        assert sorted(name for name, *_ in found) == sorted(expected), cell
         for name, nets, model, values in found:
+            wanted_nets, w, nf = expected[name]
+            assert nets == wanted_nets, (cell, name)
             assert model == f"sky130_fd_pr__{size.device}"
-            assert float(values["W"]) == size.w
+            assert float(values["W"]) == w, (cell, name)
             assert float(values["L"]) == size.l
-            assert int(values["nf"]) == size.nf
+            assert int(values["nf"]) == nf, (cell, name)
             assert int(values["m"]) == 1
-        if size.primitive == "pair":
-            assert all(nets[2:] == ["source", "body"] for _, nets, _, _ in found)
-            assert sorted(nets[:2] for _, nets, _, _ in found) == [["outn", "inn"], ["outp", "inp"]]
-        else:
-            assert [nets for _, nets, _, _ in found] == [["d", "g", "s", "body"]]
 
 
 def test_no_parameter_name_remains(built):
     _, out = built
     for path in out.glob("*.spice"):
         text = path.read_text()
-        assert not re.search(r"=\s*[{']?(W|L|nf|mult)\b", text)
+        assert not re.search(r"=\s*[{']?(W|L|nf|mult|ratio)\b", text)
+        assert not re.search(r"=\S*\*", text)
         assert ".param" not in text.lower()
         assert not re.search(r"^\s*\.end\s*$", text, re.M | re.I)
 
@@ -139,6 +164,16 @@ def test_unknown_device_fails(tmp_path, capsys):
     ("sizes_w_zero.toml",     "w = 0.0"),
     ("sizes_w_text.toml",     "w = '4u'"),
     ("sizes_empty.toml",      "holds no cell"),
+    ("sizes_ratio_zero.toml",        "ratio = 0 is not a positive whole number"),
+    ("sizes_ratio_negative.toml",    "ratio = -1 is not a positive whole number"),
+    ("sizes_ratio_fraction.toml",    "ratio = 1.5 is not a positive whole number"),
+    ("sizes_ratio_text.toml",        "ratio = 'two' is not a positive whole number"),
+    ("sizes_ratio_bool.toml",        "ratio = True is not a positive whole number"),
+    ("sizes_ratio_missing.toml",     "cell mirror_small: missing key ratio"),
+    ("sizes_ratio_on_pair.toml",     "key ratio does not belong to a pair"),
+    ("sizes_mirror_nokit.toml",      "cell mirror_small: unknown device 'nokit'"),
+    ("sizes_mirror_garbled.toml",    "is garbled: Expected newline"),
+    ("sizes_mirror_not_table.toml",  "is garbled: mirror_small is not a table"),
 ])
 def test_bad_sizes_fail(case, message):
     with pytest.raises(SizesError, match=re.escape(message)):
@@ -149,10 +184,36 @@ def test_single_finger_is_accepted():
     assert netlist.read_sizes(CASES / "sizes_nf_one.toml")["pair_small"].nf == 1
 
 
+def test_unit_ratio_is_accepted():
+    size = netlist.read_sizes(CASES / "sizes_ratio_one.toml")["cascode_small"]
+    assert size == Size("cascode_mirror", "nfet_01v8", 4.0, 1.0, 4, 1, "", 1)
+    assert size.values()["ratio"] == "1"
+
+
 def test_project_sizes_are_read():
     sizes = netlist.read_sizes(SIZES)
     assert sizes["pair_large"] == Size("pair", "nfet_01v8_lvt", 16.0, 1.0, 8, 2)
     assert sizes["pair_pfet_medium"].polarity == "p"
+    assert sizes["pair_large"].ratio == 1
+    assert sizes["mirror_large"] == Size("mirror", "nfet_01v8", 8.0, 1.0, 4, 2, "", 4)
+    assert sizes["cascode_pfet_medium"] == Size("cascode_mirror", "pfet_01v8_lvt", 8.0, 1.0, 8, 1, "", 1)
+    assert sizes["cascode_pfet_medium"].polarity == "p"
+
+
+def test_gate_area_counts_every_device():
+    assert gate_area(Size("mirror", "nfet_01v8", 4.0, 0.5, 4, 1, "", 3)) == 8.0
+    assert gate_area(Size("cascode_mirror", "nfet_01v8", 4.0, 0.5, 4, 1, "", 3)) == 16.0
+    assert gate_area(Size("pair", "nfet_01v8", 4.0, 0.5, 4, 1)) == 4.0
+
+
+@pytest.mark.parametrize("small, large", [
+    ("mirror_small",  "mirror_large"),
+    ("cascode_small", "cascode_large"),
+])
+def test_large_mirror_holds_four_times_the_gate_area(small, large):
+    sizes = netlist.read_sizes(SIZES)
+    assert sizes[small].primitive == sizes[large].primitive
+    assert gate_area(sizes[large]) >= 4 * gate_area(sizes[small])
 
 
 def test_cell_names_need_no_prefix():
@@ -166,6 +227,7 @@ def test_cell_names_need_no_prefix():
 def test_every_primitive_has_a_reference_schematic():
     for (primitive, polarity), (stem, ports) in netlist.SCHEMATICS.items():
         assert (SCHEMATICS / f"{stem}.sch").is_file(), stem
+        assert (SCHEMATICS / f"{stem}.sym").is_file(), stem
         assert list(ports) == PRIMITIVE_PORTS[primitive, polarity]
 
 
@@ -213,6 +275,54 @@ def test_standard_threshold_model_replaces_lvt():
     size = Size("pair", "nfet_01v8", 8.0, 0.5, 4, 1)
     text = netlist.cell_netlist((CASES / "pair_lvs.spice").read_text(), "pair_medium", size, "pair.sch")
     assert {model for _, _, model, _ in devices(text)} == {"sky130_fd_pr__nfet_01v8"}
+
+
+MIRROR  = Size("mirror", "nfet_01v8", 4.0, 1.0, 4, 1, "", 3)
+CASCODE = Size("cascode_mirror", "nfet_01v8", 4.0, 1.0, 4, 1, "", 3)
+
+
+def test_summary_names_the_ratio_of_mirrors_only():
+    pair = netlist.cell_netlist((CASES / "pair_lvs.spice").read_text(), "pair_medium", MEDIUM, "pair.sch")
+    mirror = netlist.cell_netlist((CASES / "mirror_lvs.spice").read_text(), "mirror_medium", MIRROR, "mirror.sch")
+    assert pair.splitlines()[0] == "* pair_medium : nfet_01v8_lvt pair from pair.sch, W=8 L=0.5 nf=4 mult=1"
+    assert mirror.splitlines()[0] == ("* mirror_medium : nfet_01v8 mirror from mirror.sch, "
+                                      "W=4 L=1 nf=4 ratio=3 mult=1")
+
+
+@pytest.mark.parametrize("case", ["mirror_lvs.spice", "product_braced.spice"])
+def test_products_become_numbers(case):
+    text = netlist.cell_netlist((CASES / case).read_text(), "mirror_medium", MIRROR, "mirror.sch")
+    assert netlist.subcircuit_card(text) == ("mirror_medium", ["in", "out", "source", "body"])
+    assert [values for *_, values in devices(text)] == [{"L": "1", "W": "4", "nf": "4", "m": "1"},
+                                                        {"L": "1", "W": "12", "nf": "12", "m": "1"}]
+
+
+def test_product_of_a_fraction_is_rounded_to_the_number():
+    size = Size("mirror", "nfet_01v8", 0.42, 1.0, 1, 1, "", 3)
+    text = netlist.cell_netlist((CASES / "mirror_lvs.spice").read_text(), "mirror_tiny", size, "mirror.sch")
+    assert [values["W"] for *_, values in devices(text)] == ["0.42", "1.26"]
+
+
+def test_cascode_devices_follow_the_devices_below():
+    text = netlist.cell_netlist((CASES / "cascode_lvs.spice").read_text(), "cascode_medium", CASCODE, "cascode.sch")
+    found = devices(text)
+    assert [(name, nets) for name, nets, _, _ in found] == [
+        ("XM1", ["mid_in", "in", "source", "body"]),
+        ("XM2", ["mid_out", "in", "source", "body"]),
+        ("XM3", ["in", "cascode_gate", "mid_in", "body"]),
+        ("XM4", ["out", "cascode_gate", "mid_out", "body"]),
+    ]
+    assert [(values["W"], values["nf"]) for *_, values in found] == [("4", "4"), ("12", "12")] * 2
+
+
+@pytest.mark.parametrize("case, message", [
+    ("product_unknown.spice", "left unsubstituted: W='W*gain'"),
+    ("product_three.spice",   "left unsubstituted: W='W*ratio*ratio'"),
+    ("product_number.spice",  "left unsubstituted: W='W*2'"),
+])
+def test_bad_product_is_refused(case, message):
+    with pytest.raises(netlist.NetlistError, match=re.escape(message)):
+        netlist.cell_netlist((CASES / case).read_text(), "mirror_medium", MIRROR, "mirror.sch")
 
 
 @pytest.mark.parametrize("case, size, message", [

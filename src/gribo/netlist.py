@@ -10,7 +10,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .sizes import DEVICES, SizesError, number_text, read_sizes
+from .sizes import DEVICES, KEYS, SizesError, number_text, read_sizes
 
 # ----------------------------------------------------------------------------
 # Kit, devices and cells
@@ -23,15 +23,20 @@ XSCHEM_SECONDS = 300
 
 # Reference schematic and port order by primitive and channel type
 SCHEMATICS = {
-    ("pair",          "n"): ("pair",       ("inp", "inn", "outp", "outn", "source", "body")),
-    ("pair",          "p"): ("pair_pfet",  ("inp", "inn", "outp", "outn", "source", "body")),
-    ("guard_ring",    "n"): ("guard",      ("d", "g", "s", "body")),
-    ("guard_ring",    "p"): ("guard_pfet", ("d", "g", "s", "body")),
-    ("isolated_well", "n"): ("tub_n",      ("d", "g", "s", "body", "tub", "sub")),
-    ("isolated_well", "p"): ("tub_p",      ("d", "g", "s", "body", "sub")),
+    ("pair",           "n"): ("pair",         ("inp", "inn", "outp", "outn", "source", "body")),
+    ("pair",           "p"): ("pair_pfet",    ("inp", "inn", "outp", "outn", "source", "body")),
+    ("guard_ring",     "n"): ("guard",        ("d", "g", "s", "body")),
+    ("guard_ring",     "p"): ("guard_pfet",   ("d", "g", "s", "body")),
+    ("isolated_well",  "n"): ("tub_n",        ("d", "g", "s", "body", "tub", "sub")),
+    ("isolated_well",  "p"): ("tub_p",        ("d", "g", "s", "body", "sub")),
+    ("mirror",         "n"): ("mirror",       ("in", "out", "source", "body")),
+    ("mirror",         "p"): ("mirror_pfet",  ("in", "out", "source", "body")),
+    ("cascode_mirror", "n"): ("cascode",      ("in", "out", "cascode_gate", "source", "body")),
+    ("cascode_mirror", "p"): ("cascode_pfet", ("in", "out", "cascode_gate", "source", "body")),
 }
 
-NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+NUMBER  = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+PRODUCT = re.compile(r"(\w+)\*(\w+)")
 
 
 class NetlistError(Exception):
@@ -139,6 +144,18 @@ def subcircuit_card(text):
     return words[1], ports
 
 
+def parameter_value(value, values):
+    """value with a size parameter, or the product of two, replaced by its number."""
+    bare = value.strip("{}'\"")
+    if bare in values:
+        return values[bare]
+    product = PRODUCT.fullmatch(bare)
+    if product and all(name in values for name in product.groups()):
+        first, second = (float(values[name]) for name in product.groups())
+        return number_text(first * second)
+    return value
+
+
 def device_line(line, size):
     """The device line with the kit model of size.device and every parameter as a number."""
     words = line.split()
@@ -156,7 +173,7 @@ def device_line(line, size):
         key, equals, value = word.partition("=")
         if not equals or not key:
             raise NetlistError(f"{name} has a parameter that can't be read: {word}")
-        value = values.get(value.strip("{}'\""), value)
+        value = parameter_value(value, values)
         if not NUMBER.fullmatch(value):
             raise NetlistError(f"{name} has a parameter left unsubstituted: {key}={value}")
         parameters.append(f"{key}={value}")
@@ -190,7 +207,8 @@ def cell_netlist(text, cell, size, source):
     if not devices:
         raise NetlistError(f"the subcircuit {name} holds no device")
 
-    summary = f"W={number_text(size.w)} L={number_text(size.l)} nf={size.nf} mult={size.mult}"
+    ratio = f" ratio={size.ratio}" if "ratio" in KEYS[size.primitive] else ""
+    summary = f"W={number_text(size.w)} L={number_text(size.l)} nf={size.nf}{ratio} mult={size.mult}"
     return "\n".join([f"* {cell} : {size.device} {name} from {source}, {summary}",
                       f".subckt {cell} {' '.join(wanted)}",
                       *devices,

@@ -14,9 +14,11 @@ NAME = re.compile(r"[A-Za-z_]\w*")
 
 # Keys of each primitive, besides "primitive" itself
 KEYS = {
-    "pair":          ("device", "w", "l", "nf", "rows"),
-    "guard_ring":    ("device", "w", "l", "nf"),
-    "isolated_well": ("device", "w", "l", "nf", "kind"),
+    "pair":           ("device", "w", "l", "nf", "rows"),
+    "guard_ring":     ("device", "w", "l", "nf"),
+    "isolated_well":  ("device", "w", "l", "nf", "kind"),
+    "mirror":         ("device", "w", "l", "nf", "ratio", "rows"),
+    "cascode_mirror": ("device", "w", "l", "nf", "ratio", "rows"),
 }
 
 WELL_KINDS = ("n", "p")
@@ -35,6 +37,7 @@ class Size:
     nf:        int
     rows:      int = 1
     kind:      str = ""
+    ratio:     int = 1
 
     # Every primitive draws one instance of each device, so the netlists carry m=1
     mult = 1
@@ -44,7 +47,11 @@ class Size:
         return DEVICES[self.device]
 
     def values(self):
-        return {"W": number_text(self.w), "L": number_text(self.l), "nf": str(self.nf), "mult": str(self.mult)}
+        return {"W":     number_text(self.w),
+                "L":     number_text(self.l),
+                "nf":    str(self.nf),
+                "mult":  str(self.mult),
+                "ratio": str(self.ratio)}
 
 
 def number_text(value):
@@ -113,4 +120,5 @@ def cell_size(path, cell, entry):
                              f"and {device} is {DEVICES[device]}-channel")
 
     rows = count("rows") if "rows" in keys else 1
-    return Size(primitive, device, length("w"), length("l"), count("nf"), rows, kind)
+    ratio = count("ratio") if "ratio" in keys else 1
+    return Size(primitive, device, length("w"), length("l"), count("nf"), rows, kind, ratio)

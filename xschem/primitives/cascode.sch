@@ -1,0 +1,99 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Cascode current mirror, n-channel. Each cascode device is sized as the device below it. Layout dummies are not drawn.} -140 -300 0 0 0.3 0.3 {}
+N 20 0 100 0 {lab=in}
+N 100 0 180 0 {lab=in}
+N -20 -90 -20 -60 {lab=mid_in}
+N -20 -60 -20 -30 {lab=mid_in}
+N 220 -90 220 -60 {lab=mid_out}
+N 220 -60 220 -30 {lab=mid_out}
+N 20 -120 100 -120 {lab=cascode_gate}
+N 100 -120 180 -120 {lab=cascode_gate}
+N 100 -200 100 -120 {lab=cascode_gate}
+N 100 -40 100 0 {lab=in}
+N -20 -220 -20 -150 {lab=in}
+N 220 -220 220 -150 {lab=out}
+N -20 30 -20 80 {lab=source}
+N 220 30 220 80 {lab=source}
+N -20 80 100 80 {lab=source}
+N 100 80 220 80 {lab=source}
+N 100 80 100 120 {lab=source}
+N -60 0 -20 0 {lab=body}
+N 220 0 260 0 {lab=body}
+N -60 -120 -20 -120 {lab=body}
+N 220 -120 260 -120 {lab=body}
+N -60 -120 -60 0 {lab=body}
+N 260 -120 260 0 {lab=body}
+N -60 0 -60 160 {lab=body}
+N -60 160 100 160 {lab=body}
+N 100 160 260 160 {lab=body}
+N 260 0 260 160 {lab=body}
+N 100 160 100 200 {lab=body}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 1 {name=M1
+W=W
+L=L
+nf=nf
+mult=mult
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M2
+W="'W*ratio'"
+L=L
+nf="'nf*ratio'"
+mult=mult
+ad="'int((nf*ratio+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf*ratio+1)/2) * (W/nf + 0.29)'"
+as="'int((nf*ratio+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf*ratio+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / (W*ratio)'" nrs="'0.29 / (W*ratio)'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -120 0 1 {name=M3
+W=W
+L=L
+nf=nf
+mult=mult
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -120 0 0 {name=M4
+W="'W*ratio'"
+L=L
+nf="'nf*ratio'"
+mult=mult
+ad="'int((nf*ratio+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf*ratio+1)/2) * (W/nf + 0.29)'"
+as="'int((nf*ratio+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf*ratio+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / (W*ratio)'" nrs="'0.29 / (W*ratio)'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {ipin.sym} -20 -220 0 0 {name=p1 lab=in}
+C {opin.sym} 220 -220 0 0 {name=p2 lab=out}
+C {ipin.sym} 100 -200 0 0 {name=p3 lab=cascode_gate}
+C {iopin.sym} 100 120 0 0 {name=p4 lab=source}
+C {iopin.sym} 100 200 0 0 {name=p5 lab=body}
+C {lab_pin.sym} 100 -40 0 0 {name=l1 sig_type=std_logic lab=in}
+C {lab_pin.sym} -20 -60 0 0 {name=l2 sig_type=std_logic lab=mid_in}
+C {lab_pin.sym} 220 -60 0 1 {name=l3 sig_type=std_logic lab=mid_out}
