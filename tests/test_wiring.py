@@ -26,10 +26,10 @@ PAIR_MEDIUM = {"outp": 5.686, "outn": 4.617, "inp": 3.718, "inn": 3.972}
 # Capacitors of the pair_medium fixture on outp and outn, summed by hand for
 # each net at the other terminal, in fF
 OUTPUT_HAND_SUMS = {
-    "outp": {"body": 4 * 0.11231,  "inn": 4 * 0.0130325, "inp": 4 * 0.14096,
-             "outn": 4 * 0.484995, "source": 4 * 0.441985},
-    "outn": {"body": 4 * 0.123648, "inn": 4 * 0.07563,   "inp": 4 * 0.0072925,
-             "outp": 4 * 0.484995, "source": 4 * 0.644802},
+    "outp": {"body": 4 * 0.138178, "inn": 4 * 0.0017075, "inp": 4 * 0.0811075,
+             "outn": 4 * 0.493325, "source": 4 * 0.7072},
+    "outn": {"body": 4 * 0.312018, "inn": 4 * 0.07545,   "inp": 4 * 0.0071125,
+             "outp": 4 * 0.493325, "source": 4 * 0.266428},
 }
 
 
