@@ -53,7 +53,7 @@ def small():
 
 def test_small_pair_text_matches_the_frozen_file(small):
     produced = small.tcl.text().splitlines()
-    expected = EXPECTED.read_text().splitlines()
+    expected = [line for line in EXPECTED.read_text().splitlines() if not line.startswith("#")]
     for number, (line, frozen) in enumerate(zip(produced, expected), 1):
         assert line == frozen, f"line {number} of the Tcl differs"
     assert len(produced) == len(expected)
@@ -142,7 +142,9 @@ def test_two_rows_place_twelve_islands():
     names = [line.split()[1] for line in layout.tcl.lines if line.startswith("identify ")]
     assert names == [f"row{row}_{index}" for row in range(2) for index in range(6)]
     assert sum(1 for line in layout.tcl.lines if line.startswith("getcell ")) == 12
-    assert painted(layout, "metal3") == 10
+
+    # five nets strapped at both ends, and two crossings of two metal 3 pieces in each row
+    assert painted(layout, "metal3") == 5 * 2 + 2 * 2 * 2
 
 
 def test_second_row_is_baab():
@@ -215,7 +217,7 @@ def metal1_nets(layout, geometries):
     """Rail nets reached through via 1 by each gate contact, read back from the Tcl."""
     import klayout.db as db
 
-    rails = {net: rect for net, layer, rect in layout.ports if layer == "metal2"}
+    rails = [(net, rect) for net, rects in layout.rails.items() for rect in rects]
     metal, vias, gates, box = db.Region(), [], [], None
     for line in layout.tcl.lines:
         if match := BOX_LINE.match(line):
@@ -237,7 +239,8 @@ def metal1_nets(layout, geometries):
         nets = set()
         for via in vias:
             if piece.bbox().contains(via.center()) and piece.inside(via.center()):
-                nets |= {net for net, rail in rails.items() if rail.y0 < via.center().y < rail.y1}
+                nets |= {net for net, rail in rails
+                         if rail.y0 < via.center().y < rail.y1 and rail.x0 < via.center().x < rail.x1}
         return nets
 
     found = []

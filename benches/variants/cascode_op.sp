@@ -1,0 +1,48 @@
+* cascode_op : cascode bench with the saturation margin of every device
+* ----------------------------------------------------------------------------
+* cascode_op.sp : margin over V_DSAT of the four devices of each cascode
+* ----------------------------------------------------------------------------
+* Device parameters are reachable on the schematic only, because extraction
+* renumbers the devices. Run with signoff sim and --schematic. The p-channel
+* model reports V_DS and V_DSAT as negative numbers, so the margin is taken on
+* magnitudes. Margins print in mV, cell by cell, M1 to M4.
+
+.include $ROOT/benches/cascode.sp
+
+.control
+op
+let sat_s1 = 1000*(abs(@m.xsmall.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsmall.xm1.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_s2 = 1000*(abs(@m.xsmall.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsmall.xm2.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_s3 = 1000*(abs(@m.xsmall.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsmall.xm3.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_s4 = 1000*(abs(@m.xsmall.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsmall.xm4.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_m1 = 1000*(abs(@m.xmedium.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xmedium.xm1.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_m2 = 1000*(abs(@m.xmedium.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xmedium.xm2.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_m3 = 1000*(abs(@m.xmedium.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xmedium.xm3.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_m4 = 1000*(abs(@m.xmedium.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xmedium.xm4.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_l1 = 1000*(abs(@m.xlarge.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xlarge.xm1.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_l2 = 1000*(abs(@m.xlarge.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xlarge.xm2.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_l3 = 1000*(abs(@m.xlarge.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xlarge.xm3.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_l4 = 1000*(abs(@m.xlarge.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xlarge.xm4.msky130_fd_pr__nfet_01v8[vdsat]))
+let sat_p1 = 1000*(abs(@m.xpfet.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xpfet.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let sat_p2 = 1000*(abs(@m.xpfet.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xpfet.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let sat_p3 = 1000*(abs(@m.xpfet.xm3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xpfet.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let sat_p4 = 1000*(abs(@m.xpfet.xm4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xpfet.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+echo "sat_margin_mv = $&sat_s1"
+echo "sat_margin_mv = $&sat_s2"
+echo "sat_margin_mv = $&sat_s3"
+echo "sat_margin_mv = $&sat_s4"
+echo "sat_margin_mv = $&sat_m1"
+echo "sat_margin_mv = $&sat_m2"
+echo "sat_margin_mv = $&sat_m3"
+echo "sat_margin_mv = $&sat_m4"
+echo "sat_margin_mv = $&sat_l1"
+echo "sat_margin_mv = $&sat_l2"
+echo "sat_margin_mv = $&sat_l3"
+echo "sat_margin_mv = $&sat_l4"
+echo "sat_margin_mv = $&sat_p1"
+echo "sat_margin_mv = $&sat_p2"
+echo "sat_margin_mv = $&sat_p3"
+echo "sat_margin_mv = $&sat_p4"
+.endc
+
+.end
