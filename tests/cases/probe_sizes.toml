@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------------
 # Sizes that no library cell uses: short gates over two rows, odd finger
 # counts, one finger, the shortest lengths and widths of each device, the
-# first length drawn in whole fingers, and wide and large devices. make probe
+# first length drawn in whole fingers, wide and large devices, and mirrors of
+# other ratios, rows and devices. make probe
 # draws them and runs drc, lvs and pex on them through tests/cases/probe.toml.
 [p_short8_2rows]
 primitive = "pair"
@@ -127,3 +128,75 @@ device    = "pfet_01v8"
 w         = 25.0
 l         = 1.0
 nf        = 1
+
+[m_short]
+primitive = "mirror"
+device    = "nfet_01v8"
+w         = 2.0
+l         = 0.15
+nf        = 4
+ratio     = 2
+rows      = 1
+
+[m_ratio3]
+primitive = "mirror"
+device    = "nfet_01v8_lvt"
+w         = 2.0
+l         = 0.5
+nf        = 4
+ratio     = 3
+rows      = 1
+
+[m_pfet_rows2]
+primitive = "mirror"
+device    = "pfet_01v8"
+w         = 4.0
+l         = 0.5
+nf        = 4
+ratio     = 2
+rows      = 2
+
+[m_wide]
+primitive = "mirror"
+device    = "nfet_01v8"
+w         = 20.0
+l         = 2.0
+nf        = 2
+ratio     = 4
+rows      = 1
+
+[c_short]
+primitive = "cascode_mirror"
+device    = "nfet_01v8"
+w         = 2.0
+l         = 0.15
+nf        = 4
+ratio     = 1
+rows      = 1
+
+[c_ratio2_rows2]
+primitive = "cascode_mirror"
+device    = "nfet_01v8_lvt"
+w         = 4.0
+l         = 0.5
+nf        = 4
+ratio     = 2
+rows      = 2
+
+[c_pfet]
+primitive = "cascode_mirror"
+device    = "pfet_01v8"
+w         = 4.0
+l         = 0.5
+nf        = 4
+ratio     = 2
+rows      = 1
+
+[c_plvt_min]
+primitive = "cascode_mirror"
+device    = "pfet_01v8_lvt"
+w         = 0.84
+l         = 0.35
+nf        = 2
+ratio     = 2
+rows      = 1

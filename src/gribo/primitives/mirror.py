@@ -108,7 +108,8 @@ class CascodeMirror(InterdigitatedMirror):
                  "O": Island(("mid_out", "out", "mid_out"), "cascode_gate")}
         islands = [Island.dummy("source")] + [units[letter] for letter in self.order] + \
                   [Island.dummy("source")]
-        below = ("source", "in", "out", "mid_in", "mid_out")
+        # source between the two crossed pairs keeps their crossings apart
+        below = ("in", "out", "source", "mid_in", "mid_out")
         return Row(self.transistor, islands, below, ("cascode_gate",),
                    (("in", "out"), ("mid_in", "mid_out")))
 

@@ -368,16 +368,22 @@ class Rows:
         mid -= mid % GRID_NM
 
         plans = []
-        least = {"below": CROSS_OFFSET, "above": CROSS_OFFSET}
+        earlier: list[tuple[str, set[int], int]] = []
         for pair, side in zip(row.swaps, row.swap_sides):
             terminals = stripes if side == "below" else gates
+
+            # a crossing on the next tracks keeps its metal 3 clear of the one before
+            nets = row.below if side == "below" else row.above
+            tracks = {nets.index(net) for net in pair}
+            least = max([CROSS_OFFSET] + [offset + CROSS_STEP for other, used, offset in earlier
+                                          if other == side and min(abs(a - b) for a in used for b in tracks) <= 1])
             places = {net: [rect.cx2 // 2 for name, rect in terminals if name == net] for net in pair}
 
             # the bridged net must keep its vias off the crossing
             options = {}
             for bridge, jogged in (pair, pair[::-1]):
                 jog = jog_half_width(mid, places[jogged])
-                offset = max(least[side], jog + CROSS_GAP + CROSS_END)
+                offset = max(least, jog + CROSS_GAP + CROSS_END)
                 if all(abs(x - mid) > crossover_reach(offset) for x in places[bridge]):
                     options[bridge] = bridge, jogged, jog, offset
             if not options:
@@ -385,7 +391,7 @@ class Rows:
                     f"both swapped nets {pair[0]} and {pair[1]} have terminals near the row's "
                     f"middle, where their rails cross")
             chosen = options.get(prefer.get(pair, ""), next(iter(options.values())))
-            least[side] = chosen[3] + CROSS_STEP
+            earlier.append((side, tracks, chosen[3]))
             plans.append((pair, side, list(options), chosen))
         return mid, plans
 
