@@ -249,3 +249,58 @@ def run_signoff_sim(config, bench, name, corner="tt", temp=27, defines=()):
     if faults := log_faults(text):
         raise BenchError(f"ngspice reported {faults[0]!r}; see {log}")
     return text
+
+
+# ----------------------------------------------------------------------------
+# Mirror hand check
+# ----------------------------------------------------------------------------
+
+def with_drain_source_resistor(text, cell, drain, ohms):
+    """The netlist with a resistor between the source port and every device whose drain is drain."""
+    lines, inside, moved, closed = [], False, 0, False
+    for line in joined_lines(text):
+        words = line.split()
+        first = words[0].lower() if words else ""
+        if first == ".subckt" and inside:
+            raise BenchError(f"no closed subcircuit {cell} in the netlist")
+        elif first == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            if "source" not in words[2:]:
+                raise BenchError(f"subcircuit {cell} has no port source")
+            inside = True
+        elif inside and first == ".ends":
+            lines.append(f"Rsource_r source_r source {ohms:g}")
+            inside, closed = False, True
+        elif inside and first[:1] in ("x", "m") and len(words) > 4 and words[1] == drain:
+            if words[3] != "source":
+                raise BenchError(f"device {words[0]} of {cell} has its source on {words[3]}, not on the port source")
+            words[3] = "source_r"
+            line = " ".join(words)
+            moved += 1
+        lines.append(line)
+    if not closed:
+        raise BenchError(f"no closed subcircuit {cell} in the netlist")
+    if not moved:
+        raise BenchError(f"no device of {cell} has its drain on {drain}")
+    return "\n".join(lines) + "\n"
+
+
+def degeneration_drop(conductance, ohms):
+    """The fractional current drop g*R/(1 + g*R) that a source resistor gives, g and R not negative."""
+    if not (math.isfinite(conductance) and math.isfinite(ohms)) or conductance < 0 or ohms < 0:
+        raise BenchError(f"no current drop for {conductance} S through {ohms} ohm")
+    loop = conductance * ohms
+    return loop / (1 + loop)
+
+
+# ----------------------------------------------------------------------------
+# Saturation margin
+# ----------------------------------------------------------------------------
+
+def weakest_margin(figures):
+    """(name, margin) of the device with the least saturation margin, the first of a tie."""
+    if not figures:
+        raise BenchError("no saturation margin to judge")
+    if bad := [name for name, value in figures.items() if not math.isfinite(value)]:
+        raise BenchError(f"saturation margin of {bad[0]} is not finite")
+    name = min(figures, key=figures.get)
+    return name, figures[name]

@@ -1,0 +1,311 @@
+# ----------------------------------------------------------------------------
+# test_mirror_bench.py : mirror hand check and cascode saturation margin
+# ----------------------------------------------------------------------------
+
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+import benchrun
+from benchrun import BenchError
+
+# ----------------------------------------------------------------------------
+# Cells, limits and set-up of the hand check
+# ----------------------------------------------------------------------------
+
+CASES          = Path(__file__).resolve().parent / "cases"
+MIRROR_CONFIG  = CASES / "mirror_op.toml"
+MIRROR_BENCH   = "mirror_op"
+CASCODE_CONFIG = CASES / "cascode_op.toml"
+CASCODE_BENCH  = "cascode_op"
+
+LIMIT          = 0.10
+RATIO_LIMIT    = 0.01
+MARGIN_MV      = 100.0
+DRAIN_OHMS     = 1000.0
+LOOP_RANGE     = (0.1, 0.3)
+
+# Deck order, which is also the order of the printed figures
+MIRRORS  = ("mirror_small", "mirror_medium", "mirror_large", "mirror_pfet_medium")
+CASCODES = ("cascode_small", "cascode_medium", "cascode_large", "cascode_pfet_medium")
+DEVICES  = tuple(f"{cell}.M{index}" for cell in CASCODES for index in range(1, 5))
+
+# The hand check edits mirror_small alone, whose output device drains into out
+EDITED = "mirror_small"
+DRAIN  = "out"
+
+UNTOUCHED = [cell for cell in MIRRORS if cell != EDITED]
+
+
+def ratio_errors(text, cells):
+    return benchrun.parse_figures(text, "ratio_error_pct", cells)
+
+
+def operating_point(text):
+    """Output and reference current, gm and gmbs of the mirror_small output device."""
+    names = ("out_current_a", "ref_current_a", "op_gm", "op_gmbs")
+    return {name: benchrun.parse_figures(text, name, (EDITED,))[EDITED] for name in names}
+
+
+def margins(text):
+    return benchrun.parse_figures(text, "sat_margin_mv", DEVICES)
+
+
+# ----------------------------------------------------------------------------
+# Runs, once for the module
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def netlists():
+    try:
+        return benchrun.write_reference_netlists(MIRRORS + CASCODES)
+    except BenchError as error:
+        pytest.fail(str(error))
+
+
+@pytest.fixture(scope="module")
+def plain(netlists):
+    return benchrun.run_signoff_sim(MIRROR_CONFIG, MIRROR_BENCH, "mirror_op",
+                                    defines=[f"netlists={netlists}"])
+
+
+@pytest.fixture(scope="module")
+def resistor(netlists):
+    folder = benchrun.SIMS / "mirror_drain_resistor_netlists"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    for cell in MIRRORS:
+        shutil.copy(netlists / f"{cell}.spice", folder)
+
+    netlist = folder / f"{EDITED}.spice"
+    netlist.write_text(benchrun.with_drain_source_resistor(netlist.read_text(), EDITED, DRAIN, DRAIN_OHMS))
+    return benchrun.run_signoff_sim(MIRROR_CONFIG, MIRROR_BENCH, "mirror_op_drain_resistor",
+                                    defines=[f"netlists={folder}"])
+
+
+@pytest.fixture(scope="module")
+def cascode_cold(netlists):
+    return benchrun.run_signoff_sim(CASCODE_CONFIG, CASCODE_BENCH, "cascode_op_ss_cold", corner="ss", temp=-40,
+                                    defines=[f"netlists={netlists}"])
+
+
+# ----------------------------------------------------------------------------
+# Mirror schematic at tt and 27 C
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", MIRRORS)
+def test_schematic_ratio_error_nil(plain, cell):
+    error = ratio_errors(plain, MIRRORS)[cell]
+    assert abs(error) <= RATIO_LIMIT, f"{cell}: ratio error {error} % on the schematic"
+
+
+def test_loop_gain_in_range(plain):
+    point = operating_point(plain)
+    loop = (point["op_gm"] + point["op_gmbs"]) * DRAIN_OHMS
+    assert LOOP_RANGE[0] <= loop <= LOOP_RANGE[1], \
+        f"(gm + gmbs) R is {loop:.3f} with R = {DRAIN_OHMS:g} ohm, outside {LOOP_RANGE}"
+
+
+def test_drain_source_resistor_drop(plain, resistor):
+    before, after = operating_point(plain), operating_point(resistor)
+    gm, gmbs = before["op_gm"], before["op_gmbs"]
+    drop = 1 - after["out_current_a"] / before["out_current_a"]
+    hand = benchrun.degeneration_drop(gm + gmbs, DRAIN_OHMS)
+    plain_hand = benchrun.degeneration_drop(gm, DRAIN_OHMS)
+    error = benchrun.relative_error(drop, hand)
+    assert drop > 0 and benchrun.agrees(drop, hand, LIMIT), (
+        f"{EDITED}: drop {drop:.4f} against (gm + gmbs) R / (1 + (gm + gmbs) R) {hand:.4f} "
+        f"({100*error:.1f} %), gm R / (1 + gm R) {plain_hand:.4f}, "
+        f"gm {gm:.4g} S, gmbs {gmbs:.4g} S, R {DRAIN_OHMS:g} ohm")
+
+
+def test_drain_source_resistor_holds_reference(plain, resistor):
+    before, after = operating_point(plain)["ref_current_a"], operating_point(resistor)["ref_current_a"]
+    assert benchrun.agrees(after, before, 1e-6), f"{EDITED}: reference {after} A against {before} A"
+
+
+@pytest.mark.parametrize("cell", UNTOUCHED)
+def test_untouched_mirrors_hold(resistor, cell):
+    error = ratio_errors(resistor, MIRRORS)[cell]
+    assert abs(error) <= RATIO_LIMIT, f"{cell}: ratio error {error} % beside the edited {EDITED}"
+
+
+# ----------------------------------------------------------------------------
+# Cascode saturation at ss and -40 C
+# ----------------------------------------------------------------------------
+
+def test_cascode_saturation_margin(cascode_cold):
+    figures = margins(cascode_cold)
+    name, value = benchrun.weakest_margin(figures)
+    short = {device: margin for device, margin in figures.items() if margin < MARGIN_MV}
+    assert not short, f"weakest {name} at {value} mV; under {MARGIN_MV:g} mV: {short}"
+
+
+# ----------------------------------------------------------------------------
+# Acceptance helpers
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("reference", [0.1826, -0.1826])
+@pytest.mark.parametrize("factor, holds", [
+    (1.0999, True),
+    (0.9001, True),
+    (1.1001, False),
+    (0.8999, False),
+])
+def test_agreement_at_the_limit(reference, factor, holds):
+    assert benchrun.agrees(factor * reference, reference, LIMIT) is holds
+
+
+@pytest.mark.parametrize("conductance, ohms, drop", [
+    (1e-3,   1000.0, 0.5),
+    (2e-4,   1000.0, 1/6),
+    (2e-4,   0.0,    0.0),
+])
+def test_degeneration_drop(conductance, ohms, drop):
+    assert benchrun.degeneration_drop(conductance, ohms) == pytest.approx(drop)
+
+
+@pytest.mark.parametrize("conductance, ohms", [
+    (-2e-4,        1000.0),
+    (2e-4,         -1000.0),
+    (float("nan"), 1000.0),
+    (2e-4,         float("inf")),
+])
+def test_degeneration_drop_refuses(conductance, ohms):
+    with pytest.raises(BenchError):
+        benchrun.degeneration_drop(conductance, ohms)
+
+
+@pytest.mark.parametrize("first, second, weakest", [
+    (148.0, 210.5, ("cascode_small.M1", 148.0)),
+    (210.5, 148.0, ("cascode_pfet_medium.M4", 148.0)),
+    (148.0, 148.0, ("cascode_small.M1", 148.0)),
+])
+def test_weakest_margin_either_order(first, second, weakest):
+    figures = {"cascode_small.M1": first, "cascode_medium.M3": 300.7, "cascode_pfet_medium.M4": second}
+    assert benchrun.weakest_margin(figures) == weakest
+
+
+@pytest.mark.parametrize("low, holds", [
+    (99.99,  False),
+    (100.0,  True),
+])
+def test_weakest_margin_at_the_limit(low, holds):
+    figures = dict.fromkeys(DEVICES, 210.5) | {"cascode_large.M2": low}
+    name, value = benchrun.weakest_margin(figures)
+    assert name == "cascode_large.M2"
+    assert (value >= MARGIN_MV) is holds
+
+
+@pytest.mark.parametrize("figures", [
+    {},
+    {"cascode_small.M1": 210.5, "cascode_small.M2": math.nan},
+])
+def test_weakest_margin_refuses(figures):
+    with pytest.raises(BenchError):
+        benchrun.weakest_margin(figures)
+
+
+# ----------------------------------------------------------------------------
+# Log parser
+# ----------------------------------------------------------------------------
+
+def test_parser_reads_mirror_log_in_cell_order():
+    text = (CASES / "mirror_log_good.txt").read_text()
+    errors = ratio_errors(text, MIRRORS)
+    assert list(errors) == list(MIRRORS)
+    assert errors["mirror_small"] == -4.06342e-12
+    assert errors["mirror_pfet_medium"] == -3.69063e-06
+    assert operating_point(text) == {
+        "out_current_a": 2e-05,
+        "ref_current_a": 2e-05,
+        "op_gm":         0.00018198,
+        "op_gmbs":       4.14639e-05,
+    }
+    assert benchrun.log_faults(text) == []
+
+
+def test_parser_reads_cascode_log_in_deck_order():
+    text = (CASES / "cascode_log_good.txt").read_text()
+    errors = ratio_errors(text, CASCODES)
+    assert list(errors) == list(CASCODES)
+    assert errors["cascode_small"] == 3.062e-11
+    figures = margins(text)
+    assert list(figures) == list(DEVICES)
+    assert figures["cascode_large.M3"] == 300.707
+    assert benchrun.weakest_margin(figures) == ("cascode_pfet_medium.M1", 148.029)
+    assert benchrun.log_faults(text) == []
+
+
+@pytest.mark.parametrize("case, says", [
+    ("mirror_log_missing.txt", "no line 'ratio_error_pct"),
+    ("mirror_log_garbled.txt", "garbled"),
+    ("mirror_log_three.txt",   "3 lines 'ratio_error_pct"),
+    ("mirror_log_five.txt",    "5 lines 'ratio_error_pct"),
+])
+def test_parser_refuses_mirror_log(case, says):
+    with pytest.raises(BenchError, match=says):
+        ratio_errors((CASES / case).read_text(), MIRRORS)
+
+
+@pytest.mark.parametrize("case, says", [
+    ("cascode_log_missing.txt", "no line 'ratio_error_pct"),
+    ("cascode_log_garbled.txt", "garbled"),
+    ("cascode_log_three.txt",   "3 lines 'ratio_error_pct"),
+    ("cascode_log_five.txt",    "5 lines 'ratio_error_pct"),
+])
+def test_parser_refuses_cascode_log(case, says):
+    with pytest.raises(BenchError, match=says):
+        ratio_errors((CASES / case).read_text(), CASCODES)
+
+
+@pytest.mark.parametrize("case, says", [
+    ("mirror_log_no_gmbs.txt",    "no line 'op_gmbs"),
+    ("mirror_log_gm_garbled.txt", "garbled"),
+])
+def test_parser_refuses_operating_point(case, says):
+    with pytest.raises(BenchError, match=says):
+        operating_point((CASES / case).read_text())
+
+
+def test_parser_refuses_fifteen_margins():
+    with pytest.raises(BenchError, match="15 lines 'sat_margin_mv"):
+        margins((CASES / "cascode_log_fifteen.txt").read_text())
+
+
+# ----------------------------------------------------------------------------
+# Netlist edit
+# ----------------------------------------------------------------------------
+
+def test_drain_source_resistor_moves_output_device_only():
+    text = (CASES / "mirror_cells.spice").read_text()
+    lines = benchrun.with_drain_source_resistor(text, "mirror_small", "out", 1000.0).splitlines()
+    assert "XM1 in in source body sky130_fd_pr__nfet_01v8 L=1 W=4 nf=4 m=1" in lines
+    assert "XM2 out in source_r body sky130_fd_pr__nfet_01v8 L=1 W=4 nf=4 m=1" in lines
+    assert "XM2 out in source body sky130_fd_pr__nfet_01v8 L=1 W=8 nf=8 m=1" in lines
+    assert lines.count("Rsource_r source_r source 1000") == 1
+    assert lines[lines.index("Rsource_r source_r source 1000") + 1] == ".ends"
+
+
+def test_drain_source_resistor_joins_continuation_lines():
+    text = (CASES / "mirror_cells.spice").read_text()
+    edited = benchrun.with_drain_source_resistor(text, "mirror_split", "out", 1000.0)
+    assert edited.count("in source_r body") == 2
+    assert edited.count("Rsource_r source_r source 1000") == 1
+
+
+@pytest.mark.parametrize("cell, says", [
+    ("mirror_nodrain",  "drain on out"),
+    ("mirror_moved",    "not on the port source"),
+    ("mirror_noport",   "no port source"),
+    ("mirror_unended",  "no closed subcircuit"),
+    ("mirror_open",     "no closed subcircuit"),
+    ("mirror_absent",   "no closed subcircuit"),
+])
+def test_drain_source_resistor_refuses(cell, says):
+    text = (CASES / "mirror_cells.spice").read_text()
+    with pytest.raises(BenchError, match=says):
+        benchrun.with_drain_source_resistor(text, cell, "out", 1000.0)
