@@ -47,7 +47,7 @@ The findings of the first review are listed in the following table.
      - Cascode-mirror drains and OTA folding nodes are unlabelled internal nets. Dummies that share a diffusion are neither dummies nor members of a group.
      - medium
      - A groups file lists internal nets under plain labels, names the dummies' net and names each ring with the groups it encloses.
-     - The pair generator writes ``build/tcl/CELL.groups.json`` naming the groups by drain net, the dummies' net (``source``) and the ring with the groups it encloses (``tests/test_tcl.py``). The checker is not built, so the run of clean cells through it is not covered yet (``gribo:check:matched_groups``).
+     - The pair and both mirrors write ``build/tcl/CELL.groups.json`` naming the groups by drain net, the dummies' net (``source``), the internal nets and the ring with the groups it encloses (``tests/test_tcl.py``, ``tests/test_mirror.py``). The cascode mirrors label ``mid_in`` and ``mid_out`` in plain text and not as ports (``tests/test_mirror.py`` reads the Tcl). In ``make test``, ``tests/test_wiring.py`` finds both nets by name in the netlists that ``signoff extract`` writes from the built cells, so the labels survive extraction. The checker is not built, so the run of clean cells through it is not covered yet (``gribo:check:matched_groups``).
    * - R5
      - Moving one finger in the GDS breaks the device or changes nothing.
      - A 1 um move lands poly on a contact. Moving a device cell under fixed routing keeps its connectivity.
@@ -228,6 +228,18 @@ The findings below came from trying the library as a user would and from its own
      - high
      - The loop gain is 1e7 V/A, which leaves a current error under 1 % of the 6 uA.
      - ``tub_body_transconductance`` on the extracted cells at all nine points in ``make test``, and the agreement with the schematic's gmbs/gm at tt and 27 C (``tests/test_tub_bench.py``).
+   * - P6
+     - Matched nets carried unequal wiring.
+     - The rails were stacked, so ``outp`` and ``inp`` lay nearer the row than ``outn`` and ``inn``. The extracted ``pair_medium`` of commit caae146 carried 5.686 fF on ``outp`` against 4.617 fF on ``outn``, and 3.718 fF on ``inp`` against 3.972 fF on ``inn``.
+     - medium
+     - Matched rails cross at the middle of every row, every unit has sources at both ends so that its neighbours are alike, and the straps of matched nets change places between the two ends. The reference net of a simple mirror is also its gate, so its wiring is not compared with the output's.
+     - ``tests/test_wiring.py`` in ``make test``, at most 5 % on every matched pair of every pair and cascode mirror cell (``pair_short`` gates at 4.71 % are the closest), and the pair offsets of ``pair_systematic_offset``.
+   * - P7
+     - The p-channel cascode mirror leaves saturation when hot.
+     - In the wide-swing cascode the two margins share about V_th of the lower device less V_DSAT of the cascode. With pfet_01v8_lvt, a schematic run of ``benches/variants/cascode_op.sp`` gave ``cascode_pfet_medium`` -108 mV on the cascode at tt 125 C and -195 mV at ff 125 C.
+     - medium
+     - None in the primitive, which meets ``cascode_mirror_ratio_error`` at all nine points because the bench holds both branches at one bias. The OTA sizing must give its p-channel cascoded load a lower overdrive or its own bias.
+     - The margins at ss and -40 C, where the bias is specified, are checked in ``make test`` (``tests/test_mirror_bench.py``); the hot corners were run once outside CI and are quoted in the datasheet, section 5.3. The OTA sizing is pending (``gribo:design:ota_sizing``).
 
 2 Second review cases
 =====================

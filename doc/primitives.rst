@@ -7,11 +7,13 @@ Each primitive is a parameterised Python object that writes a Magic 8.3 Tcl scri
 1 Common-centroid pair
 ======================
 
-``CommonCentroidPair`` places two matched transistors (A and B) in ABBA order, or ABBA over BAAB in two rows. Each device is split into two units in every row, and every unit is its own diffusion island with its drains at both ends and its source in the middle. Every source contact therefore carries two fingers of one device. A dummy finger closes each end of every row, with its gate, source and drain on the ``source`` net, so that LVS drops it as a shorted device.
+``CommonCentroidPair`` places two matched transistors (A and B) in ABBA order, or ABBA over BAAB in two rows. Each device is split into two units in every row, and every unit is its own diffusion island with a source at both ends and its drains between. Every unit is therefore drawn alike and has sources for neighbours, whatever its place in the row. A dummy finger closes each end of every row, with its gate, source and drain on the ``source`` net, so that LVS drops it as a shorted device.
 
-The sources, drains and gates run down or up in metal 1 to horizontal metal 2 rails (source, ``outp`` and ``outn`` below the row, ``inp`` and ``inn`` above). In two rows the rails of both rows are joined by metal 3 straps at both ends. A closed ring of tap, local interconnect and metal 1 encloses the pair. It is a substrate tap for n-channel pairs and an n-well tap inside the pair's own n-well for p-channel pairs. The generator writes ``build/tcl/CELL.groups.json`` with the two groups, the dummies' net and the ring.
+The sources, drains and gates run down or up in metal 1 to horizontal metal 2 rails (source, ``outp`` and ``outn`` below the row, ``inp`` and ``inn`` above). The two drain rails change places at the middle of the row, and so do the two gate rails, so that each matched net runs once on the near rail and once on the far one. At the crossing one net steps across in metal 2 and the other bridges it in metal 3. Where several rows or a net's two sides need joining, metal 3 straps at both ends of the rails join them, and the straps of matched nets change places between the left and the right end. A closed ring of tap, local interconnect and metal 1 encloses the pair. It is a substrate tap for n-channel pairs and an n-well tap inside the pair's own n-well for p-channel pairs. The generator writes ``build/tcl/CELL.groups.json`` (section 6).
 
-A single diffusion row for all units was drawn first. It left the end sources beside the dummies with one finger each, against two for every other source. In a ``signoff run`` of that first layout, which was never committed, the offset after extraction lay between -127 and +419 uV at tt and ss, and zeroing the source resistors of the extracted netlists brought it under 1 uV. The islands remove the difference.
+The same rows, crossings, straps and ring draw the mirrors of sections 4 and 5 (``primitives/row.py`` and ``primitives/matched.py``).
+
+A single diffusion row for all units was drawn first. It left the end sources beside the dummies with one finger each, against two for every other source. In a ``signoff run`` of that first layout, which was never committed, the offset after extraction lay between -127 and +419 uV at tt and ss, and zeroing the source resistors of the extracted netlists brought it under 1 uV. Separate islands, each drawn alike, remove the difference.
 
 1.1 Ports
 ---------
@@ -43,7 +45,7 @@ The cells of the size table are listed in the following table. W is the total wi
 
 ``pair_short`` is the fast input pair at the shortest length of nfet_01v8. Below L = 0.26 um the kit's generator puts every other poly contact of a multi-finger device under its diffusion, where the source and drain straps run, so a unit of a short-gate pair is drawn as one island a finger, each island keeping the stripe nets of the unit. ``tests/test_tcl.py`` reads the drawn Tcl of such a pair back, with the generator's own one-finger cell at L = 0.15 um, and finds every gate contact on its own gate rail and on no other net. ``pair_pfet_std`` uses pfet_01v8, which needs 1.0 to 1.3 V of source-gate voltage over the corners, so the bench holds its gates at 0.2 V.
 
-The kit's generator rounds the finger width and the length up to whole multiples of 10 nm, so a size off that grid is refused. A finger over 28 um both wide and long is refused too, because the generator would narrow it to 29 um. ``make probe`` draws sixteen further sizes of the three primitives that no cell uses (short gates over two rows, one and three fingers, the shortest length of each device, 20 um and 25 um fingers, and a 40 um by 4 um device in deep n-well) and runs ``drc``, ``lvs`` and ``pex`` on them through ``tests/cases/probe.toml``.
+The kit's generator rounds the finger width and the length up to whole multiples of 10 nm, so a size off that grid is refused. A finger over 28 um both wide and long is refused too, because the generator would narrow it to 29 um. ``make probe`` draws 24 further sizes of the five primitives that no cell uses (short gates over two rows, one and three fingers, the shortest length of each device, 20 um and 25 um fingers, a 40 um by 4 um device in deep n-well, and mirrors of ratio 1:3, in two rows, in pfet_01v8 and at the shortest lengths) and runs ``drc``, ``lvs`` and ``pex`` on them through ``tests/cases/probe.toml``.
 
 1.3 Systematic offset
 ---------------------
@@ -52,7 +54,16 @@ The ``pair`` bench holds both drains of each pair at one voltage, feeds the tail
 
 .. include:: generated/pair_offset.rst
 
-The rails are stacked, so ``inp`` and ``outp`` lie nearer the row than ``inn`` and ``outn``. For the first four cells, the tt 27 C deck of the run at commit 9fbb680 was repeated with the drain resistors of the extracted netlists set to 1 mOhm, which moved every figure by under 0.4 uV. Setting the source resistors to 1 mOhm instead brought every figure under 0.4 uV, so the residual offset comes from the extracted source network and not from the stacked drain rails.
+In the earlier layout of commit 9fbb680, whose rails were stacked without a crossing, the tt 27 C deck was repeated with the drain resistors of the extracted netlists set to 1 mOhm, which moved every figure of the first four cells by under 0.4 uV. Setting the source resistors to 1 mOhm instead brought every figure under 0.4 uV, so the residual offset comes from the extracted source network.
+
+1.4 Wiring of matched nets
+--------------------------
+
+Matched nets must carry equal wiring capacitance, because in a folded cascode any difference lands on the folding nodes. With stacked rails the extracted ``pair_medium`` of commit caae146 carried 5.686 fF on ``outp`` against 4.617 fF on ``outn`` and 3.718 fF on ``inp`` against 3.972 fF on ``inn``. ``gribo wiring`` sums, for each net of an extracted netlist, every capacitor with one terminal on it, and compares the matched pairs named in the groups file. ``tests/test_wiring.py`` runs ``signoff extract`` on every pair and mirror cell and requires each pair to differ by at most 5 % of the larger figure. The figures of the run are listed in the following table.
+
+.. include:: generated/wiring.rst
+
+In a one-row pair the B units hold the middle, so ``inp`` and ``outp`` bridge the crossings in metal 3. In ``pair_short`` ``inp`` carries 0.09 fF more than ``inn`` to the body, over half of the 0.16 fF between the two. ``pair_short`` is the closest to the limit, at 4.71 % on its gates. The reference net ``in`` of a simple mirror is also the common gate, so it carries the gate rail that ``out`` lacks, and the two are not compared.
 
 The sign and scale of the figure were checked on the schematic at tt and 27 C (``tests/test_pair_bench.py``). A 1 kOhm resistor in the source lead of A moves the offset of ``pair_small`` by +11.6 mV against I R = +10 mV, and that of ``pair_pfet_medium`` by -24.3 mV against -20 mV. The excess over I R is the body effect of the raised source.
 
@@ -142,3 +153,121 @@ The two agree to the printed digits because the drain is held at a fixed voltage
 ----------------------------------------
 
 ``tests/faults/tub_no_deep_nwell.patch`` makes ``IsolatedWell`` draw no deep n-well, and three ``[[fault]]`` entries in ``signoff/primitives.toml`` plant it and rebuild one kind n cell each. The prediction, written before the first run, was that ``lvs`` fails on ``tub_n_small``, ``tub_n_medium`` and ``tub_n_large`` with ``body`` and ``sub`` merged, and that ``drc`` passes, since an n-well ring alone is legal. Signoff 1.6c reported exactly that for each cell: "the ports body and sub are shorted (that net is the substrate's)", and ``drc`` passed on the planted copy.
+
+4 Interdigitated mirror
+=======================
+
+``InterdigitatedMirror`` draws a reference device R and an output device O of ratio 1:N with a common gate. Both are split into units of two fingers, and every row holds its units in a palindrome, so that R and O share one centroid (R O O R for 1:1, O R O O R O for 1:2 and O O R O O in each of two rows for 1:4). The rarer device takes the centres of equal bins in each half row. A palindrome needs at least one even count, so a row with an odd number of units of each device is refused, and so are a ratio that is not a positive whole number and fingers that do not split into units of two over the rows (``tests/test_mirror.py``). W, L and the fingers given are those of R, and O has N times its width and fingers.
+
+Every unit is its own island with a source at both ends and its drain in the middle, a dummy finger on ``source`` closes each end of every row, and the rows, rails, crossings, straps and ring are those of the pair (section 1). The drain rails ``in`` and ``out`` cross at the middle of each row. The gate rail above the row is ``in`` too, and the straps at both ends join it to the drain rail, which makes R a diode.
+
+4.1 Ports
+---------
+
+The ports are listed in the following table, in the order of the reference cell (``xschem/primitives/mirror.sch`` and ``mirror_pfet.sch``).
+
++------------+---------+---------------------------------------+
+| Port       | Layer   | Function                              |
++============+=========+=======================================+
+| ``in``     | metal 2 | drain of R and the common gate        |
++------------+---------+---------------------------------------+
+| ``out``    | metal 2 | drain of O                            |
++------------+---------+---------------------------------------+
+| ``source`` | metal 2 | joined sources and the dummies        |
++------------+---------+---------------------------------------+
+| ``body``   | metal 1 | guard ring (substrate or n-well)      |
++------------+---------+---------------------------------------+
+
+The reference cell carries R as one device of W and nf, and O as one device of W times the ratio over nf times the ratio. The netlister substitutes the product of two size parameters (``W*ratio``, ``nf*ratio``) as a number, and refuses every other expression.
+
+4.2 Sizes
+---------
+
+The cells of the size table are listed in the following table. The gate area counts both devices, and the large size holds five times that of the small one.
+
+.. include:: generated/mirror_sizes.rst
+
+4.3 Ratio error
+---------------
+
+The ``mirror`` bench feeds each extracted mirror its nominal reference current (20 uA for ``mirror_small`` and ``mirror_medium``, 40 uA for ``mirror_large``, 10 uA for ``mirror_pfet_medium``), and an ideal source holds ``out`` at the voltage of ``in``, so that only the layout can make an error. ``ratio_error_pct`` is the output current against N times the reference, in percent. The locked row ``mirror_ratio_error`` allows -1 to 1 %. The figures below are on the netlists extracted with resistance and capacitance.
+
+.. include:: generated/mirror_error.rst
+
+The sign and scale of the figure were checked on the schematic of ``mirror_small`` at tt and 27 C (``tests/test_mirror_bench.py``). A resistor R in the source lead of O lowers the output current by (g_m + g_mbs) R over 1 + (g_m + g_mbs) R, with g_m and g_mbs of O from the operating point, because the raised source reduces both the gate and the body drive. The test requires agreement within 10 %. The figures of the run are listed in the following table.
+
+.. include:: generated/mirror_hand.rst
+
+Without the body term the hand figure would be 15.4 %, 14 % from the run, so the body term is needed at this accuracy.
+
+5 Cascode mirror
+================
+
+``CascodeMirror`` is the interdigitated mirror under rows of cascode devices in the same order, with a dummy at both ends of every row and one ring around both. The cascode devices have the width and fingers of the devices they sit on, and their gates are the ``cascode_gate`` port. The lower devices' gates are ``in``, the drain of the reference's cascode, which is the wide-swing arrangement. The nets between the two rows, ``mid_in`` under the reference and ``mid_out`` under the output, are internal. They carry plain text labels in the cell, so that they keep their names after extraction and the matched-group checker can name them, but they are not ports. Both pairs of drain rails cross at the middle of their rows, with the ``source`` rail between the two crossings of the cascode row.
+
+5.1 Ports
+---------
+
+The ports are listed in the following table, in the order of the reference cell (``xschem/primitives/cascode.sch`` and ``cascode_pfet.sch``).
+
++------------------+---------+---------------------------------------------+
+| Port             | Layer   | Function                                    |
++==================+=========+=============================================+
+| ``in``           | metal 2 | drain of the reference cascode, lower gates |
++------------------+---------+---------------------------------------------+
+| ``out``          | metal 2 | drain of the output cascode                 |
++------------------+---------+---------------------------------------------+
+| ``cascode_gate`` | metal 2 | gates of the cascode row                    |
++------------------+---------+---------------------------------------------+
+| ``source``       | metal 2 | sources of the lower row and the dummies    |
++------------------+---------+---------------------------------------------+
+| ``body``         | metal 1 | guard ring (substrate or n-well)            |
++------------------+---------+---------------------------------------------+
+
+5.2 Sizes
+---------
+
+The cells of the size table are listed in the following table. Every cascode cell is 1:1, as are the cascoded loads of a folded cascode, so ``mid_in`` and ``mid_out`` carry equal loads and are compared for wiring (section 1.4).
+
+.. include:: generated/cascode_sizes.rst
+
+5.3 Ratio error and bias
+------------------------
+
+The ``cascode`` bench feeds each extracted cell its nominal reference current (20 uA for ``cascode_small``, 40 uA for ``cascode_medium``, 80 uA for ``cascode_large`` and 10 uA for ``cascode_pfet_medium``) and holds ``out`` at the voltage of ``in``. The cascode gate sits 0.45 V above ``in`` for the n-channel cells and 0.40 V below it for the p-channel cell, which puts the lower drains near half of ``in``. The locked row ``cascode_mirror_ratio_error`` allows -1 to 1 %. The figures below are on the netlists extracted with resistance and capacitance.
+
+.. include:: generated/cascode_error.rst
+
+The bias must leave every device at least 100 mV above its saturation voltage at ss and -40 C. ``tests/test_mirror_bench.py`` runs ``benches/variants/cascode_op.sp`` on the schematic there and requires it of all sixteen devices. It also checks the margin of ``cascode_small`` M1 by a second route, its drain voltage against the node voltage and its saturation voltage against 2 I/g_m. The margins of the run, V_DS less V_DSAT on magnitudes, are listed in the following table.
+
+.. include:: generated/cascode_margin.rst
+
+The wide-swing arrangement leaves a window of about V_th of the lower device less V_DSAT of the cascode for the two margins together. In pfet_01v8_lvt that window closes when hot. A ``signoff sim`` of the variant over the nine points, run while the bench was set (not part of ``make test``), found ``cascode_pfet_medium`` with 99 and 85 mV at tt 27 C, and below zero at 125 C (-108 mV for the cascode at tt, -195 mV at ff). The n-channel cells kept at least 120 mV everywhere. The ratio error stays within the row there, because the bench holds both branches at one bias, but a p-channel cascoded load for hot operation needs a lower overdrive or a different bias.
+
+6 Matched groups file
+=====================
+
+Every pair and mirror writes ``build/tcl/CELL.groups.json`` beside its Tcl, for the matched-group checker and for ``gribo wiring``. Its keys are listed in the following table.
+
++-----------------+-------------------------------------------------------------------------------+
+| Key             | Content                                                                       |
++=================+===============================================================================+
+| ``cell``        | the cell's name                                                               |
++-----------------+-------------------------------------------------------------------------------+
+| ``sets``        | matched sets, each a ``name`` and its ``groups``. A group has a ``name``,     |
+|                 | the ``drain`` net that its drains reach and the ``gate`` net of its gates.    |
++-----------------+-------------------------------------------------------------------------------+
+| ``dummies``     | the net of every dummy's gate, source and drain (``null`` without dummies)    |
++-----------------+-------------------------------------------------------------------------------+
+| ``internal``    | nets that carry plain text labels and are not ports (mirrors only)            |
++-----------------+-------------------------------------------------------------------------------+
+| ``rings``       | rings, each a ``name``, its ``net``, its tap ``kind`` (``p`` or ``n``) and    |
+|                 | the groups it ``encloses``                                                    |
++-----------------+-------------------------------------------------------------------------------+
+| ``wiring``      | pairs of matched nets of equal load, whose wiring capacitance is compared     |
++-----------------+-------------------------------------------------------------------------------+
+| ``wiring_note`` | the reason, when ``wiring`` is empty                                          |
++-----------------+-------------------------------------------------------------------------------+
+
+The pair has one set (A on ``outp`` and ``inp``, B on ``outn`` and ``inn``). The mirror has one set (R on ``in``, O on ``out``, both gated by ``in``). The cascode mirror has two, the lower devices (R on ``mid_in``, O on ``mid_out``) and the cascodes (RC on ``in``, OC on ``out``, gated by ``cascode_gate``). The guard ring and isolated well cells list their one transistor and their rings from the inside out.
+

@@ -2,9 +2,10 @@
 # tables.py : datasheet tables from a sign-off run of the primitive library
 # ----------------------------------------------------------------------------
 # Writes doc/generated/*.rst from layout/sizes.toml, the report and spec values
-# of 'signoff run signoff/primitives.toml' and the tub operating-point run of
-# tests/test_tub_bench.py. Run it from the project's root after 'make test' on
-# a clean tree: python3 doc/tables.py
+# of 'signoff run signoff/primitives.toml', the schematic runs of
+# tests/test_tub_bench.py and tests/test_mirror_bench.py, and the extracted
+# netlists and groups files that tests/test_wiring.py reads. Run it from the
+# project's root after 'make test' on a clean tree: python3 doc/tables.py
 
 import argparse
 import csv
@@ -16,6 +17,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "src"))
+
+from gribo import wiring  # noqa: E402
 
 # Cells in the order that each bench prints them
 BENCH_CELLS = {
@@ -23,14 +27,24 @@ BENCH_CELLS = {
                                "pair_short", "pair_pfet_std"),
     "tub_body_transconductance": ("tub_n_small", "tub_n_medium", "tub_n_large",
                                   "tub_p_small", "tub_p_medium", "tub_p_large"),
+    "mirror_ratio_error": ("mirror_small", "mirror_medium", "mirror_large", "mirror_pfet_medium"),
+    "cascode_mirror_ratio_error": ("cascode_small", "cascode_medium", "cascode_large",
+                                   "cascode_pfet_medium"),
 }
+
+# Cells whose matched nets are compared for wiring capacitance
+MATCHED_PRIMITIVES = ("pair", "mirror", "cascode_mirror")
+
+# Source resistor of the mirror hand check, in ohms (tests/test_mirror_bench.py)
+HAND_OHMS = 1000.0
 
 CORNERS      = ("tt", "ss", "ff")
 TEMPERATURES = ("-40", "27", "125")
 WHERE        = re.compile(r"(tt|ss|ff) temp=(-?\d+)")
 NUMBER       = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 
-PRIMITIVE_TITLES = {"pair": "pair", "guard_ring": "guard ring", "isolated_well": "isolated well"}
+PRIMITIVE_TITLES = {"pair": "pair", "guard_ring": "guard ring", "isolated_well": "isolated well",
+                    "mirror": "mirror", "cascode_mirror": "cascode mirror"}
 
 
 class TableError(Exception):
@@ -136,10 +150,23 @@ def point_table(table, cells, digits):
     return grid_table(header, rows)
 
 
+def gate_area(size):
+    """Gate area in um2: of one device, or of every device of a mirror."""
+    area = size["w"] * size["l"]
+    if size["primitive"] == "mirror":
+        return area * (1 + size["ratio"])
+    if size["primitive"] == "cascode_mirror":
+        return 2 * area * (1 + size["ratio"])
+    return area
+
+
 def sizes_table(sizes, figures, primitive):
+    mirrors = primitive in ("mirror", "cascode_mirror")
     header = ["Cell", "Device", "W (um)", "L (um)", "Fingers", "Gate area (um2)", "Area (um2)"]
     if primitive == "pair":
         header.insert(5, "Rows")
+    if mirrors:
+        header[5:6] = ["Ratio", "Rows", "Gate area, all devices (um2)"]
     if primitive == "isolated_well":
         header.insert(1, "Kind")
     rows = []
@@ -150,9 +177,11 @@ def sizes_table(sizes, figures, primitive):
         if key not in figures:
             raise TableError(f"the report has no figure {key}")
         row = [f"``{cell}``", size["device"], f"{size['w']:g}", f"{size['l']:g}", str(size["nf"]),
-               f"{size['w'] * size['l']:.3g}", f"{figures[key]:.1f}"]
+               f"{gate_area(size):.3g}", f"{figures[key]:.1f}"]
         if primitive == "pair":
             row.insert(5, str(size["rows"]))
+        if mirrors:
+            row[5:5] = [f"1:{size['ratio']}", str(size["rows"])]
         if primitive == "isolated_well":
             row.insert(1, size["kind"])
         rows.append(row)
@@ -170,6 +199,58 @@ def op_table(bench, operating, cells):
         rows.append([f"``{cell}``", f"{measured:.4f}", f"{expected:.4f}",
                      f"{100 * (measured - expected) / expected:+.2f} %"])
     return grid_table(header, rows)
+
+
+def margin_table(margins, cells):
+    """Saturation margins printed M1 to M4 for each cell in turn, one row a cell."""
+    if len(margins) != 4 * len(cells):
+        raise TableError(f"{len(margins)} margins, not {4 * len(cells)}")
+    header = ["Cell", "M1 (mV)", "M2 (mV)", "M3 (mV)", "M4 (mV)"]
+    rows = [[f"``{cell}``"] + [f"{value:.0f}" for value in margins[4 * k:4 * k + 4]]
+            for k, cell in enumerate(cells)]
+    return grid_table(header, rows)
+
+
+def hand_table(plain, resistor, ohms):
+    """The mirror's output current with and without a source resistor against the hand figure."""
+    gm, gmbs = plain["op_gm"], plain["op_gmbs"]
+    before, after = plain["out_current_a"], resistor["out_current_a"]
+    if before <= 0 or gm <= 0 or gmbs < 0:
+        raise TableError(f"operating point can't be used: I {before} A, gm {gm} S, gmbs {gmbs} S")
+    loop = (gm + gmbs) * ohms
+    header = ["R (ohm)", "g_m (uS)", "g_mbs (uS)", "I without R (uA)", "I with R (uA)",
+              "Drop (%)", "Hand figure (%)", "Difference"]
+    drop, hand = 1 - after / before, loop / (1 + loop)
+    row = [f"{ohms:g}", f"{gm * 1e6:.1f}", f"{gmbs * 1e6:.1f}", f"{before * 1e6:.3f}",
+           f"{after * 1e6:.3f}", f"{100 * drop:.2f}", f"{100 * hand:.2f}",
+           f"{100 * (drop - hand) / hand:+.1f} %"]
+    return grid_table(header, [row])
+
+
+def wiring_table(root, sizes):
+    """Wiring capacitance of every matched pair of nets, read from the extracted netlists."""
+    header = ["Cell", "Nets", "Capacitance (fF)", "Difference"]
+    rows = []
+    for cell, size in sizes.items():
+        if size["primitive"] not in MATCHED_PRIMITIVES:
+            continue
+        try:
+            pairs, note = wiring.wiring_pairs(root / "build" / "tcl" / f"{cell}.groups.json")
+            if note is not None:
+                rows.append([f"``{cell}``", "none of equal load", "", "not compared"])
+                continue
+            text = read_text(root / "build" / "extracted" / f"{cell}.spice")
+            judged = wiring.judge(pairs, wiring.wiring_capacitance(text, cell))
+        except wiring.WiringError as error:
+            raise TableError(f"{cell}: {error}") from None
+        for first, second, first_farads, second_farads, percent, _ in judged:
+            rows.append([f"``{cell}``", f"``{first}``, ``{second}``",
+                         f"{first_farads * 1e15:.3f}, {second_farads * 1e15:.3f}", f"{percent:.2f} %"])
+    return grid_table(header, rows)
+
+
+def log_point(path, names):
+    return {name: read_log_figures(path, name, 1)[0] for name in names}
 
 
 # ----------------------------------------------------------------------------
@@ -195,8 +276,25 @@ def write_tables(root, out, run):
 
     source = (f"signoff {report['version']}, signoff run signoff/primitives.toml in make test "
               f"at commit {run}")
+    tests = root / "build" / "tests"
+    plain_log = tests / "mirror_op" / "spec" / "mirror_op" / "tt_temp_27.0" / "run.log"
+    resistor_log = tests / "mirror_op_drain_resistor" / "spec" / "mirror_op" / "tt_temp_27.0" / "run.log"
+    cold_log = tests / "cascode_op_ss_cold" / "spec" / "cascode_op" / "ss_temp_-40.0" / "run.log"
+    cascode_cells = BENCH_CELLS["cascode_mirror_ratio_error"]
+    point = ("out_current_a", "op_gm", "op_gmbs")
+
     tables = {
         "pair_sizes":  sizes_table(sizes, report["figures"], "pair"),
+        "mirror_sizes":   sizes_table(sizes, report["figures"], "mirror"),
+        "cascode_sizes":  sizes_table(sizes, report["figures"], "cascode_mirror"),
+        "mirror_error":   point_table(read_values(values, "mirror_ratio_error"),
+                                      BENCH_CELLS["mirror_ratio_error"], 4),
+        "cascode_error":  point_table(read_values(values, "cascode_mirror_ratio_error"), cascode_cells, 4),
+        "cascode_margin": margin_table(read_log_figures(cold_log, "sat_margin_mv", 4 * len(cascode_cells)),
+                                       cascode_cells),
+        "mirror_hand":    hand_table(log_point(plain_log, point), log_point(resistor_log, point[:1]),
+                                     HAND_OHMS),
+        "wiring":         wiring_table(root, sizes),
         "guard_sizes": sizes_table(sizes, report["figures"], "guard_ring"),
         "tub_sizes":   sizes_table(sizes, report["figures"], "isolated_well"),
         "pair_offset": point_table(read_values(values, "pair_systematic_offset"),
@@ -206,6 +304,14 @@ def write_tables(root, out, run):
                                 read_log_figures(op_log, "op_gmb_ratio", len(tub_cells)), tub_cells),
     }
     sources = {name: source for name in tables}
+    sources["cascode_margin"] = (f"signoff {report['version']}, signoff sim tests/cases/cascode_op.toml "
+                                 f"cascode_op --schematic at ss and -40 C in make test "
+                                 f"(tests/test_mirror_bench.py) at commit {run}")
+    sources["mirror_hand"] = (f"signoff {report['version']}, signoff sim tests/cases/mirror_op.toml mirror_op "
+                              f"--schematic at tt and 27 C, with and without the source resistor, in make test "
+                              f"(tests/test_mirror_bench.py) at commit {run}")
+    sources["wiring"] = (f"signoff {report['version']}, signoff extract signoff/primitives.toml in make test "
+                         f"(tests/test_wiring.py) at commit {run}")
     sources["tub_op"] = (f"signoff {report['version']}, signoff sim tests/cases/tub_op.toml tub_op "
                          f"--schematic at tt and 27 C in make test (tests/test_tub_bench.py) "
                          f"at commit {run}")

@@ -27,6 +27,10 @@ MARGIN_MV      = 100.0
 DRAIN_OHMS     = 1000.0
 LOOP_RANGE     = (0.1, 0.3)
 
+# The model's V_DSAT lies under the square law's 2 I/gm by 10 to 20 % here
+SQUARE_LAW_LIMIT = 0.30
+MARGIN_ROUTE_MV  = 60.0
+
 # Deck order, which is also the order of the printed figures
 MIRRORS  = ("mirror_small", "mirror_medium", "mirror_large", "mirror_pfet_medium")
 CASCODES = ("cascode_small", "cascode_medium", "cascode_large", "cascode_pfet_medium")
@@ -142,6 +146,19 @@ def test_cascode_saturation_margin(cascode_cold):
     name, value = benchrun.weakest_margin(figures)
     short = {device: margin for device, margin in figures.items() if margin < MARGIN_MV}
     assert not short, f"weakest {name} at {value} mV; under {MARGIN_MV:g} mV: {short}"
+
+
+def test_margin_of_one_device_by_a_second_route(cascode_cold):
+    # V_DS against the node voltage over a grounded source, V_DSAT against the
+    # square-law 2 I / gm; either catches a factor of 2 or a swapped sign
+    names = ("check_vds", "check_vdsat", "check_id", "check_gm", "check_node")
+    point = {name: benchrun.parse_figures(cascode_cold, name, ("M1",))["M1"] for name in names}
+    margin = margins(cascode_cold)["cascode_small.M1"]
+    square_law = 2 * point["check_id"] / point["check_gm"]
+    assert abs(point["check_vds"] - point["check_node"]) <= 0.005, point
+    assert benchrun.agrees(point["check_vdsat"], square_law, SQUARE_LAW_LIMIT), (
+        f"V_DSAT {point['check_vdsat']:.4f} V against 2 I/gm {square_law:.4f} V")
+    assert margin == pytest.approx(1000 * (point["check_node"] - square_law), abs=MARGIN_ROUTE_MV)
 
 
 # ----------------------------------------------------------------------------

@@ -86,3 +86,63 @@ def test_garbled_report_is_refused():
 def test_report_without_figures_is_refused():
     with pytest.raises(tables.TableError, match="has no figures"):
         tables.read_report(CASES / "report_no_figures.json")
+
+
+# ----------------------------------------------------------------------------
+# Mirror tables
+# ----------------------------------------------------------------------------
+
+MIRROR = {"primitive": "mirror", "device": "nfet_01v8", "w": 4.0, "l": 1.0, "nf": 4, "ratio": 2, "rows": 1}
+
+
+def test_mirror_gate_area_counts_every_device():
+    assert tables.gate_area(MIRROR) == pytest.approx(12.0)
+    assert tables.gate_area(MIRROR | {"primitive": "cascode_mirror"}) == pytest.approx(24.0)
+    assert tables.gate_area(MIRROR | {"primitive": "pair"}) == pytest.approx(4.0)
+
+
+def test_mirror_sizes_table_gives_ratio_and_rows():
+    text = tables.sizes_table({"mirror_medium": MIRROR}, {"mirror_medium.area_um2": 152.17}, "mirror")
+    assert "| 1:2 " in text and "| 12  " in text and "152.2" in text
+
+
+def test_margin_table_needs_four_margins_a_cell():
+    text = tables.margin_table([100.4, 101.0, 250.6, 99.5], ("cascode_small",))
+    assert "| 100 " in text and "| 251 " in text
+    with pytest.raises(tables.TableError, match="3 margins, not 4"):
+        tables.margin_table([1.0, 2.0, 3.0], ("cascode_small",))
+
+
+def test_hand_table_compares_the_drop_with_the_hand_figure():
+    # (gm + gmbs) R = 0.25 gives a drop of 20 %; the run shows 19 %
+    plain = {"out_current_a": 20e-6, "op_gm": 200e-6, "op_gmbs": 50e-6}
+    text = tables.hand_table(plain, {"out_current_a": 16.2e-6}, 1000.0)
+    assert "| 19.00 " in text and "| 20.00 " in text and "-5.0 %" in text
+
+
+@pytest.mark.parametrize("plain", [
+    {"out_current_a": 0.0,   "op_gm": 200e-6, "op_gmbs": 50e-6},
+    {"out_current_a": 20e-6, "op_gm": 0.0,    "op_gmbs": 50e-6},
+    {"out_current_a": 20e-6, "op_gm": 200e-6, "op_gmbs": -1e-6},
+])
+def test_hand_table_refuses_an_unusable_operating_point(plain):
+    with pytest.raises(tables.TableError, match="operating point can't be used"):
+        tables.hand_table(plain, {"out_current_a": 16e-6}, 1000.0)
+
+
+def test_wiring_table_needs_the_extracted_netlist(tmp_path):
+    (tmp_path / "build" / "tcl").mkdir(parents=True)
+    (tmp_path / "build" / "tcl" / "pair_test.groups.json").write_text('{"wiring": [["inp", "inn"]]}')
+    sizes = {"pair_test": {"primitive": "pair"}}
+    with pytest.raises(tables.TableError, match="pair_test.spice is missing"):
+        tables.wiring_table(tmp_path, sizes)
+
+
+def test_wiring_table_reads_the_fixture_pair(tmp_path):
+    (tmp_path / "build" / "tcl").mkdir(parents=True)
+    (tmp_path / "build" / "extracted").mkdir(parents=True)
+    (tmp_path / "build" / "tcl" / "pair_medium.groups.json").write_text('{"wiring": [["inp", "inn"]]}')
+    fixture = ROOT / "tests" / "fixtures" / "wiring" / "pair_medium.spice"
+    (tmp_path / "build" / "extracted" / "pair_medium.spice").write_text(fixture.read_text())
+    text = tables.wiring_table(tmp_path, {"pair_medium": {"primitive": "pair"}})
+    assert "3.718, 3.972" in text and "6.40 %" in text

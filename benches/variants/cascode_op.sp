@@ -43,6 +43,18 @@ echo "sat_margin_mv = $&sat_p1"
 echo "sat_margin_mv = $&sat_p2"
 echo "sat_margin_mv = $&sat_p3"
 echo "sat_margin_mv = $&sat_p4"
+
+* second route to the margin of cascode_small M1: its node voltage and 2 I/gm
+let check_vds   = @m.xsmall.xm1.msky130_fd_pr__nfet_01v8[vds]
+let check_vdsat = @m.xsmall.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let check_id    = @m.xsmall.xm1.msky130_fd_pr__nfet_01v8[id]
+let check_gm    = @m.xsmall.xm1.msky130_fd_pr__nfet_01v8[gm]
+let check_node  = v(xsmall.mid_in)
+echo "check_vds = $&check_vds"
+echo "check_vdsat = $&check_vdsat"
+echo "check_id = $&check_id"
+echo "check_gm = $&check_gm"
+echo "check_node = $&check_node"
 .endc
 
 .end
