@@ -83,26 +83,37 @@ def joined_lines(text):
 
 def with_source_resistor(text, cell, ohms):
     """The netlist with a resistor between the source port and every device whose gate is inp."""
+    return with_resistor_in_source(text, cell, ohms, 2, "inp", "source_a")
+
+
+def with_resistor_in_source(text, cell, ohms, position, net, node):
+    """The netlist with every device of cell whose terminal at position (1 drain, 2 gate) is net
+    moved onto the new source node, and one resistor from there to the source port."""
+    terminal = {1: "drain", 2: "gate"}[position]
     lines, inside, moved, closed = [], False, 0, False
     for line in joined_lines(text):
         words = line.split()
         first = words[0].lower() if words else ""
-        if first == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+        if first == ".subckt" and inside:
+            raise BenchError(f"no closed subcircuit {cell} in the netlist")
+        elif first == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            if "source" not in words[2:]:
+                raise BenchError(f"subcircuit {cell} has no port source")
             inside = True
         elif inside and first == ".ends":
-            lines.append(f"Rsource_a source_a source {ohms:g}")
+            lines.append(f"R{node} {node} source {ohms:g}")
             inside, closed = False, True
-        elif inside and first[:1] in ("x", "m") and len(words) > 4 and words[2] == "inp":
+        elif inside and first[:1] in ("x", "m") and len(words) > 4 and words[position] == net:
             if words[3] != "source":
                 raise BenchError(f"device {words[0]} of {cell} has its source on {words[3]}, not on the port source")
-            words[3] = "source_a"
+            words[3] = node
             line = " ".join(words)
             moved += 1
         lines.append(line)
     if not closed:
         raise BenchError(f"no closed subcircuit {cell} in the netlist")
     if not moved:
-        raise BenchError(f"no device of {cell} has its gate on inp")
+        raise BenchError(f"no device of {cell} has its {terminal} on {net}")
     return "\n".join(lines) + "\n"
 
 
@@ -257,31 +268,7 @@ def run_signoff_sim(config, bench, name, corner="tt", temp=27, defines=()):
 
 def with_drain_source_resistor(text, cell, drain, ohms):
     """The netlist with a resistor between the source port and every device whose drain is drain."""
-    lines, inside, moved, closed = [], False, 0, False
-    for line in joined_lines(text):
-        words = line.split()
-        first = words[0].lower() if words else ""
-        if first == ".subckt" and inside:
-            raise BenchError(f"no closed subcircuit {cell} in the netlist")
-        elif first == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
-            if "source" not in words[2:]:
-                raise BenchError(f"subcircuit {cell} has no port source")
-            inside = True
-        elif inside and first == ".ends":
-            lines.append(f"Rsource_r source_r source {ohms:g}")
-            inside, closed = False, True
-        elif inside and first[:1] in ("x", "m") and len(words) > 4 and words[1] == drain:
-            if words[3] != "source":
-                raise BenchError(f"device {words[0]} of {cell} has its source on {words[3]}, not on the port source")
-            words[3] = "source_r"
-            line = " ".join(words)
-            moved += 1
-        lines.append(line)
-    if not closed:
-        raise BenchError(f"no closed subcircuit {cell} in the netlist")
-    if not moved:
-        raise BenchError(f"no device of {cell} has its drain on {drain}")
-    return "\n".join(lines) + "\n"
+    return with_resistor_in_source(text, cell, ohms, 1, drain, "source_r")
 
 
 def degeneration_drop(conductance, ohms):

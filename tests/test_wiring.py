@@ -23,8 +23,8 @@ MATCHED_PRIMITIVES = ("pair", "mirror", "cascode_mirror")
 # pair_medium as extracted at caae146, in fF
 PAIR_MEDIUM = {"outp": 5.686, "outn": 4.617, "inp": 3.718, "inn": 3.972}
 
-# Capacitors of the pair_medium fixture on outp and outn, summed by hand for
-# each net at the other terminal, in fF
+# Capacitors of the pair_medium fixture on outp and outn, written out for each
+# net at the other terminal (four of each value), in fF
 OUTPUT_HAND_SUMS = {
     "outp": {"body": 4 * 0.138178, "inn": 4 * 0.0017075, "inp": 4 * 0.0811075,
              "outn": 4 * 0.493325, "source": 4 * 0.7072},

@@ -30,6 +30,7 @@ class InterdigitatedMirror:
     """
 
     ports = MIRROR_PORTS
+    internal: tuple[str, ...] = ()
 
     def __init__(self, cell: str, transistor: Transistor, ratio: int, rows: int = 1) -> None:
         if isinstance(ratio, bool) or not isinstance(ratio, int) or ratio < 1:
@@ -70,7 +71,8 @@ class InterdigitatedMirror:
     # ------------------------------------------------------------------------
 
     def layout(self, geometries: dict[str, DeviceGeometry]) -> Layout:
-        out, ring = draw_matched(self.cell, self.transistor, self.rows_plan(), geometries, self.ports)
+        out, ring = draw_matched(self.cell, self.transistor, self.rows_plan(), geometries,
+                                 self.ports, self.internal)
         out.groups = self.groups(ring)
         return out
 
@@ -85,7 +87,7 @@ class InterdigitatedMirror:
                 ],
             }],
             "dummies": "source",
-            "internal": [],
+            "internal": list(self.internal),
             "rings": [{"name": "ring", "net": "body", "kind": ring.kind, "encloses": ["R", "O"]}],
             "wiring": [],
             "wiring_note": UNEQUAL_LOADS,
@@ -116,12 +118,6 @@ class CascodeMirror(InterdigitatedMirror):
     def rows_plan(self) -> Rows:
         lower = [self.mirror_row({"R": "mid_in", "O": "mid_out"}) for _ in range(self.rows)]
         return Rows(lower + [self.cascode_row() for _ in range(self.rows)])
-
-    def layout(self, geometries: dict[str, DeviceGeometry]) -> Layout:
-        out, ring = draw_matched(self.cell, self.transistor, self.rows_plan(), geometries,
-                                 self.ports, self.internal)
-        out.groups = self.groups(ring)
-        return out
 
     def groups(self, ring: Ring) -> dict:
         equal = self.ratio == 1

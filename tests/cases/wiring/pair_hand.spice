@@ -1,4 +1,4 @@
-* pair_hand : wiring capacitance summed by hand
+* pair_hand : a short case whose wiring capacitance is summed in its header
 * inp is Cw0 + Cw2 = 1.75 fF and inn is Cw1 + Cw2 + Cw4 = 1.80 fF. Cw3 has both
 * terminals on inp, and outp and outn carry no capacitor.
 .subckt pair_hand inp inn outp outn source body
