@@ -47,7 +47,7 @@ The findings of the first review are listed in the following table.
      - Cascode-mirror drains and OTA folding nodes are unlabelled internal nets. Dummies that share a diffusion are neither dummies nor members of a group.
      - medium
      - A groups file lists internal nets under plain labels, names the dummies' net and names each ring with the groups it encloses.
-     - The pair and both mirrors write ``build/tcl/CELL.groups.json`` naming the groups by drain net, the dummies' net (``source``), the internal nets and the ring with the groups it encloses (``tests/test_tcl.py``, ``tests/test_mirror.py``). The cascode mirrors label ``mid_in`` and ``mid_out`` in plain text and not as ports (``tests/test_mirror.py`` reads the Tcl). In ``make test``, ``tests/test_wiring.py`` finds both nets by name in the netlists that ``signoff extract`` writes from the built cells, so the labels survive extraction. The checker is not built, so the run of clean cells through it is not covered yet (``gribo:check:matched_groups``).
+     - The pair and both mirrors write ``build/tcl/CELL.groups.json`` naming the groups by drain net, the dummies' net (``source``), the internal nets and the ring with the groups it encloses (``tests/test_tcl.py``, ``tests/test_mirror.py``). The cascode mirrors label ``mid_in`` and ``mid_out`` in plain text and not as ports (``tests/test_mirror.py`` reads the Tcl). In ``make test`` at commit cdc1ce5 (``.ci/run`` on a fresh clone), ``tests/test_wiring.py`` found both nets by name in the netlists that ``signoff extract`` wrote from the built cells of every cascode size, so the labels survive extraction. The checker is not built, so the run of clean cells through it is not covered yet (``gribo:check:matched_groups``).
    * - R5
      - Moving one finger in the GDS breaks the device or changes nothing.
      - A 1 um move lands poly on a contact. Moving a device cell under fixed routing keeps its connectivity.
@@ -284,10 +284,12 @@ Rule for the ``icmr`` bench: the sweep starts at vcm and steps outwards each way
 
 The wall time of ``.ci/run`` at each landing is recorded in the following table.
 
-+---------------------------------------------+--------------------------------------------------------------------------------------------------------------------------------+------------------------------------------------------+---------+
-| Landing                                     | Content                                                                                                                        | Wall time                                            | Cores   |
-+=============================================+================================================================================================================================+======================================================+=========+
-| release 0.1, common-centroid pair           | pair cells through DRC, LVS, extraction and the pair row, unit tests                                                           | 55 s (8 cores), 63 s (2 cores by ``taskset -c 0,1``) | 8 and 2 |
-+---------------------------------------------+--------------------------------------------------------------------------------------------------------------------------------+------------------------------------------------------+---------+
-| release 0.1, guard rings and isolated wells | 15 cells through DRC, LVS, extraction, the pair and tub rows and three faults; 16 off-table sizes; unit tests (commit 0a55135) | 137 s (2 cores by ``taskset -c 0,1``)                | 2       |
-+---------------------------------------------+--------------------------------------------------------------------------------------------------------------------------------+------------------------------------------------------+---------+
++---------------------------------------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------------------+---------+
+| Landing                                     | Content                                                                                                                                          | Wall time                                            | Cores   |
++=============================================+==================================================================================================================================================+======================================================+=========+
+| release 0.1, common-centroid pair           | pair cells through DRC, LVS, extraction and the pair row, unit tests                                                                             | 55 s (8 cores), 63 s (2 cores by ``taskset -c 0,1``) | 8 and 2 |
++---------------------------------------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------------------+---------+
+| release 0.1, guard rings and isolated wells | 15 cells through DRC, LVS, extraction, the pair and tub rows and three faults; 16 off-table sizes; unit tests (commit 0a55135)                   | 137 s (2 cores by ``taskset -c 0,1``)                | 2       |
++---------------------------------------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------------------+---------+
+| release 0.1, mirrors                        | 23 cells through DRC, LVS, extraction, the four rows and three faults; 24 off-table sizes; wiring balance; unit and bench tests (commit cdc1ce5) | 182 s (2 cores by ``taskset -c 0,1``)                | 2       |
++---------------------------------------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------------------+---------+
