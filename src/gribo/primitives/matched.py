@@ -79,3 +79,22 @@ def draw_matched(cell: str, transistor: Transistor, rows: Rows,
     labelled = [(net, "metal2", rect) for net, rect in rails.items() if net in ports]
     label_ports(out, labelled + [("body", "metal1", ring.port_rect)], ports)
     return out, ring
+
+
+class MatchedRows:
+    """A primitive of matched rows in one body ring. Its subclass gives cell, transistor,
+    ports, internal nets, rows_plan() and groups(ring)."""
+
+    ports: tuple[str, ...] = ()
+    internal: tuple[str, ...] = ()
+
+    def devices(self) -> dict[str, tuple[str, dict[str, str], int]]:
+        """Generated cells this primitive places: name, kit device, parameters, fingers."""
+        return self.rows_plan().devices()
+
+    def layout(self, geometries: dict[str, DeviceGeometry]) -> Layout:
+        out, ring = draw_matched(self.cell, self.transistor, self.rows_plan(), geometries,
+                                 self.ports, self.internal)
+        out.groups = self.groups(ring)
+        return out
+

@@ -4,9 +4,8 @@
 
 from __future__ import annotations
 
-from ..devices import DeviceError, DeviceGeometry, Transistor
-from .layout import Layout
-from .matched import centroid_order, draw_matched
+from ..devices import DeviceError, Transistor
+from .matched import MatchedRows, centroid_order
 from .ring import Ring
 from .row import Island, Row, Rows
 
@@ -20,7 +19,7 @@ UNEQUAL_LOADS = ("in is the reference drain and the common gate, so it carries t
                  "rail that out does not")
 
 
-class InterdigitatedMirror:
+class InterdigitatedMirror(MatchedRows):
     """Reference R and output O of ratio 1:N in units of two fingers, each row a palindrome
     with a dummy at both ends.
 
@@ -30,7 +29,6 @@ class InterdigitatedMirror:
     """
 
     ports = MIRROR_PORTS
-    internal: tuple[str, ...] = ()
 
     def __init__(self, cell: str, transistor: Transistor, ratio: int, rows: int = 1) -> None:
         if isinstance(ratio, bool) or not isinstance(ratio, int) or ratio < 1:
@@ -62,19 +60,9 @@ class InterdigitatedMirror:
     def rows_plan(self) -> Rows:
         return Rows([self.mirror_row({"R": "in", "O": "out"}) for _ in range(self.rows)])
 
-    def devices(self) -> dict[str, tuple[str, dict[str, str], int]]:
-        """Generated cells this primitive places: name, kit device, parameters, fingers."""
-        return self.rows_plan().devices()
-
     # ------------------------------------------------------------------------
-    # Drawing
+    # Groups
     # ------------------------------------------------------------------------
-
-    def layout(self, geometries: dict[str, DeviceGeometry]) -> Layout:
-        out, ring = draw_matched(self.cell, self.transistor, self.rows_plan(), geometries,
-                                 self.ports, self.internal)
-        out.groups = self.groups(ring)
-        return out
 
     def groups(self, ring: Ring) -> dict:
         return {

@@ -4,9 +4,8 @@
 
 from __future__ import annotations
 
-from ..devices import DeviceGeometry, Transistor, DeviceError
-from .layout import Layout
-from .matched import draw_matched
+from ..devices import DeviceError, Transistor
+from .matched import MatchedRows
 from .ring import Ring
 from .row import Island, Row, Rows
 
@@ -22,7 +21,7 @@ GATE_RAILS = ("inp", "inn")
 SWAPS      = (("outp", "outn"), ("inp", "inn"))
 
 
-class CommonCentroidPair:
+class CommonCentroidPair(MatchedRows):
     """Two matched devices in ABBA order (ABBA over BAAB for two rows), dummies at row ends.
 
     Every unit is its own diffusion island with the source in the middle, so that every
@@ -40,6 +39,7 @@ class CommonCentroidPair:
                 f"of fingers over {rows} row(s); use a multiple of {4 * rows}")
         self.cell = cell
         self.transistor = transistor
+        self.ports = PORTS
         self.rows = rows
         self.unit = transistor.nf // (2 * rows)
 
@@ -67,18 +67,9 @@ class CommonCentroidPair:
             rows.append(Row(self.transistor, islands, SD_RAILS, GATE_RAILS, SWAPS))
         return Rows(rows)
 
-    def devices(self) -> dict[str, tuple[str, dict[str, str], int]]:
-        """Generated cells this primitive places: name, kit device, parameters, fingers."""
-        return self.rows_plan().devices()
-
     # ------------------------------------------------------------------------
-    # Drawing
+    # Groups
     # ------------------------------------------------------------------------
-
-    def layout(self, geometries: dict[str, DeviceGeometry]) -> Layout:
-        out, ring = draw_matched(self.cell, self.transistor, self.rows_plan(), geometries, PORTS)
-        out.groups = self.groups(ring)
-        return out
 
     def groups(self, ring: Ring) -> dict:
         return {
