@@ -13,7 +13,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      ?= sky130A
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup netlists layouts signoff probe unit built test pending clean
+.PHONY: all setup netlists layouts check signoff probe unit built test pending clean
 
 all: netlists layouts
 
@@ -43,6 +43,19 @@ layouts: setup
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 
+# The checker runs on this tree's sources, because in a copy of the project
+# the editable install in .venv still points at the original tree.
+CHECKPY := $(if $(wildcard $(VPYTHON)),$(VPYTHON),$(PYTHON))
+CHECKED ?= build
+
+# matched-group centroids and rings of every built cell
+check:
+	@status=0; for groups in $(CHECKED)/tcl/*.groups.json; do \
+	    if [ ! -f "$$groups" ]; then echo "make check: no groups file in $(CHECKED)/tcl"; exit 1; fi; \
+	    cell=$$(basename "$$groups" .groups.json); \
+	    PYTHONPATH=src $(CHECKPY) -m gribo.cli check $(CHECKED)/gds/$$cell.gds --groups "$$groups" || status=1; \
+	done; exit $$status
+
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
@@ -52,6 +65,7 @@ signoff: all
 probe: setup
 	$(GRIBO) netlist --sizes tests/cases/probe_sizes.toml --out build/probe/netlist
 	$(GRIBO) layout --sizes tests/cases/probe_sizes.toml --build build/probe
+	$(MAKE) --no-print-directory check CHECKED=build/probe
 	$(SIGNOFF) run tests/cases/probe.toml --only drc,lvs,pex
 
 unit: setup
@@ -64,7 +78,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: unit built probe
+test: unit built check probe
 	$(MAKE) signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 clean:

@@ -4,8 +4,9 @@
 # Writes doc/generated/*.rst from layout/sizes.toml, the report and spec values
 # of 'signoff run signoff/primitives.toml', the schematic runs of
 # tests/test_tub_bench.py and tests/test_mirror_bench.py, and the extracted
-# netlists and groups files that tests/test_wiring.py reads. Run it from the
-# project's root after 'make test' on a clean tree: python3 doc/tables.py
+# netlists and groups files that tests/test_wiring.py reads, and the checker's
+# figures of every built cell. Run it from the project's root after
+# 'make test' on a clean tree: python3 doc/tables.py
 
 import argparse
 import csv
@@ -19,7 +20,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "src"))
 
-from gribo import wiring  # noqa: E402
+from gribo import check, wiring  # noqa: E402
 
 # Cells in the order that each bench prints them
 BENCH_CELLS = {
@@ -249,6 +250,31 @@ def wiring_table(root, sizes):
     return grid_table(header, rows)
 
 
+def check_tables(root, sizes):
+    """The checker's sets and rings of every cell, read from the built GDS and groups files."""
+    set_rows, ring_rows = [], []
+    for cell in sizes:
+        try:
+            report = check.check(root / "build" / "gds" / f"{cell}.gds",
+                                 root / "build" / "tcl" / f"{cell}.groups.json")
+        except check.CheckError as error:
+            raise TableError(f"{cell}: {error}") from None
+        if not report.passed:
+            raise TableError(f"{cell}: the checker fails: {report.errors[0]}")
+        for matched in report.sets:
+            devices = ", ".join(f"{group.name} {group.devices}" for group in matched.groups)
+            x, y = (float(value) * report.dbu for value in matched.groups[0].centroid)
+            largest = f"{matched.largest:.1f}" if matched.between else "one group"
+            set_rows.append([f"``{cell}``", matched.name, devices, f"{x:.4f}, {y:.4f}", largest])
+        for ring in report.rings:
+            ring_rows.append([f"``{cell}``", ring.name, f"``{ring.net}``",
+                              "closed" if ring.closed else "open", str(ring.gates)])
+    sets = grid_table(["Cell", "Set", "Devices", "Centroid of the first group (um)",
+                       "Largest distance (nm)"], set_rows)
+    rings = grid_table(["Cell", "Ring", "Net", "State", "Gates in the hole"], ring_rows)
+    return sets, rings
+
+
 def log_point(path, names):
     return {name: read_log_figures(path, name, 1)[0] for name in names}
 
@@ -282,6 +308,7 @@ def write_tables(root, out, run):
     cold_log = tests / "cascode_op_ss_cold" / "spec" / "cascode_op" / "ss_temp_-40.0" / "run.log"
     cascode_cells = BENCH_CELLS["cascode_mirror_ratio_error"]
     point = ("out_current_a", "op_gm", "op_gmbs")
+    check_sets, check_rings = check_tables(root, sizes)
 
     tables = {
         "pair_sizes":  sizes_table(sizes, report["figures"], "pair"),
@@ -295,6 +322,8 @@ def write_tables(root, out, run):
         "mirror_hand":    hand_table(log_point(plain_log, point), log_point(resistor_log, point[:1]),
                                      HAND_OHMS),
         "wiring":         wiring_table(root, sizes),
+        "check_sets":     check_sets,
+        "check_rings":    check_rings,
         "guard_sizes": sizes_table(sizes, report["figures"], "guard_ring"),
         "tub_sizes":   sizes_table(sizes, report["figures"], "isolated_well"),
         "pair_offset": point_table(read_values(values, "pair_systematic_offset"),
@@ -312,6 +341,8 @@ def write_tables(root, out, run):
                               f"(tests/test_mirror_bench.py) at commit {run}")
     sources["wiring"] = (f"signoff {report['version']}, signoff extract signoff/primitives.toml in make test "
                          f"(tests/test_wiring.py) at commit {run}")
+    for name in ("check_sets", "check_rings"):
+        sources[name] = f"gribo check on the GDS and groups files of make test at commit {run}"
     sources["tub_op"] = (f"signoff {report['version']}, signoff sim tests/cases/tub_op.toml tub_op "
                          f"--schematic at tt and 27 C in make test (tests/test_tub_bench.py) "
                          f"at commit {run}")

@@ -146,3 +146,22 @@ def test_wiring_table_reads_the_fixture_pair(tmp_path):
     (tmp_path / "build" / "extracted" / "pair_medium.spice").write_text(fixture.read_text())
     text = tables.wiring_table(tmp_path, {"pair_medium": {"primitive": "pair"}})
     assert "3.718, 3.972" in text and "6.40 %" in text
+
+
+def test_check_tables_need_the_groups_file(tmp_path):
+    with pytest.raises(tables.TableError, match="pair_small: groups file .* is missing"):
+        tables.check_tables(tmp_path, {"pair_small": {"primitive": "pair"}})
+
+
+@pytest.mark.build
+def test_check_tables_refuse_a_failing_cell(tmp_path):
+    groups = tmp_path / "build" / "tcl"
+    groups.mkdir(parents=True)
+    (groups / "pair_small.groups.json").write_text(
+        '{"cell": "pair_small", "sets": [{"name": "p", "groups": '
+        '[{"name": "A", "drain": "nowhere", "gate": "g"}]}]}')
+    built = ROOT / "build" / "gds" / "pair_small.gds"
+    (tmp_path / "build" / "gds").mkdir()
+    (tmp_path / "build" / "gds" / "pair_small.gds").write_bytes(built.read_bytes())
+    with pytest.raises(tables.TableError, match="pair_small: the checker fails"):
+        tables.check_tables(tmp_path, {"pair_small": {"primitive": "pair"}})

@@ -9,6 +9,7 @@ import sys
 COMMANDS = {
     "layout":  "gribo.cells",
     "netlist": "gribo.netlist",
+    "check":   "gribo.check",
     "wiring":  "gribo.wiring",
 }
 
