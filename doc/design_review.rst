@@ -47,19 +47,19 @@ The findings of the first review are listed in the following table.
      - Cascode-mirror drains and OTA folding nodes are unlabelled internal nets. Dummies that share a diffusion are neither dummies nor members of a group.
      - medium
      - A groups file lists internal nets under plain labels, names the dummies' net and names each ring with the groups it encloses.
-     - The pair and both mirrors write ``build/tcl/CELL.groups.json`` naming the groups by drain net, the dummies' net (``source``), the internal nets and the ring with the groups it encloses (``tests/test_tcl.py``, ``tests/test_mirror.py``). The cascode mirrors label ``mid_in`` and ``mid_out`` in plain text and not as ports (``tests/test_mirror.py`` reads the Tcl). In ``make test`` at commit cdc1ce5 (``.ci/run`` on a fresh clone), ``tests/test_wiring.py`` found both nets by name in the netlists that ``signoff extract`` wrote from the built cells of every cascode size, so the labels survive extraction. The checker is not built, so the run of clean cells through it is not covered yet (``gribo:check:matched_groups``).
+     - The pair and both mirrors write ``build/tcl/CELL.groups.json`` naming the groups by drain net, the dummies' net (``source``), the internal nets and the ring with the groups it encloses (``tests/test_tcl.py``, ``tests/test_mirror.py``). The cascode mirrors label ``mid_in`` and ``mid_out`` in plain text and not as ports (``tests/test_mirror.py`` reads the Tcl). In ``make test`` at commit cdc1ce5 (``.ci/run`` on a fresh clone), ``tests/test_wiring.py`` found both nets by name in the netlists that ``signoff extract`` wrote from the built cells of every cascode size, so the labels survive extraction. ``make check`` runs ``gribo check`` on the GDS and groups file of every built cell in ``make test``, and every one of the 23 cells and the 24 off-table sizes of ``make probe`` passes it, the cascode mirrors with their internal nets and every cell with its dummies assigned (datasheet, section 7.2). The checker's own cases, including a dummy on the wrong net and a net with no label, are in ``tests/test_check.py``.
    * - R5
      - Moving one finger in the GDS breaks the device or changes nothing.
      - A 1 um move lands poly on a contact. Moving a device cell under fixed routing keeps its connectivity.
      - medium
      - The off-centroid copy is an ABAB patch to the pair generator, rebuilt.
-     - Not covered yet, because the checker that the ``[[fault]]`` entry quotes is not built (``gribo:faults:off_centroid``).
+     - The ``[[fault]]`` entry ``pair_off_centroid`` applies ``tests/faults/pair_abab.patch``, rebuilds ``pair_medium`` and runs ``make check``, which prints "set pair is off centroid: A and B lie 2270.0 nm apart in x", as predicted by hand. Signoff reports it caught in ``make test`` and in the release run. ``drc`` and ``lvs`` pass on the rebuilt copy, so only the centroid moved (datasheet, section 7.4).
    * - R6
      - The ring fault on a ``GuardRing`` cell is judged by nothing, and a ring cell without a device fails LVS.
      - ``GuardRing`` cells held no device and no group.
      - medium
      - Each ``GuardRing`` cell encloses one transistor. The ring fault damages the built ``pair_medium`` GDS.
-     - Covered for the cells: ``guard_small``, ``guard_medium`` and ``guard_large`` each enclose one transistor, name it in their groups file and pass DRC, LVS and extraction in ``make test``. The ring fault on ``pair_medium`` is not covered yet, because the checker that it quotes is not built (``gribo:faults:open_ring``).
+     - Covered for the cells: ``guard_small``, ``guard_medium`` and ``guard_large`` each enclose one transistor, name it in their groups file and pass DRC, LVS and extraction in ``make test``. The ``[[fault]]`` entry ``pair_open_ring`` runs ``tests/faults/open_ring.py`` on the built ``pair_medium`` GDS and then ``make check``, which prints "ring ring on net body is open: its tap has 0 holes, not one", as predicted. Signoff reports it caught in ``make test`` and in the release run. ``lvs`` still passes on the cut GDS, so the checker alone catches it (datasheet, section 7.4). The ring check itself is tested on drawn cells with a gap of one grid step and with a gate outside the hole (``tests/test_check.py``).
    * - R7
      - LVS references from xschem carry no ``.subckt`` card and the wrong width.
      - xschem writes the top level as a comment. W in the symbol is the total over nf, while Magic's ``w`` is one finger.
@@ -83,7 +83,7 @@ The findings of the first review are listed in the following table.
      - A stretch row yields no item, so signoff reports that nothing fails under the pending row. OTA rows block release 0.1.
      - medium
      - The pending list holds binding rows, views, cells and faults, and ``gribo:stretch:`` rows only while their bench is missing. A release scope is completed by ``signoff run --release`` on its configurations, and a tag waits for an empty list.
-     - Covered for the list. ``signoff/pending`` holds only such rows, and ``make test`` prints it and ends ``SIGNOFF OPEN`` with a failing item under each of its two ``primitives`` rows. The ``--release`` run of release 0.1 waits until its scope has no pending row.
+     - Covered for the list. ``signoff/pending`` holds only such rows, and ``make test`` prints it. Release 0.1's scope holds no pending row, and ``signoff run --release signoff/primitives.toml`` ended with ``SIGNOFF PASS`` (datasheet, section 8). No tag is cut while the list holds the rows of later releases.
    * - R11
      - The 1.2 V table is out of reach for this topology.
      - 2 V_T + 4 V_DS,sat is 1.33 V at tt and 1.65 V at ss -40 C, so at 1.2 V neither input pair conducts.

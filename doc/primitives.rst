@@ -271,3 +271,73 @@ Every pair and mirror writes ``build/tcl/CELL.groups.json`` beside its Tcl, for 
 
 The pair has one set (A on ``outp`` and ``inp``, B on ``outn`` and ``inn``). The mirror has one set (R on ``in``, O on ``out``, both gated by ``in``). The cascode mirror has two, the lower devices (R on ``mid_in``, O on ``mid_out``) and the cascodes (RC on ``in``, OC on ``out``, gated by ``cascode_gate``). The guard ring and isolated well cells list their one transistor and their rings from the inside out.
 
+
+7 Matched-group checker
+=======================
+
+``gribo check GDS --groups GROUPS.json`` reads a built cell with ``klayout.db`` together with the groups file that its generator wrote. It flattens the cell that the groups file names and finds every MOS gate as poly over diffusion. The device of a gate follows from its implant and well: n+ implant outside an n-well makes an nfet, p+ implant inside an n-well a pfet, and ``lvtn`` or ``hvtp`` over the gate marks the low- or high-threshold device. The diffusion is split at every gate, and connectivity is traced from it, from poly and from tap through contacts, local interconnect and metal 1 to metal 5 up to the labels. A gate belongs to the group whose gate net it is on and whose drain net one of its two diffusions reaches, or to the dummies when it is on the dummies' net.
+
+The centroid of a group is the mean of its gates' centroids weighted by gate area, computed exactly in database units of 1 nm. Each gate finger counts as one device.
+
+7.1 Rules
+---------
+
+The checker fails a cell, with exit status 1, in the cases listed in the following table. A cell that passes exits with 0.
+
++-----------+-----------------------------------------------------------------------------------------------+
+| Check     | Fails when                                                                                    |
++===========+===============================================================================================+
+| centroid  | two groups of one set have centroids more than 5 nm apart in x or in y                        |
++-----------+-----------------------------------------------------------------------------------------------+
+| devices   | a group has no device, a gate belongs to no group or to two, a gate does not separate exactly |
+|           | two diffusions, a gate's implant and well name no device, or one set holds two devices        |
++-----------+-----------------------------------------------------------------------------------------------+
+| rings     | the tap on the ring's net is not one polygon with exactly one hole, the hole misses a gate of |
+|           | the groups that the ring encloses, or the tap is not all of the ring's implant (p+ or n+)     |
++-----------+-----------------------------------------------------------------------------------------------+
+| labels    | a net that the groups file names has no label, one label names two separate nets, two labels  |
+|           | lie on one net, or a label lies on no shape of its layer                                      |
++-----------+-----------------------------------------------------------------------------------------------+
+| inputs    | the GDS is missing, empty or unreadable or does not hold the cell, or the groups file is      |
+|           | missing or unreadable or has a missing, unknown or ill-typed key                              |
++-----------+-----------------------------------------------------------------------------------------------+
+
+For every group the checker prints its device count and centroid, for every set its largest distance in x or y and the two groups between which it lies, then the number of dummies and the state of every ring with the number of its groups' gates inside the hole. The last lines name the set of the largest distance, every failure on a line of its own that starts with ``FAIL:``, and the verdict ``gribo check CELL: PASS`` or ``FAIL``.
+
+The checker does not judge the wells as conductors, so a body reached only through a well is not traced. It sees a ring by its tap alone, so a ring whose metal 1 is cut while its tap stays closed passes the checker. It compares centroids and not gate areas, so the unequal devices of a 1:N mirror pass as long as they share a centroid.
+
+7.2 Figures of the cells
+------------------------
+
+``make check`` runs the checker on every groups file in ``build/tcl``, and ``make probe`` runs it on the 24 off-table sizes in ``build/probe``. Both are part of ``make test``. The sets of every cell are listed in the following table. In every passing cell the groups of a set share one centroid, so the table gives that of the first group. The guard ring and isolated well cells hold one group, which has no distance.
+
+.. include:: generated/check_sets.rst
+
+The rings of every cell are listed in the following table.
+
+.. include:: generated/check_rings.rst
+
+7.3 Hand check
+--------------
+
+The centroids of ``pair_large`` were computed from the placements in ``build/tcl/pair_large.tcl``, where the four units of each row sit at x = 3.415, 6.685, 9.955 and 13.225 um, in rows at y = 1.155 and 6.745 um. The unit cell of the kit's generator holds its two gates from -1155 to 845 nm in y about its origin, symmetric in x, so every gate centre lies 155 nm below the unit's origin. A takes the outer units of the ABBA row and the inner units of the BAAB row, so its centroid is (3.415 + 13.225 + 6.685 + 9.955) / 4 = 8.320 um in x and (1.155 + 6.745) / 2 - 0.155 = 3.795 um in y. B takes the other four places and has the same centroid. The checker prints (8.3200, 3.7950) um for both. ``tests/test_check.py`` repeats this from the Tcl after the build, to within one grid step. A unit counted twice would have moved a figure by about 1 um in x. In a common-centroid cell a swap of A and B leaves every figure as it is, so the ABAB copy of section 7.4 serves as the hand check for a swap: there the hand figures put A at 4.685 um and B at 6.955 um, and the checker agreed in both.
+
+7.4 Faults
+----------
+
+Two ``[[fault]]`` entries in ``signoff/primitives.toml`` plant a damaged copy and run ``make check`` on it. Each was predicted before its first run.
+
+``tests/faults/pair_abab.patch`` places the first row of the pair ABAB in place of ABBA, and its build rebuilds ``pair_medium``. From the unit places of 2.415, 4.685, 6.955 and 9.225 um, A moves to 4.685 um and B to 6.955 um, so the prediction was "set pair is off centroid: A and B lie 2270.0 nm apart in x", with the ring closed. The checker printed exactly that, with A at (4.6850, 1.0000) um and B at (6.9550, 1.0000) um. A ``signoff run`` of ``drc`` and ``lvs`` on the rebuilt copy passed, so the patched cell has well-formed devices and correct wiring.
+
+``tests/faults/open_ring.py`` cuts the left side of the ring (tap, local interconnect, metal 1 and their contacts) out of the built ``pair_medium`` GDS. The prediction was that the tap becomes one U-shaped polygon with no hole, reported as "ring ring on net body is open: its tap has 0 holes, not one", while the body keeps its label on the bottom side. The checker printed exactly that. A ``signoff run`` of ``lvs`` on the cut GDS passed, because the three remaining sides still join the body, so only the checker sees this fault.
+
+Signoff reported both faults caught, with the checker's message, in the release run of section 8.
+
+8 Release 0.1
+=============
+
+Release 0.1 holds the pair, the two mirrors, the guard ring and the isolated well at the sizes of sections 1 to 5, their reference cells and benches, and the checker with its two damaged copies. ``signoff run --release signoff/primitives.toml`` ended with ``SIGNOFF PASS``, and ``signoff/pending`` holds no row of release 0.1. The run is listed in the following table.
+
+RELEASE_RUN_TABLE
+
+The ``MimCapacitor`` of release 0.2 is still listed in ``signoff/pending`` (``gribo:cells:mim``), as are the OTA and the monitor, so no release is tagged yet.

@@ -2,17 +2,18 @@
 
 Gribo is a Python 3.11 library of layout primitives for matched analog circuits on SKY130. Each primitive is a parameterised Python object that writes a Magic 8.3 Tcl script. The script calls the kit's own device generators, places the devices, draws rings and routing, labels the ports on metal and writes GDS. Every layout is compared with an xschem schematic drawn apart from it.
 
-Release 0.1 holds the common-centroid pair (`CommonCentroidPair`) at six sizes, the guard ring (`GuardRing`) at three and the isolated well (`IsolatedWell`) at three sizes of each kind, an nfet in its own p-well over deep n-well and a pfet in its own n-well. The mirrors and the OTA follow, and `signoff/pending` lists what is not built or not met yet.
+Release 0.1 holds the common-centroid pair (`CommonCentroidPair`) at six sizes, the interdigitated mirror (`InterdigitatedMirror`) and the cascode mirror (`CascodeMirror`) at four each, the guard ring (`GuardRing`) at three and the isolated well (`IsolatedWell`) at three sizes of each kind, an nfet in its own p-well over deep n-well and a pfet in its own n-well. `gribo check` reads each built cell's GDS and fails it when its matched groups do not share a centroid or a ring is open. The OTA and the monitor follow, and `signoff/pending` lists what is not built or not met yet.
 
 ## 1 Commands
 
-The commands are listed in the following table. Each of them creates a virtual environment in `.venv/` and installs the package into it first, so each works alone on a fresh machine.
+The commands are listed in the following table. Each of them but `make check` creates a virtual environment in `.venv/` and installs the package into it first, so each works alone on a fresh machine.
 
 | Command | Action |
 |---|---|
 | `make signoff` | builds every layout and netlist into `build/`, then runs `signoff run` on every configuration in `signoff/` |
+| `make check` | runs `gribo check` on every cell built in `build/` (it builds nothing itself) |
 | `make probe` | draws the off-table sizes of `tests/cases/probe_sizes.toml` into `build/probe/` and runs DRC, LVS and extraction on them |
-| `make test` | runs the unit tests, the build, the off-table sizes and the sign-off, then prints `signoff/pending` |
+| `make test` | runs the unit tests, the build, the checker, the off-table sizes and the sign-off, then prints `signoff/pending` |
 
 `make test` is the project's test command, and `.ci/run` calls it. `make` alone builds the layouts and reference netlists. After `make test` on a clean tree, `python3 doc/tables.py` writes the datasheet's tables from that run into `doc/generated/`.
 
@@ -44,7 +45,7 @@ The repository is laid out as follows.
 
 | Path | Contents |
 |---|---|
-| `src/gribo/` | geometry on the 5 nm grid, Tcl writer, kit devices and rules, the size table reader, Magic runner, netlisting |
+| `src/gribo/` | geometry on the 5 nm grid, Tcl writer, kit devices and rules, the size table reader, Magic runner, netlisting, the matched-group checker (`check.py`) and the wiring balance (`wiring.py`) |
 | `src/gribo/primitives/` | the primitives |
 | `layout/` | `sizes.toml`, with every cell's primitive and size; `gribo layout` draws every cell of it |
 | `xschem/primitives/` | reference cells of the primitives |
