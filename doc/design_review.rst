@@ -53,7 +53,7 @@ The findings of the first review are listed in the following table.
      - A 1 um move lands poly on a contact. Moving a device cell under fixed routing keeps its connectivity.
      - medium
      - The off-centroid copy is an ABAB patch to the pair generator, rebuilt.
-     - The ``[[fault]]`` entry ``pair_off_centroid`` applies ``tests/faults/pair_abab.patch``, rebuilds ``pair_medium`` and runs ``make check``, which prints "set pair is off centroid: A and B lie 2270.0 nm apart in x", as predicted by hand. Signoff reports it caught in ``make test`` and in the release run. ``drc`` and ``lvs`` pass on the rebuilt copy, so only the centroid moved (datasheet, section 7.4).
+     - The ``[[fault]]`` entry ``pair_off_centroid`` applies ``tests/faults/pair_abab.patch``, rebuilds ``pair_medium`` and runs ``make check``, which prints "set pair is off centroid: A and B lie 2270.0 nm apart in x", the figure predicted from the unit places before the run. Signoff reports it caught in ``make test`` and in the release run. ``drc`` and ``lvs`` pass on the rebuilt copy, so only the centroid moved (datasheet, section 7.4).
    * - R6
      - The ring fault on a ``GuardRing`` cell is judged by nothing, and a ring cell without a device fails LVS.
      - ``GuardRing`` cells held no device and no group.
@@ -292,4 +292,6 @@ The wall time of ``.ci/run`` at each landing is recorded in the following table.
 | release 0.1, guard rings and isolated wells | 15 cells through DRC, LVS, extraction, the pair and tub rows and three faults; 16 off-table sizes; unit tests (commit 0a55135)                   | 137 s (2 cores by ``taskset -c 0,1``)                | 2       |
 +---------------------------------------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------------------+---------+
 | release 0.1, mirrors                        | 23 cells through DRC, LVS, extraction, the four rows and three faults; 24 off-table sizes; wiring balance; unit and bench tests (commit cdc1ce5) | 182 s (2 cores by ``taskset -c 0,1``)                | 2       |
++---------------------------------------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------------------+---------+
+| release 0.1, checker                        | as for the mirrors, with ``gribo check`` on 23 cells and 24 off-table sizes and five faults (commit 07e7411)                                     | 217 s (2 cores by ``taskset -c 0,1``)                | 2       |
 +---------------------------------------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------------------+---------+

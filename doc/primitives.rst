@@ -331,13 +331,29 @@ Two ``[[fault]]`` entries in ``signoff/primitives.toml`` plant a damaged copy an
 
 ``tests/faults/open_ring.py`` cuts the left side of the ring (tap, local interconnect, metal 1 and their contacts) out of the built ``pair_medium`` GDS. The prediction was that the tap becomes one U-shaped polygon with no hole, reported as "ring ring on net body is open: its tap has 0 holes, not one", while the body keeps its label on the bottom side. The checker printed exactly that. A ``signoff run`` of ``lvs`` on the cut GDS passed, because the three remaining sides still join the body, so only the checker sees this fault.
 
-Signoff reported both faults caught, with the checker's message, in the release run of section 8.
+Signoff reported both faults caught, with the checker's message, in ``make test`` and in the release run of section 8.
 
 8 Release 0.1
 =============
 
 Release 0.1 holds the pair, the two mirrors, the guard ring and the isolated well at the sizes of sections 1 to 5, their reference cells and benches, and the checker with its two damaged copies. ``signoff run --release signoff/primitives.toml`` ended with ``SIGNOFF PASS``, and ``signoff/pending`` holds no row of release 0.1. The run is listed in the following table.
 
-RELEASE_RUN_TABLE
++------------------------------------------------+------------------------------------------------------------------------------+
+| Item                                           | Value                                                                        |
++================================================+==============================================================================+
+| command                                        | ``taskset -c 0,1 signoff run --release signoff/primitives.toml``             |
++------------------------------------------------+------------------------------------------------------------------------------+
+| commit                                         | 07e7411, in a fresh clone after ``.ci/run``                                  |
++------------------------------------------------+------------------------------------------------------------------------------+
+| signoff                                        | 1.6c                                                                         |
++------------------------------------------------+------------------------------------------------------------------------------+
+| checks passed                                  | lock (3 items), drc, lvs and pex (23 cells each), spec (5 items), faults (5) |
++------------------------------------------------+------------------------------------------------------------------------------+
+| not applicable                                 | lef, rebuilt, goals                                                          |
++------------------------------------------------+------------------------------------------------------------------------------+
+| last line                                      | ``SIGNOFF PASS primitives: 6 passed; not applicable: lef, rebuilt, goals``   |
++------------------------------------------------+------------------------------------------------------------------------------+
+| wall time                                      | 73 s on 2 cores                                                              |
++------------------------------------------------+------------------------------------------------------------------------------+
 
 The ``MimCapacitor`` of release 0.2 is still listed in ``signoff/pending`` (``gribo:cells:mim``), as are the OTA and the monitor, so no release is tagged yet.

@@ -110,8 +110,8 @@ def pair_groups(cell="t", rings=True, dummies="source"):
     return groups
 
 
-def pair_cell(a_places, b_places, dummy_gate="source", ring=True, gap=0, extra=()):
-    """Devices A at a_places and B at b_places (x in nm), with a dummy at each end."""
+def pair_cell(a_places, b_places, dummy_gate="source", ring=True, gap=0, extra=(), b_y=0):
+    """Devices A at a_places and B at b_places (x in nm, B at height b_y), with a dummy at each end."""
     drawn = Drawn()
     for net, y in (("outp", 2000), ("outn", 2400), ("source", 2800), ("inp", -3000),
                    ("inn", -3400), ("x", -3800)):
@@ -122,7 +122,7 @@ def pair_cell(a_places, b_places, dummy_gate="source", ring=True, gap=0, extra=(
     for x in a_places:
         drawn.transistor(x, 0, "inp", "source", "outp")
     for x in b_places:
-        drawn.transistor(x, 0, "inn", "outn", "source")
+        drawn.transistor(x, b_y, "inn", "outn", "source")
     for x, gate, left, right in extra:
         drawn.transistor(x, 0, gate, left, right)
     if ring:
@@ -167,6 +167,25 @@ def test_ten_nanometres_apart_fails(tmp_path):
     report = run(tmp_path, pair_cell([0, 6000], [2010, 4010]), pair_groups())
     assert not report.passed
     assert "set pair is off centroid: A and B lie 10.0 nm apart in x (limit 5 nm)" in messages(report)
+
+
+def test_six_nanometres_apart_fails(tmp_path):
+    report = run(tmp_path, pair_cell([0, 6000], [2006, 4006]), pair_groups())
+    assert "A and B lie 6.0 nm apart in x (limit 5 nm)" in messages(report)
+
+
+@pytest.mark.parametrize("height,passed", [(5, True), (6, False), (-6, False)])
+def test_distance_in_y_is_judged(tmp_path, height, passed):
+    report = run(tmp_path, pair_cell([0, 6000], [2000, 4000], b_y=height), pair_groups())
+    assert report.passed is passed, messages(report)
+    assert report.sets[0].axis == "y" and report.sets[0].largest == pytest.approx(abs(height))
+
+
+@pytest.mark.parametrize("dx,dy,axis", [(3, 4, "y"), (4, 3, "x")])
+def test_larger_axis_is_reported(tmp_path, dx, dy, axis):
+    report = run(tmp_path, pair_cell([0, 6000], [2000 + dx, 4000 + dx], b_y=dy), pair_groups())
+    assert report.passed, messages(report)
+    assert (report.sets[0].axis, report.sets[0].largest) == (axis, pytest.approx(4.0))
 
 
 def test_abab_order_fails_by_one_pitch(tmp_path):
@@ -237,11 +256,10 @@ def test_ring_gap_of_one_grid_step_is_open(tmp_path):
 
 
 def test_ring_missing_one_gate_is_open(tmp_path):
-    # one more device of each group, outside the ring
-    drawn = pair_cell([0, 6000], [2000, 4000],
-                      extra=[(20000, "inp", "source", "outp"), (-14000, "inn", "outn", "source")])
+    # one more A device, outside the ring
+    drawn = pair_cell([0, 6000], [2000, 4000], extra=[(20000, "inp", "source", "outp")])
     report = run(tmp_path, drawn, pair_groups())
-    assert "ring ring on net body is open: its hole misses 2 of 6 gates" in messages(report)
+    assert "ring ring on net body is open: its hole misses 1 of 5 gates" in messages(report)
 
 
 def test_ring_of_wrong_implant_is_open(tmp_path):
