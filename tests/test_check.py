@@ -313,6 +313,20 @@ def test_set_of_mixed_devices_fails(tmp_path):
     assert "set m mixes devices nfet_01v8 and pfet_01v8" in messages(report)
 
 
+def test_group_of_two_devices_fails(tmp_path):
+    drawn = Drawn()
+    for net, y in (("da", 2000), ("db", 2400), ("s", 2800), ("ga", -3000), ("gb", -3400)):
+        drawn.bus(net, y)
+    drawn.transistor(0, 0, "ga", "s", "da", kind="n")
+    drawn.transistor(6000, 0, "ga", "s", "da", kind="p")
+    drawn.transistor(2000, 0, "gb", "s", "db", kind="n")
+    drawn.transistor(4000, 0, "gb", "s", "db", kind="p")
+    groups = {"cell": "t", "dummies": None, "rings": [], "sets": [{"name": "m", "groups": [
+        {"name": "A", "drain": "da", "gate": "ga"}, {"name": "B", "drain": "db", "gate": "gb"}]}]}
+    report = run(tmp_path, drawn, groups)
+    assert "set m mixes devices nfet_01v8 and pfet_01v8" in messages(report)
+
+
 def test_device_kinds_from_implants_and_well(tmp_path):
     drawn = Drawn()
     for net, y in (("d", 2000), ("s", 2400), ("g", -3000)):

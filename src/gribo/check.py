@@ -21,7 +21,6 @@ LIMIT_NM = 5
 
 LAYERS = {
     "nwell":  (64, 20),
-    "dnwell": (64, 18),
     "diff":   (65, 20),
     "tap":    (65, 44),
     "poly":   (66, 20),
@@ -256,7 +255,7 @@ class Extraction:
             for datatype in LABEL_DATATYPES:
                 text = l2n.make_text_layer(layout.layer(number, datatype), f"{name}_{datatype}")
                 l2n.connect(layer[name], text)
-                self.texts.append((name, text))
+                self.texts.append(text)
         l2n.extract_netlist()
         self.circuit = l2n.netlist().circuit_by_name(cell.name)
 
@@ -275,7 +274,7 @@ class Extraction:
         attached = set()
         for net in self.circuit.each_net() if self.circuit else []:
             found = set()
-            for _, text_layer in self.texts:
+            for text_layer in self.texts:
                 for text in self.l2n.shapes_of_net(net, text_layer, True).each():
                     found.add(text.string)
                     attached.add((text.string, text.x, text.y))
@@ -362,7 +361,6 @@ class GroupFigure:
     name:     str
     devices:  int
     centroid: tuple[Fraction, Fraction] | None
-    kind:     str | None
 
 
 @dataclass
@@ -457,21 +455,22 @@ def judge_sets(groups: dict, found: Extraction, report: Report) -> dict[str, lis
         figures = []
         for group in matched["groups"]:
             gates = members[group["name"]]
-            kinds = sorted({gate.kind or "unknown" for gate in gates})
             if not gates:
                 report.errors.append(f"group {group['name']} has no device")
-                figures.append(GroupFigure(group["name"], 0, None, None))
+                figures.append(GroupFigure(group["name"], 0, None))
                 continue
             area = sum(gate.area for gate in gates)
             x = sum(gate.area * gate.centroid[0] for gate in gates) / area
             y = sum(gate.area * gate.centroid[1] for gate in gates) / area
-            figures.append(GroupFigure(group["name"], len(gates), (x, y), ", ".join(kinds)))
+            figures.append(GroupFigure(group["name"], len(gates), (x, y)))
         figure = SetFigure(matched["name"], figures)
         report.sets.append(figure)
 
-        if len({group.kind for group in figures if group.kind}) > 1:
-            report.errors.append(f"set {matched['name']} mixes devices "
-                                 f"{' and '.join(sorted({g.kind for g in figures if g.kind}))}")
+        # every gate of the set, so that a group of two devices is seen too
+        kinds = {gate.kind for group in matched["groups"] for gate in members[group["name"]]
+                 if gate.kind}
+        if len(kinds) > 1:
+            report.errors.append(f"set {matched['name']} mixes devices {' and '.join(sorted(kinds))}")
         placed = [group for group in figures if group.centroid is not None]
         for index, first in enumerate(placed):
             for second in placed[index + 1:]:
