@@ -47,14 +47,11 @@ layouts: setup
 # the editable install in .venv still points at the original tree.
 CHECKPY := $(if $(wildcard $(VPYTHON)),$(VPYTHON),$(PYTHON))
 CHECKED ?= build
+SIZES   ?= layout/sizes.toml
 
-# matched-group centroids and rings of every built cell
+# matched-group centroids and rings of every cell of the size table
 check:
-	@status=0; for groups in $(CHECKED)/tcl/*.groups.json; do \
-	    if [ ! -f "$$groups" ]; then echo "make check: no groups file in $(CHECKED)/tcl"; exit 1; fi; \
-	    cell=$$(basename "$$groups" .groups.json); \
-	    PYTHONPATH=src $(CHECKPY) -m gribo.cli check $(CHECKED)/gds/$$cell.gds --groups "$$groups" || status=1; \
-	done; exit $$status
+	@PYTHONPATH=src $(CHECKPY) -m gribo.checkall --sizes $(SIZES) --build $(CHECKED)
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
@@ -65,7 +62,7 @@ signoff: all
 probe: setup
 	$(GRIBO) netlist --sizes tests/cases/probe_sizes.toml --out build/probe/netlist
 	$(GRIBO) layout --sizes tests/cases/probe_sizes.toml --build build/probe
-	$(MAKE) --no-print-directory check CHECKED=build/probe
+	$(MAKE) --no-print-directory check CHECKED=build/probe SIZES=tests/cases/probe_sizes.toml
 	$(SIGNOFF) run tests/cases/probe.toml --only drc,lvs,pex
 
 unit: setup

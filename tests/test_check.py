@@ -143,6 +143,10 @@ def messages(report):
     return "\n".join(report.errors)
 
 
+def ring_line(report, name):
+    return next(line for line in report.lines() if line.startswith(f"ring {name} "))
+
+
 # ----------------------------------------------------------------------------
 # Centroid limit
 # ----------------------------------------------------------------------------
@@ -276,6 +280,15 @@ def test_ring_without_tap_is_open(tmp_path):
     assert "ring ring on net body is open: no tap on its net" in messages(report)
 
 
+def test_ring_on_a_net_without_label_fails_once(tmp_path):
+    groups = pair_groups()
+    groups["rings"][0]["net"] = "nobody"
+    report = run(tmp_path, pair_cell([0, 6000], [2000, 4000]), groups)
+    assert report.errors == ["net nobody named in the groups file has no label"]
+    assert ring_line(report, "ring") == ("ring ring on net nobody: open (net has no label), "
+                                         "no hole to hold its groups' 4 gates; no unassigned gate")
+
+
 # ----------------------------------------------------------------------------
 # Assignment
 # ----------------------------------------------------------------------------
@@ -338,6 +351,176 @@ def test_device_kinds_from_implants_and_well(tmp_path):
     layout, cell = check.read_layout(layout_path, "t")
     kinds = sorted(gate.kind for gate in check.Extraction(layout, cell).gates)
     assert kinds == ["nfet_01v8", "pfet_01v8_lvt"]
+
+
+# ----------------------------------------------------------------------------
+# Sets without a distance
+# ----------------------------------------------------------------------------
+
+def test_set_that_lost_a_group_is_not_measured(tmp_path):
+    report = run(tmp_path, pair_cell([0, 6000], []), pair_groups())
+    lines = report.lines()
+    assert not report.passed
+    assert "group B has no device" in messages(report)
+    assert "set pair: distance not measured, because group B has no device" in lines
+    assert "set pair: one group, no distance" not in lines
+    assert lines[-1] == "largest distance: not measured, because group B has no device in set pair"
+
+
+def test_set_that_lost_two_groups_is_not_measured(tmp_path):
+    groups = pair_groups()
+    groups["sets"][0]["groups"] += [{"name": "C", "drain": "outp", "gate": "x"},
+                                    {"name": "D", "drain": "outn", "gate": "x"}]
+    report = run(tmp_path, pair_cell([0, 6000], [2000, 4000]), groups)
+    lines = report.lines()
+    assert not report.passed
+    assert "set pair: distance not measured, because groups C and D have no device" in lines
+    assert lines[-1] == ("largest distance: not measured, because groups C and D have no device "
+                         "in set pair")
+
+
+@pytest.mark.parametrize("order", [("first", "second"), ("second", "first")])
+def test_unmeasured_set_closes_the_report_in_both_orders(tmp_path, order):
+    # D named with A's drain net, so it holds no device
+    groups = set_groups(order)
+    second = next(matched for matched in groups["sets"] if matched["name"] == "second")
+    second["groups"][1]["drain"] = "da"
+    report = run(tmp_path, two_sets(2, 4), groups)
+    lines = report.lines()
+    assert not report.passed
+    assert "set first: largest distance 2.0 nm in x (A to B)" in lines
+    assert "set second: distance not measured, because group D has no device" in lines
+    assert lines[-1] == "largest distance: not measured, because group D has no device in set second"
+    assert report.worst().name == "first"
+
+
+def test_sets_of_one_group_close_the_report(tmp_path):
+    drawn = Drawn()
+    for net, y in (("d", 2000), ("s", 2400), ("g", -3000)):
+        drawn.bus(net, y)
+    drawn.transistor(0, 0, "g", "s", "d")
+    groups = {"cell": "t", "dummies": None, "rings": [], "sets": [
+        {"name": "transistor", "groups": [{"name": "M1", "drain": "d", "gate": "g"}]}]}
+    report = run(tmp_path, drawn, groups)
+    assert report.passed, messages(report)
+    assert report.lines() == ["set transistor group M1: 1 device, centroid (0.0000, 0.0000) um",
+                              "set transistor: one group, no distance",
+                              "dummies: 0 devices",
+                              "largest distance: none, every set holds one group"]
+
+
+# ----------------------------------------------------------------------------
+# Gates of no group against the rings
+# ----------------------------------------------------------------------------
+
+def test_unassigned_gate_inside_the_ring_is_counted(tmp_path):
+    drawn = pair_cell([0, 8000], [2000, 6000], extra=[(4000, "x", "source", "source")])
+    report = run(tmp_path, drawn, pair_groups())
+    assert re.fullmatch(r"gate at \(4\.0000, 0\.0000\) um on net x .* belongs to no group",
+                        messages(report))
+    assert report.rings[0].closed
+    assert ring_line(report, "ring") == ("ring ring on net body: closed, hole holds 4 of its "
+                                         "groups' 4 gates; 1 unassigned gate, 1 in the hole")
+    assert "unassigned gate at (4.0000, 0.0000) um: in the hole of ring ring" in report.lines()
+
+
+def test_unassigned_gate_outside_the_ring_is_counted(tmp_path):
+    drawn = pair_cell([0, 6000], [2000, 4000], extra=[(20000, "x", "source", "source")])
+    report = run(tmp_path, drawn, pair_groups())
+    assert len(report.errors) == 1 and "belongs to no group" in messages(report)
+    assert report.rings[0].closed
+    assert ring_line(report, "ring").endswith("hole holds 4 of its groups' 4 gates; "
+                                              "1 unassigned gate, 0 in the hole")
+    assert "unassigned gate at (20.0000, 0.0000) um: outside ring ring" in report.lines()
+
+
+def test_two_unassigned_gates_are_counted(tmp_path):
+    drawn = pair_cell([0, 8000], [2000, 6000], extra=[(4000, "x", "source", "source"),
+                                                      (20000, "x", "source", "source")])
+    report = run(tmp_path, drawn, pair_groups())
+    assert ring_line(report, "ring").endswith("; 2 unassigned gates, 1 in the hole")
+
+
+def test_no_unassigned_gate_is_said(tmp_path):
+    report = run(tmp_path, pair_cell([0, 6000], [2000, 4000]), pair_groups())
+    assert ring_line(report, "ring") == ("ring ring on net body: closed, hole holds 4 of its "
+                                         "groups' 4 gates; no unassigned gate")
+    assert not any(line.startswith("unassigned gate") for line in report.lines())
+
+
+@pytest.mark.parametrize("order", [("body", "sub"), ("sub", "body")])
+def test_unassigned_gate_between_two_rings_opens_neither(tmp_path, order):
+    # the outer ring sub holds the gate, the inner ring body does not
+    drawn = pair_cell([0, 6000], [2000, 4000], extra=[(13000, "x", "source", "source")])
+    drawn.ring(-6000, -5000, 16000, 4000, net="sub")
+    groups = pair_groups()
+    rings = {"body": {"name": "body", "net": "body", "kind": "p", "encloses": ["A", "B"]},
+             "sub":  {"name": "sub", "net": "sub", "kind": "p", "encloses": ["A", "B"]}}
+    groups["rings"] = [rings[name] for name in order]
+    report = run(tmp_path, drawn, groups)
+    assert len(report.errors) == 1 and "belongs to no group" in messages(report)
+    assert all(ring.closed for ring in report.rings)
+    assert ring_line(report, "body").endswith("; 1 unassigned gate, 0 in the hole")
+    assert ring_line(report, "sub").endswith("; 1 unassigned gate, 1 in the hole")
+    assert ("unassigned gate at (13.0000, 0.0000) um: in the hole of ring sub, outside ring body"
+            in report.lines())
+
+
+def test_unassigned_gate_is_not_tested_against_an_open_ring(tmp_path):
+    drawn = pair_cell([0, 8000], [2000, 6000], gap=5, extra=[(4000, "x", "source", "source")])
+    report = run(tmp_path, drawn, pair_groups())
+    assert "ring ring on net body is open: its tap has 0 holes, not one" in messages(report)
+    assert ring_line(report, "ring") == ("ring ring on net body: open (its tap has 0 holes, not one), "
+                                         "no hole to hold its groups' 4 gates; "
+                                         "1 unassigned gate, not tested")
+    assert ("unassigned gate at (4.0000, 0.0000) um: not tested against ring ring with no hole"
+            in report.lines())
+
+
+# ----------------------------------------------------------------------------
+# Counts in number
+# ----------------------------------------------------------------------------
+
+SINGULAR_PLURAL = re.compile(r"\b1 (devices|errors|gates|diffusions|unassigned gates)\b")
+
+
+def test_single_counts_are_singular(tmp_path):
+    # one device in each group, one dummy on its own net
+    report = run(tmp_path, pair_cell([0], [2000], dummy_gate="x"), pair_groups())
+    lines = report.lines()
+    assert "set pair group A: 1 device, centroid (0.0000, 0.0000) um" in lines
+    assert "dummies: 1 device" in lines
+    assert not SINGULAR_PLURAL.search("\n".join(lines + report.errors))
+
+
+def test_ring_of_one_group_and_one_gate_is_singular(tmp_path):
+    drawn = pair_cell([0, 6000], [2000, 4000], extra=[(20000, "inp", "source", "outp")])
+    groups = pair_groups()
+    groups["sets"][0]["groups"].append({"name": "C", "drain": "outn", "gate": "x"})
+    groups["rings"] = [{"name": "ring", "net": "body", "kind": "p", "encloses": ["A"]}]
+    report = run(tmp_path, drawn, groups)
+    assert "ring ring on net body is open: its hole misses 1 of 3 gates" in messages(report)
+
+    groups["rings"][0]["encloses"] = ["C"]
+    report = run(tmp_path, drawn, groups)
+    assert ring_line(report, "ring") == ("ring ring on net body: closed, hole holds 0 of its "
+                                         "group's 0 gates; no unassigned gate")
+
+    groups = pair_groups()
+    groups["rings"][0]["encloses"] = ["A"]
+    report = run(tmp_path, pair_cell([0], [2000]), groups)
+    assert ring_line(report, "ring") == ("ring ring on net body: closed, hole holds 1 of its "
+                                         "group's 1 gate; no unassigned gate")
+
+
+def test_gate_at_the_end_of_its_diffusion_touches_one(tmp_path):
+    drawn = pair_cell([0, 6000], [2000, 4000])
+    drawn.box("diff", 9000 - 400, -500, 9000 + 400, 500)
+    drawn.box("nsdm", 9000 - 525, -625, 9000 + 525, 625)
+    drawn.box("poly", 9000 + 300, -800, 9000 + 500, 700)
+    report = run(tmp_path, drawn, pair_groups())
+    assert "touches 1 diffusion, not two" in messages(report)
+    assert not SINGULAR_PLURAL.search(messages(report))
 
 
 # ----------------------------------------------------------------------------
@@ -441,7 +624,13 @@ def test_command_exit_status(tmp_path, capsys):
     bad.mkdir()
     run(bad, pair_cell([0, 6000], [2010, 4010]), pair_groups())
     assert check.main([str(bad / "t.gds"), "--groups", str(bad / "t.groups.json")]) == 1
-    assert capsys.readouterr().out.splitlines()[-1] == "gribo check t: FAIL (1 errors)"
+    assert capsys.readouterr().out.splitlines()[-1] == "gribo check t: FAIL (1 error)"
+
+    worse = tmp_path / "worse"
+    worse.mkdir()
+    run(worse, pair_cell([0, 6000], [2010, 4010], dummy_gate="x"), pair_groups())
+    assert check.main([str(worse / "t.gds"), "--groups", str(worse / "t.groups.json")]) == 1
+    assert capsys.readouterr().out.splitlines()[-1] == "gribo check t: FAIL (2 errors)"
 
     assert check.main([str(tmp_path / "none.gds"), "--groups", str(good / "t.groups.json")]) == 1
     assert "FAIL: GDS" in capsys.readouterr().out

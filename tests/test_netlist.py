@@ -119,15 +119,35 @@ def test_no_parameter_name_remains(built):
 
 
 def test_chosen_cell_only(tmp_path):
-    assert run(tmp_path, "--cells", "pair_pfet_medium") == 0
+    assert run(tmp_path, "pair_pfet_medium") == 0
     assert [path.name for path in tmp_path.glob("*.spice")] == ["pair_pfet_medium.spice"]
     text = (tmp_path / "pair_pfet_medium.spice").read_text()
     assert {model for _, _, model, _ in devices(text)} == {"sky130_fd_pr__pfet_01v8_lvt"}
 
 
+def test_two_chosen_cells_only(tmp_path, capsys):
+    assert run(tmp_path, "guard_small", "pair_small") == 0
+    assert sorted(path.name for path in tmp_path.glob("*.spice")) == ["guard_small.spice",
+                                                                      "pair_small.spice"]
+    assert capsys.readouterr().out.split() == [str(tmp_path / "guard_small.spice"),
+                                               str(tmp_path / "pair_small.spice")]
+
+
 def test_unknown_cell_fails(tmp_path, capsys):
-    assert run(tmp_path, "--cells", "pair_huge") == 1
+    assert run(tmp_path, "pair_huge") == 1
     assert "pair_huge" in capsys.readouterr().err
+
+
+def test_unknown_cell_among_known_fails_before_any_netlist(tmp_path, capsys):
+    assert run(tmp_path, "pair_small", "pair_huge") == 1
+    assert "no cell pair_huge in" in capsys.readouterr().err
+    assert not list(tmp_path.glob("*.spice"))
+
+
+def test_cells_option_is_refused(tmp_path, capsys):
+    assert run(tmp_path, "--cells", "pair_small") == 2
+    assert "unrecognized arguments: --cells" in capsys.readouterr().err
+    assert not list(tmp_path.glob("*.spice"))
 
 
 # ----------------------------------------------------------------------------
@@ -354,7 +374,7 @@ def with_stand_in(tmp_path, monkeypatch, script):
 
 def test_missing_xschem_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PATH", str(tmp_path))
-    assert run(tmp_path / "out", "--cells", "pair_small") == 1
+    assert run(tmp_path / "out", "pair_small") == 1
     assert "xschem is not on PATH" in capsys.readouterr().err
 
 
@@ -365,6 +385,6 @@ def test_missing_xschem_fails(tmp_path, monkeypatch, capsys):
 ])
 def test_xschem_fault_fails(tmp_path, monkeypatch, capsys, script, message):
     with_stand_in(tmp_path, monkeypatch, script)
-    assert run(tmp_path / "out", "--cells", "pair_small") == 1
+    assert run(tmp_path / "out", "pair_small") == 1
     assert message in capsys.readouterr().err
     assert not (tmp_path / "out" / "pair_small.spice").exists()

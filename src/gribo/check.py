@@ -138,6 +138,27 @@ def named_nets(groups: dict) -> list[str]:
 
 
 # ----------------------------------------------------------------------------
+# Counts and lists in words
+# ----------------------------------------------------------------------------
+
+def counted(number: int, noun: str) -> str:
+    """The number with its noun, plural unless the number is one."""
+    return f"{number} {noun}" if number == 1 else f"{number} {noun}s"
+
+
+def listed(names: list[str]) -> str:
+    """Names joined by commas and a final "and"."""
+    if len(names) < 2:
+        return "".join(names)
+    return f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def named(noun: str, names: list[str]) -> str:
+    """Noun and names, as in "group B" or "groups B and C"."""
+    return f"{noun if len(names) == 1 else noun + 's'} {listed(names)}"
+
+
+# ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
 
@@ -344,7 +365,8 @@ class Extraction:
                         self._kind(polygon))
             where = self.um(inner_point(polygon))
             if len(terminals) != 2:
-                self.errors.append(f"gate at {where} touches {len(terminals)} diffusions, not two")
+                self.errors.append(f"gate at {where} touches "
+                                   f"{counted(len(terminals), 'diffusion')}, not two")
             if gate.kind is None:
                 self.errors.append(f"gate at {where} is neither an nfet nor a pfet "
                                    f"by its implants and well")
@@ -371,56 +393,124 @@ class SetFigure:
     axis:    str = ""
     between: tuple[str, str] | None = None
 
+    @property
+    def empty(self) -> list[str]:
+        """Groups that hold no device."""
+        return [group.name for group in self.groups if group.centroid is None]
+
+    @property
+    def unmeasured(self) -> bool:
+        """A set of two or more groups whose distance can't be measured."""
+        return len(self.groups) > 1 and bool(self.empty)
+
+    def absence(self) -> str:
+        verb = "has" if len(self.empty) == 1 else "have"
+        return f"{named('group', self.empty)} {verb} no device"
+
 
 @dataclass
 class RingFigure:
-    name:   str
-    net:    str
-    closed: bool
-    gates:  int
-    reason: str = ""
+    name:              str
+    net:               str
+    closed:            bool
+    gates:             int
+    reason:            str = ""
+    hole:              bool = False
+    groups:            int = 0
+    enclosed:          int = 0
+    unassigned:        int = 0
+    unassigned_inside: int = 0
+
+    def holds(self) -> str:
+        owner = "group's" if self.groups == 1 else "groups'"
+        own = f"its {owner} {counted(self.enclosed, 'gate')}"
+        held = f"hole holds {self.gates} of {own}" if self.hole else f"no hole to hold {own}"
+        if not self.unassigned:
+            return f"{held}; no unassigned gate"
+        stray = counted(self.unassigned, "unassigned gate")
+        if not self.hole:
+            return f"{held}; {stray}, not tested"
+        return f"{held}; {stray}, {self.unassigned_inside} in the hole"
+
+
+@dataclass
+class UnassignedFigure:
+    where:    str
+    inside:   list[str] = field(default_factory=list)
+    outside:  list[str] = field(default_factory=list)
+    untested: list[str] = field(default_factory=list)
+
+    def places(self) -> str:
+        places = []
+        if self.inside:
+            places.append(f"in the hole of {named('ring', self.inside)}")
+        if self.outside:
+            places.append(f"outside {named('ring', self.outside)}")
+        if self.untested:
+            places.append(f"not tested against {named('ring', self.untested)} with no hole")
+        return ", ".join(places)
 
 
 @dataclass
 class Report:
-    cell:    str
-    dbu:     float = 0.001
-    sets:    list[SetFigure] = field(default_factory=list)
-    rings:   list[RingFigure] = field(default_factory=list)
-    dummies: int = 0
-    errors:  list[str] = field(default_factory=list)
+    cell:       str
+    dbu:        float = 0.001
+    sets:       list[SetFigure] = field(default_factory=list)
+    rings:      list[RingFigure] = field(default_factory=list)
+    unassigned: list[UnassignedFigure] = field(default_factory=list)
+    dummies:    int = 0
+    errors:     list[str] = field(default_factory=list)
 
     @property
     def passed(self) -> bool:
         return not self.errors
 
     def worst(self) -> SetFigure | None:
-        """The set whose groups lie furthest apart, the first of equals."""
-        spread = [matched for matched in self.sets if matched.between]
+        """The measured set whose groups lie furthest apart, the first of equals."""
+        spread = [matched for matched in self.sets if matched.between and not matched.unmeasured]
         return max(spread, key=lambda matched: matched.largest, default=None)
 
     def lines(self) -> list[str]:
         out = []
+
+        # groups and sets
         for matched in self.sets:
             for group in matched.groups:
                 where = "no centroid" if group.centroid is None else (
                     f"centroid ({float(group.centroid[0]) * self.dbu:.4f}, "
                     f"{float(group.centroid[1]) * self.dbu:.4f}) um")
                 out.append(f"set {matched.name} group {group.name}: "
-                           f"{group.devices} devices, {where}")
-            if matched.between:
+                           f"{counted(group.devices, 'device')}, {where}")
+            if matched.unmeasured:
+                out.append(f"set {matched.name}: distance not measured, because "
+                           f"{matched.absence()}")
+            elif matched.between:
                 first, second = matched.between
                 out.append(f"set {matched.name}: largest distance {matched.largest:.1f} nm "
                            f"in {matched.axis} ({first} to {second})")
             else:
                 out.append(f"set {matched.name}: one group, no distance")
-        out.append(f"dummies: {self.dummies} devices")
+        out.append(f"dummies: {counted(self.dummies, 'device')}")
+
+        # rings and the gates of no group
         for ring in self.rings:
             state = "closed" if ring.closed else f"open ({ring.reason})"
-            out.append(f'ring {ring.name} on net {ring.net}: {state}, hole holds {ring.gates} gates')
-        if worst := self.worst():
+            out.append(f"ring {ring.name} on net {ring.net}: {state}, {ring.holds()}")
+        if self.rings:
+            for gate in self.unassigned:
+                out.append(f"unassigned gate at {gate.where}: {gate.places()}")
+
+        # closing line
+        unmeasured = [matched for matched in self.sets if matched.unmeasured]
+        if unmeasured:
+            reasons = " and ".join(f"{matched.absence()} in set {matched.name}"
+                                   for matched in unmeasured)
+            out.append(f"largest distance: not measured, because {reasons}")
+        elif worst := self.worst():
             out.append(f"largest distance: set {worst.name}, {worst.largest:.1f} nm "
                        f"in {worst.axis} (limit {LIMIT_NM} nm)")
+        else:
+            out.append("largest distance: none, every set holds one group")
         return out
 
 
@@ -428,10 +518,15 @@ def nanometres(value: Fraction, dbu: float) -> float:
     return float(value) * dbu * 1000
 
 
-def judge_sets(groups: dict, found: Extraction, report: Report) -> dict[str, list[Gate]]:
-    """Assigns every gate to one group or to the dummies, and measures each set."""
+def judge_sets(groups: dict, found: Extraction, report: Report
+               ) -> tuple[dict[str, list[Gate]], list[Gate]]:
+    """Assigns every gate to one group or to the dummies, and measures each set.
+
+    Returns the gates of every group and the gates of no group.
+    """
     members: dict[str, list[Gate]] = {group["name"]: []
                                       for matched in groups["sets"] for group in matched["groups"]}
+    unassigned: list[Gate] = []
     every = [group for matched in groups["sets"] for group in matched["groups"]]
     dummies = groups.get("dummies")
     for gate in found.gates:
@@ -444,6 +539,8 @@ def judge_sets(groups: dict, found: Extraction, report: Report) -> dict[str, lis
         if not owners:
             report.errors.append(f"gate at {where} on net {gate.gate or 'unlabelled'} "
                                  f"(diffusion {nets}) belongs to no group")
+            unassigned.append(gate)
+            report.unassigned.append(UnassignedFigure(where))
         elif len(owners) > 1:
             report.errors.append(f"gate at {where} belongs to {' and '.join(owners)}")
         elif owners[0] == "dummies":
@@ -484,25 +581,31 @@ def judge_sets(groups: dict, found: Extraction, report: Report) -> dict[str, lis
                             f"set {matched['name']} is off centroid: {first.name} and "
                             f"{second.name} lie {distance:.1f} nm apart in {axis} "
                             f"(limit {LIMIT_NM} nm)")
-    return members
+    return members, unassigned
 
 
 def judge_rings(groups: dict, found: Extraction, members: dict[str, list[Gate]],
-                report: Report) -> None:
-    """Each ring's tap is one polygon with one hole that holds every gate of its groups."""
+                unassigned: list[Gate], report: Report) -> None:
+    """Each ring's tap is one polygon with one hole that holds every gate of its groups.
+
+    The gates of no group are tested against every hole too. They fail the cell
+    already, so where they lie is reported and no ring is opened by them.
+    """
     for ring in groups.get("rings", []):
         name, net_name = ring["name"], ring["net"]
         gates = [gate for group in ring["encloses"] for gate in members.get(group, [])]
-        figure = RingFigure(name, net_name, False, 0)
+        figure = RingFigure(name, net_name, False, 0, groups=len(ring["encloses"]),
+                            enclosed=len(gates), unassigned=len(unassigned))
         report.rings.append(figure)
         net = found.nets.get(net_name)
-        if net is None:
-            figure.reason = "net has no label"
-            continue
-        tap = found.l2n.shapes_of_net(net, found.layer["tap"], True).merged()
+        tap = db.Region()
+        if net is not None:
+            tap = found.l2n.shapes_of_net(net, found.layer["tap"], True).merged()
         polygons = list(tap.each())
         implant = found.flat["psdm" if ring["kind"] == "p" else "nsdm"]
-        if not polygons:
+        if net is None:
+            figure.reason = "net has no label"
+        elif not polygons:
             figure.reason = "no tap on its net"
         elif len(polygons) > 1:
             figure.reason = f"its tap is {len(polygons)} pieces"
@@ -511,14 +614,30 @@ def judge_rings(groups: dict, found: Extraction, members: dict[str, list[Gate]],
         else:
             hole = db.Region(db.Polygon(list(polygons[0].each_point_hole(0))))
             inside = db.Region([gate.polygon for gate in gates]).inside(hole)
+            figure.hole = True
             figure.gates = inside.count()
+
+            # gates of no group, each on its own
+            for gate, stray in zip(unassigned, report.unassigned):
+                if db.Region(gate.polygon).inside(hole).is_empty():
+                    stray.outside.append(name)
+                else:
+                    stray.inside.append(name)
+                    figure.unassigned_inside += 1
+
             if figure.gates < len(gates):
-                figure.reason = f"its hole misses {len(gates) - figure.gates} of {len(gates)} gates"
+                figure.reason = (f"its hole misses {len(gates) - figure.gates} of "
+                                 f"{counted(len(gates), 'gate')}")
             elif not (tap - implant).is_empty():
                 figure.reason = f"its tap is not all {ring['kind']}+"
             else:
                 figure.closed = True
-        if not figure.closed:
+        if not figure.hole:
+            for stray in report.unassigned:
+                stray.untested.append(name)
+
+        # a ring net with no label already fails the label check
+        if not figure.closed and net is not None:
             report.errors.append(f"ring {name} on net {net_name} is open: {figure.reason}")
 
 
@@ -533,8 +652,8 @@ def check(gds: Path, groups_path: Path) -> Report:
     for net in named_nets(groups):
         if net not in found.nets:
             report.errors.append(f"net {net} named in the groups file has no label")
-    members = judge_sets(groups, found, report)
-    judge_rings(groups, found, members, report)
+    members, unassigned = judge_sets(groups, found, report)
+    judge_rings(groups, found, members, unassigned, report)
     return report
 
 
@@ -557,7 +676,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"{report.cell}: {line}")
     for error in report.errors:
         print(f"{report.cell}: FAIL: {error}")
-    verdict = "PASS" if report.passed else f"FAIL ({len(report.errors)} errors)"
+    verdict = "PASS" if report.passed else f"FAIL ({counted(len(report.errors), 'error')})"
     print(f"gribo check {report.cell}: {verdict}")
     return 0 if report.passed else 1
 

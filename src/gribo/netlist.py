@@ -250,7 +250,7 @@ def main(argv=None):
     parser.add_argument("--sizes",      default="layout/sizes.toml", type=Path, help="sizes of every cell")
     parser.add_argument("--out",        default="build/netlist",     type=Path, help="folder for CELL.spice")
     parser.add_argument("--schematics", default="xschem/primitives", type=Path, help="folder of the reference schematics")
-    parser.add_argument("--cells",      nargs="+", metavar="NAME",              help="cells to netlist (all by default)")
+    parser.add_argument("cells",        nargs="*", metavar="CELL",              help="cells to netlist (all by default)")
     try:
         options = parser.parse_args(argv)
     except SystemExit as stop:

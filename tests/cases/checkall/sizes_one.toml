@@ -1,0 +1,11 @@
+# ----------------------------------------------------------------------------
+# sizes_one.toml : size table of the drawn test cell t
+# ----------------------------------------------------------------------------
+
+[t]
+primitive = "pair"
+device    = "nfet_01v8"
+w         = 1.0
+l         = 0.15
+nf        = 1
+rows      = 1
