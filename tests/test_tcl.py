@@ -5,6 +5,7 @@
 import json
 import re
 from decimal import Decimal
+from fractions import Fraction
 from pathlib import Path
 
 import pytest
@@ -153,10 +154,81 @@ def test_second_row_is_baab():
     assert pair.unit == 2
 
 
-@pytest.mark.parametrize("nf, rows", [(6, 1), (2, 1), (4, 2), (12, 2)])
-def test_fingers_that_do_not_split_into_abba_units_are_rejected(nf, rows):
-    with pytest.raises(DeviceError, match=rf"fingers {nf} do not split into ABBA units"):
+@pytest.mark.parametrize("nf, rows, crossed", [
+    (6,  1, ""),
+    (2,  1, ""),
+    (10, 1, ""),
+    (6,  2, r" nor into one such unit of each a row \(AB over BA\)"),
+    (2,  2, r" nor into one such unit of each a row \(AB over BA\)"),
+    (10, 2, r" nor into one such unit of each a row \(AB over BA\)"),
+])
+def test_fingers_that_do_not_split_into_abba_units_are_rejected(nf, rows, crossed):
+    message = (rf"fingers {nf} do not split into ABBA units of an even number of fingers "
+               rf"over {rows} row\(s\){crossed}; use a multiple of 4$")
+    with pytest.raises(DeviceError, match=message):
         CommonCentroidPair("pair_test", Transistor.from_um("nfet_01v8_lvt", nf * 1.0, 0.5, nf), rows)
+
+
+# ----------------------------------------------------------------------------
+# Crossed rows
+# ----------------------------------------------------------------------------
+
+def pair_of(nf, rows):
+    return CommonCentroidPair("pair_quad_test", Transistor.from_um("nfet_01v8_lvt", nf * 1.0, 0.5, nf), rows)
+
+
+@pytest.mark.parametrize("nf, unit", [(4, 2), (12, 6), (20, 10)])
+def test_two_rows_of_one_unit_each_are_crossed(nf, unit):
+    # (4, 2) and (12, 2) were refused before the crossed rows
+    pair = pair_of(nf, 2)
+    assert pair.islands(0) == ["D", "A", "B", "D"]
+    assert pair.islands(1) == ["D", "B", "A", "D"]
+    assert pair.unit == unit
+    assert pair.unit_nets("A") == ["source", "outp"] * (unit // 2) + ["source"]
+
+
+@pytest.mark.parametrize("nf, rows, first", [
+    (4,  1, "ABBA"),
+    (4,  2, "AB"),
+    (8,  2, "ABBA"),
+    (12, 2, "AB"),
+    (16, 2, "ABBA"),
+])
+def test_abba_is_kept_wherever_it_splits(nf, rows, first):
+    assert pair_of(nf, rows).order(0) == first
+
+
+def test_crossed_pair_shares_one_centroid_by_hand():
+    # A at place 0 of row 0 and place 1 of row 1, B the other way about
+    pair = pair_of(4, 2)
+    places = {letter: [(index, row) for row in range(2) for index, found in enumerate(pair.order(row))
+                       if found == letter] for letter in "AB"}
+    assert places == {"A": [(0, 0), (1, 1)], "B": [(1, 0), (0, 1)]}
+    sums = {letter: tuple(sum(axis) for axis in zip(*found)) for letter, found in places.items()}
+    assert sums["A"] == sums["B"] == (1, 1)
+
+
+def test_crossed_pair_is_drawn_with_one_centroid():
+    layout = drawn(w=4.0, nf=4, rows=2, cell="pair_quad_test")
+    places, origin = {}, None
+    for line in layout.tcl.lines:
+        if match := PLACE_LINE.match(line):
+            origin = (match[1], nm(match[2]), nm(match[3]))
+        elif line.startswith("identify row"):
+            places[line.split()[1]] = origin
+    assert [name for name, (cell, _, _) in places.items() if cell == "unit"] == \
+        ["row0_1", "row0_2", "row1_1", "row1_2"]
+
+    # units are symmetric about their origin, so their origins stand for their gates
+    def mean(units):
+        return tuple(Fraction(sum(axis), len(units)) for axis in list(zip(*units))[1:])
+
+    assert mean([places["row0_1"], places["row1_2"]]) == mean([places["row0_2"], places["row1_1"]])
+    assert places["row0_1"][1] == places["row1_1"][1] < places["row0_2"][1] == places["row1_2"][1]
+
+    groups = json.loads(layout.groups_json())
+    assert groups["wiring"] == [["inp", "inn"], ["outp", "outn"]]
+    assert [group["name"] for group in groups["sets"][0]["groups"]] == ["A", "B"]
 
 
 @pytest.mark.parametrize("rows", [0, 3])

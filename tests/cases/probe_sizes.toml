@@ -3,8 +3,9 @@
 # ----------------------------------------------------------------------------
 # Sizes that no library cell uses: short gates over two rows, odd finger
 # counts, one finger, the shortest lengths and widths of each device, the
-# first length drawn in whole fingers, wide and large devices, and mirrors of
-# other ratios, rows and devices. make probe
+# first length drawn in whole fingers, wide and large devices, mirrors of
+# other ratios, rows and devices, and one unit of each device a row crossed
+# over two rows (AB over BA) for the pair and both mirrors. make probe
 # draws them and runs drc, lvs and pex on them through tests/cases/probe.toml.
 [p_short8_2rows]
 primitive = "pair"
@@ -200,3 +201,29 @@ l         = 0.35
 nf        = 2
 ratio     = 2
 rows      = 1
+
+[p_quad]
+primitive = "pair"
+device    = "nfet_01v8_lvt"
+w         = 6.0
+l         = 1.5
+nf        = 4
+rows      = 2
+
+[m_quad]
+primitive = "mirror"
+device    = "pfet_01v8"
+w         = 2.0
+l         = 0.15
+nf        = 4
+ratio     = 1
+rows      = 2
+
+[c_quad]
+primitive = "cascode_mirror"
+device    = "nfet_01v8_lvt"
+w         = 1.68
+l         = 2.0
+nf        = 4
+ratio     = 1
+rows      = 2

@@ -21,9 +21,7 @@ def centroid_order(first: str, second: str, count_first: int, count_second: int)
     A palindrome puts the centroid of each letter at the middle. It needs at
     least one even count, because an odd count must hold the single middle place.
     """
-    for letter, count in ((first, count_first), (second, count_second)):
-        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
-            raise DeviceError(f"{count!r} units of {letter} is not a positive whole number")
+    check_counts(first, second, count_first, count_second)
     if count_first % 2 and count_second % 2:
         raise DeviceError(
             f"{count_first} units of {first} and {count_second} of {second} are both odd, "
@@ -36,13 +34,59 @@ def centroid_order(first: str, second: str, count_first: int, count_second: int)
     elif count_second % 2:
         middle, count_second = second, count_second - 1
 
-    # half a row, the rarer letter at the centres of equal bins
-    halves = {first: count_first // 2, second: count_second // 2}
-    rare, common = sorted((first, second), key=lambda letter: halves[letter])
-    total = halves[rare] + halves[common]
-    places = {-(-(2 * k + 1) * total // (2 * halves[rare])) - 1 for k in range(halves[rare])}
-    text = "".join(rare if index in places else common for index in range(total))
+    # half a row, then its mirror image
+    text = spread(first, second, count_first // 2, count_second // 2)
     return text + middle + text[::-1]
+
+
+def crossed_orders(first: str, second: str, count_first: int, count_second: int,
+                   rows: int) -> list[str]:
+    """Orders of rows in pairs, the second row of each pair the first reversed.
+
+    The letter at place k of one row of a pair is at place n - 1 - k of the other, so
+    each letter's centroid lies at the middle of the row for any counts. With both
+    counts odd in an odd number of rows, the places of first would have to sum to an
+    odd number times an odd number over two, so no order exists.
+    """
+    check_counts(first, second, count_first, count_second)
+    check_rows(rows)
+    if rows % 2 and count_first % 2 and count_second % 2:
+        raise DeviceError(
+            f"{count_first} units of {first} and {count_second} of {second} are both odd in each "
+            f"of an odd number of rows ({rows}), so no order of the rows shares one centroid")
+    order = spread(first, second, count_first, count_second)
+    return [order if row % 2 == 0 else order[::-1] for row in range(rows)]
+
+
+def row_orders(first: str, second: str, count_first: int, count_second: int,
+               rows: int) -> list[str]:
+    """The order of every row: one palindrome in every row where a count is even, crossed
+    rows in pairs where both are odd."""
+    check_counts(first, second, count_first, count_second)
+    check_rows(rows)
+    if rows > 1 and count_first % 2 and count_second % 2:
+        return crossed_orders(first, second, count_first, count_second, rows)
+    return [centroid_order(first, second, count_first, count_second)] * rows
+
+
+def check_counts(first: str, second: str, count_first: int, count_second: int) -> None:
+    for letter, count in ((first, count_first), (second, count_second)):
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise DeviceError(f"{count!r} units of {letter} is not a positive whole number")
+
+
+def check_rows(rows: int) -> None:
+    if isinstance(rows, bool) or not isinstance(rows, int) or rows < 1:
+        raise DeviceError(f"rows {rows!r} is not a positive whole number")
+
+
+def spread(first: str, second: str, count_first: int, count_second: int) -> str:
+    """The rarer letter at the centres of equal bins, first on a tie. A count may be zero."""
+    counts = {first: count_first, second: count_second}
+    rare, common = sorted((first, second), key=lambda letter: counts[letter])
+    total = count_first + count_second
+    places = {-(-(2 * k + 1) * total // (2 * counts[rare])) - 1 for k in range(counts[rare])}
+    return "".join(rare if index in places else common for index in range(total))
 
 
 # ----------------------------------------------------------------------------

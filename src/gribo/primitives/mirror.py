@@ -5,7 +5,7 @@
 from __future__ import annotations
 
 from ..devices import DeviceError, Transistor
-from .matched import MatchedRows, centroid_order
+from .matched import MatchedRows, row_orders
 from .ring import Ring
 from .row import Island, Row, Rows
 
@@ -20,8 +20,12 @@ UNEQUAL_LOADS = ("in is the reference drain and the common gate, so it carries t
 
 
 class InterdigitatedMirror(MatchedRows):
-    """Reference R and output O of ratio 1:N in units of two fingers, each row a palindrome
-    with a dummy at both ends.
+    """Reference R and output O of ratio 1:N in units of two fingers, with a dummy at both
+    ends of every row.
+
+    Every row is one palindrome when a row holds an even number of units of R or of O.
+    When both counts of a row are odd, the rows go in pairs, the second row of each pair
+    the first reversed (R O over O R for 1:1), and an odd number of rows is refused.
 
     w, l and nf are the reference device's. Every unit is its own diffusion island with
     the drain in the middle and a source at each end, so that every unit's neighbours are
@@ -44,21 +48,21 @@ class InterdigitatedMirror(MatchedRows):
         self.ratio = ratio
         self.rows = rows
         self.reference_units = transistor.nf // (UNIT_FINGERS * rows)
-        self.order = centroid_order("R", "O", self.reference_units, self.reference_units * ratio)
+        self.orders = row_orders("R", "O", self.reference_units, self.reference_units * ratio, rows)
 
     # ------------------------------------------------------------------------
     # Finger plan
     # ------------------------------------------------------------------------
 
-    def mirror_row(self, drains: dict[str, str]) -> Row:
+    def mirror_row(self, order: str, drains: dict[str, str]) -> Row:
         units = {letter: Island(("source", drain, "source"), "in") for letter, drain in drains.items()}
-        islands = [Island.dummy("source")] + [units[letter] for letter in self.order] + \
+        islands = [Island.dummy("source")] + [units[letter] for letter in order] + \
                   [Island.dummy("source")]
         below = ("source", drains["R"], drains["O"])
         return Row(self.transistor, islands, below, ("in",), ((drains["R"], drains["O"]),))
 
     def rows_plan(self) -> Rows:
-        return Rows([self.mirror_row({"R": "in", "O": "out"}) for _ in range(self.rows)])
+        return Rows([self.mirror_row(order, {"R": "in", "O": "out"}) for order in self.orders])
 
     # ------------------------------------------------------------------------
     # Groups
@@ -83,7 +87,7 @@ class InterdigitatedMirror(MatchedRows):
 
 
 class CascodeMirror(InterdigitatedMirror):
-    """The interdigitated mirror under rows of cascode devices in the same order.
+    """The interdigitated mirror under rows of cascode devices in the same orders.
 
     The cascode devices have the reference's width and fingers. The nets between the
     two rows (mid_in under the reference, mid_out under the output) are internal and
@@ -93,19 +97,27 @@ class CascodeMirror(InterdigitatedMirror):
     ports = CASCODE_PORTS
     internal = ("mid_in", "mid_out")
 
-    def cascode_row(self) -> Row:
+    def cascode_row(self, order: str, number: int) -> Row:
         units = {"R": Island(("mid_in", "in", "mid_in"), "cascode_gate"),
                  "O": Island(("mid_out", "out", "mid_out"), "cascode_gate")}
-        islands = [Island.dummy("source")] + [units[letter] for letter in self.order] + \
+        islands = [Island.dummy("source")] + [units[letter] for letter in order] + \
                   [Island.dummy("source")]
-        # source between the two crossed pairs keeps their crossings apart
-        below = ("in", "out", "source", "mid_in", "mid_out")
-        return Row(self.transistor, islands, below, ("cascode_gate",),
-                   (("in", "out"), ("mid_in", "mid_out")))
+        if order == order[::-1]:
+            # source between the two crossed pairs keeps their crossings apart
+            below = ("in", "out", "source", "mid_in", "mid_out")
+            return Row(self.transistor, islands, below, ("cascode_gate",),
+                       (("in", "out"), ("mid_in", "mid_out")))
+
+        # Crossed rows put an end stripe of mid_in and one of mid_out beside the middle,
+        # where their rails would cross, so the two rails change tracks between the rows
+        # of a pair instead.
+        inner = ("mid_in", "mid_out") if number % 2 == 0 else ("mid_out", "mid_in")
+        below = ("in", "out", "source") + inner
+        return Row(self.transistor, islands, below, ("cascode_gate",), (("in", "out"),))
 
     def rows_plan(self) -> Rows:
-        lower = [self.mirror_row({"R": "mid_in", "O": "mid_out"}) for _ in range(self.rows)]
-        return Rows(lower + [self.cascode_row() for _ in range(self.rows)])
+        lower = [self.mirror_row(order, {"R": "mid_in", "O": "mid_out"}) for order in self.orders]
+        return Rows(lower + [self.cascode_row(order, number) for number, order in enumerate(self.orders)])
 
     def groups(self, ring: Ring) -> dict:
         equal = self.ratio == 1
