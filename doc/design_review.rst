@@ -47,7 +47,7 @@ The findings of the first review are listed in the following table.
      - Cascode-mirror drains and OTA folding nodes are unlabelled internal nets. Dummies that share a diffusion are neither dummies nor members of a group.
      - medium
      - A groups file lists internal nets under plain labels, names the dummies' net and names each ring with the groups it encloses.
-     - The pair and both mirrors write ``build/tcl/CELL.groups.json`` naming the groups by drain net, the dummies' net (``source``), the internal nets and the ring with the groups it encloses (``tests/test_tcl.py``, ``tests/test_mirror.py``). The cascode mirrors label ``mid_in`` and ``mid_out`` in plain text and not as ports (``tests/test_mirror.py`` reads the Tcl). In ``make test`` at commit cdc1ce5 (``.ci/run`` on a fresh clone), ``tests/test_wiring.py`` found both nets by name in the netlists that ``signoff extract`` wrote from the built cells of every cascode size, so the labels survive extraction. ``make check`` runs ``gribo check`` on the GDS and groups file of every built cell in ``make test``, and every one of the 23 cells and the 24 off-table sizes of ``make probe`` passes it, the cascode mirrors with their internal nets and every cell with its dummies assigned (datasheet, section 7.2). The checker's own cases, including a dummy on the wrong net and a net with no label, are in ``tests/test_check.py``.
+     - The pair and both mirrors write ``build/tcl/CELL.groups.json`` naming the groups by drain net, the dummies' net (``source``), the internal nets and the ring with the groups it encloses (``tests/test_tcl.py``, ``tests/test_mirror.py``). The cascode mirrors label ``mid_in`` and ``mid_out`` in plain text and not as ports (``tests/test_mirror.py`` reads the Tcl). In ``make test`` at commit cdc1ce5 (``.ci/run`` on a fresh clone), ``tests/test_wiring.py`` found both nets by name in the netlists that ``signoff extract`` wrote from the built cells of every cascode size, so the labels survive extraction. ``make check`` runs ``gribo check`` on the GDS and groups file of every cell of the size table in ``make test``, and every one of the 24 cells and the 27 off-table sizes of ``make probe`` passes it, the cascode mirrors with their internal nets and every cell with its dummies assigned (datasheet, section 7.2). The checker's own cases, including a dummy on the wrong net and a net with no label, are in ``tests/test_check.py``.
    * - R5
      - Moving one finger in the GDS breaks the device or changes nothing.
      - A 1 um move lands poly on a contact. Moving a device cell under fixed routing keeps its connectivity.
@@ -235,11 +235,63 @@ The findings below came from trying the library as a user would and from its own
      - Matched rails cross at the middle of every row, every unit has sources at both ends so that its neighbours are alike, and the straps of matched nets change places between the two ends. The reference net of a simple mirror is also its gate, so its wiring is not compared with the output's.
      - ``tests/test_wiring.py`` in ``make test``, at most 5 % on every matched pair of every pair and cascode mirror cell (``pair_short`` gates at 4.71 % are the closest), and the pair offsets of ``pair_systematic_offset``.
    * - P7
-     - The p-channel cascode mirror leaves saturation when hot.
-     - In the wide-swing cascode the two margins share about V_th of the lower device less V_DSAT of the cascode. With pfet_01v8_lvt, a schematic run of ``benches/variants/cascode_op.sp`` gave ``cascode_pfet_medium`` -108 mV on the cascode at tt 125 C and -195 mV at ff 125 C.
+     - The p-channel cascode mirror leaves saturation when hot, and its row could not see it.
+     - The bench set the cascode gate a fixed 0.40 V from ``in``, and held ``out`` at the voltage of ``in``, so both branches left saturation alike. On the schematic of ``cascode_pfet_medium`` (pfet_01v8_lvt, 8/1, 10 uA) the cascode kept -108 mV at tt 125 C and -195 mV at ff 125 C while ``cascode_mirror_ratio_error`` read under 0.07 %.
+     - high
+     - Each cascode gate comes from a diode-connected device of the cell's kind that tracks the threshold (datasheet, section 5.3), and the error is also measured 0.4 V from the cell's own rail and at mid-supply. The input side obeys V_GS1 = V_DS1 + V_DS3, so both margins reach 100 mV only where the threshold exceeds V_DSAT3 + 200 mV, which pfet_01v8_lvt misses at 125 C at any width. ``cascode_pfet_medium`` stays as drawn and fails, and ``cascode_pfet_std`` (pfet_01v8, 16/1) was added, which meets the row. The n-channel cells as drawn could not keep the output cascode saturated 0.4 V from vss (-3.0 % at ff 125 C), so they were widened four times at the same currents.
+     - ``cascode_mirror_ratio_error`` at nine points with three outputs a cell in ``make test``, and the margin test at nine points on every cell (``tests/test_mirror_bench.py``). ``cascode_pfet_medium`` misses both and is listed in ``signoff/pending`` (``primitives:spec:cascode_mirror_ratio_error``, ``gribo:margin:cascode_pfet_medium``). The prediction at ff 125 C and the runs are in the datasheet, section 5.5.
+   * - P8
+     - A false root of the operating point read as a met ratio.
+     - With its bias at 4 times its current density, the extracted ``cascode_pfet_medium`` at ss -40 C solved with ``in`` of all three copies outside the rails (-141 V in the copy at mid-supply). The copies held 0.4 V from vdd and at mid-supply read -49.7 % and -47.3 %, and the copy held at ``in`` read -0.002 %, a pass.
+     - high
+     - The ``cascode`` and ``mirror`` benches void their run when any ``in`` lies outside the rails. The p-channel bias of ``cascode_pfet_medium`` is 3 times its density, where every point solves.
+     - ``tests/test_mirror_bench.py`` forces ``in`` of one copy to -1 mV and vdd + 1 mV, which void the run, and to +1 mV and vdd - 1 mV, which are read.
+
+1.5 Review of release 0.1
+-------------------------
+
+The review of release 0.1 ran cases outside the project on the primitives and on ``gribo check``. Its findings other than P7 are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 24 7 20 27
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - V1
+     - The checker's report misled where its verdict was right.
+     - A set whose group lost every device read "one group, no distance" and had no largest-distance line. A ring's hole count took only assigned gates, so a gate that fell out of every group was never tested against the hole. Counts read "1 devices" and "1 errors".
+     - low
+     - The set's line names the group with no device and the largest-distance line says that the distance is not measured. The ring's line counts its groups' gates and the unassigned gates in its hole, and each unassigned gate is placed against every ring. Counts agree in number. No verdict changed.
+     - ``tests/test_check.py``, a case for each line.
+   * - V2
+     - ``make check`` took whatever groups files lay in the build.
+     - A groups file left by a cell removed from the table was checked and could pass unseen, and a cell whose build wrote no groups file was not missed.
      - medium
-     - None in the primitive, which meets ``cascode_mirror_ratio_error`` at all nine points because the bench holds both branches at one bias. The OTA sizing must give its p-channel cascoded load a lower overdrive or its own bias.
-     - The margins at ss and -40 C, where the bias is specified, are checked in ``make test`` (``tests/test_mirror_bench.py``); the hot corners were run once outside CI and are quoted in the datasheet, section 5.3. The OTA sizing is pending (``gribo:design:ota_sizing``).
+     - ``make check`` checks exactly the cells of its size table (``gribo.checkall``), and fails on a groups file that no cell of the table owns and on a cell with none.
+     - ``tests/test_checkall.py`` (stale, missing and foreign groups files, missing and garbled tables), and ``make check`` and ``make probe`` in ``make test``.
+   * - V3
+     - The cross-coupled quad was refused.
+     - A pair of nfet_01v8_lvt, 6/1.5, 4 fingers, 2 rows was refused with "use a multiple of 8", and a 1:1 cascode mirror of nfet_01v8_lvt, 1.68/2, 4 fingers, 2 rows with "1 units of R and 1 of O are both odd, so no row order shares one centroid". Both have a common centroid in AB over BA.
+     - medium
+     - Odd counts in a row are drawn in pairs of rows, the second reversed (datasheet, sections 1.5 and 4). Odd counts in one row or in an odd number of rows, which have no common centroid, are refused with a message that says so.
+     - ``tests/test_mirror.py`` and ``tests/test_tcl.py``, and ``p_quad``, ``m_quad`` and ``c_quad`` of ``make probe`` through ``drc``, ``lvs``, ``pex`` and ``gribo check``. The centroids of ``p_quad`` were computed by hand before its first check (datasheet, section 1.5).
+   * - V4
+     - ``gribo netlist`` took its cells by an option where ``gribo layout`` takes them as arguments.
+     - ``gribo netlist pair_small`` was refused.
+     - low
+     - Cells are arguments of both commands, all by default.
+     - ``tests/test_netlist.py``.
+   * - V5
+     - The pair's docstrings described a source in the middle of each unit.
+     - The drawing, the groups file and the datasheet put a source at both ends.
+     - low
+     - The docstrings say what is drawn.
+     - None, since no test reads a docstring.
 
 2 Second review cases
 =====================

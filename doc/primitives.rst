@@ -9,6 +9,8 @@ Each primitive is a parameterised Python object that writes a Magic 8.3 Tcl scri
 
 ``CommonCentroidPair`` places two matched transistors (A and B) in ABBA order, or ABBA over BAAB in two rows. Each device is split into two units in every row, and every unit is its own diffusion island with a source at both ends and its drains between. Every unit is therefore drawn alike and has sources for neighbours, whatever its place in the row. A dummy finger closes each end of every row, with its gate, source and drain on the ``source`` net, so that LVS drops it as a shorted device.
 
+In two rows, a finger count that is a multiple of 4 but not of 8 would leave ABBA units with an odd number of fingers. Such a pair holds one unit of each device in every row instead, crossed as AB over BA, and each unit carries half of its device's fingers. A takes the left place of the lower row and the right place of the upper row, and B the other two, so each device is point-symmetric about the centre of the array and both share its centroid. The dummies, rails, crossings, straps and ring are those of ABBA rows. A finger count that is not a multiple of 4 is refused in one row and in two, because a unit would then have an odd number of fingers.
+
 The sources, drains and gates run down or up in metal 1 to horizontal metal 2 rails (source, ``outp`` and ``outn`` below the row, ``inp`` and ``inn`` above). The two drain rails change places at the middle of the row, and so do the two gate rails, so that each matched net runs once on the near rail and once on the far one. At the crossing one net steps across in metal 2 and the other bridges it in metal 3. Where several rows or a net's two sides need joining, metal 3 straps at both ends of the rails join them, and the straps of matched nets change places between the left and the right end. A closed ring of tap, local interconnect and metal 1 encloses the pair. It is a substrate tap for n-channel pairs and an n-well tap inside the pair's own n-well for p-channel pairs. The generator writes ``build/tcl/CELL.groups.json`` (section 6).
 
 The same rows, crossings, straps and ring draw the mirrors of sections 4 and 5 (``primitives/row.py`` and ``primitives/matched.py``).
@@ -45,7 +47,7 @@ The cells of the size table are listed in the following table. W is the total wi
 
 ``pair_short`` is the fast input pair at the shortest length of nfet_01v8. Below L = 0.26 um the kit's generator puts every other poly contact of a multi-finger device under its diffusion, where the source and drain straps run, so a unit of a short-gate pair is drawn as one island a finger, each island keeping the stripe nets of the unit. ``tests/test_tcl.py`` reads the drawn Tcl of such a pair back, with the generator's own one-finger cell at L = 0.15 um, and finds every gate contact on its own gate rail and on no other net. ``pair_pfet_std`` uses pfet_01v8, which needs 1.0 to 1.3 V of source-gate voltage over the corners, so the bench holds its gates at 0.2 V.
 
-The kit's generator rounds the finger width and the length up to whole multiples of 10 nm, so a size off that grid is refused. A finger over 28 um both wide and long is refused too, because the generator would narrow it to 29 um. ``make probe`` draws 24 further sizes of the five primitives that no cell uses (short gates over two rows, one and three fingers, the shortest length of each device, 20 um and 25 um fingers, a 40 um by 4 um device in deep n-well, and mirrors of ratio 1:3, in two rows, in pfet_01v8 and at the shortest lengths) and runs ``drc``, ``lvs`` and ``pex`` on them through ``tests/cases/probe.toml``.
+The kit's generator rounds the finger width and the length up to whole multiples of 10 nm, so a size off that grid is refused. A finger over 28 um both wide and long is refused too, because the generator would narrow it to 29 um. ``make probe`` draws 27 further sizes of the five primitives that no cell uses (short gates over two rows, one and three fingers, the shortest length of each device, 20 um and 25 um fingers, a 40 um by 4 um device in deep n-well, mirrors of ratio 1:3, in two rows, in pfet_01v8 and at the shortest lengths, and the crossed rows of section 1.5) and runs ``drc``, ``lvs`` and ``pex`` on them through ``tests/cases/probe.toml``.
 
 1.3 Systematic offset
 ---------------------
@@ -66,6 +68,39 @@ Matched nets must carry equal wiring capacitance, because in a folded cascode an
 In a one-row pair the B units hold the middle, so ``inp`` and ``outp`` bridge the crossings in metal 3. In ``pair_short`` ``inp`` carries 0.09 fF more than ``inn`` to the body, over half of the 0.16 fF between the two. ``pair_short`` is the closest to the limit, at 4.71 % on its gates. The reference net ``in`` of a simple mirror is also the common gate, so it carries the gate rail that ``out`` lacks, and the two are not compared.
 
 The sign and scale of the figure were checked on the schematic at tt and 27 C (``tests/test_pair_bench.py``). A 1 kOhm resistor in the source lead of A moves the offset of ``pair_small`` by +11.6 mV against I R = +10 mV, and that of ``pair_pfet_medium`` by -24.3 mV against -20 mV. The excess over I R is the body effect of the raised source.
+
+1.5 Crossed rows
+----------------
+
+No cell of the size table has crossed rows. Three sizes of ``tests/cases/probe_sizes.toml`` have them, each with one unit of each device a row over two rows, and they are listed in the following table.
+
++------------+----------------+---------------+-----------+---------+--------+
+| Cell       | Primitive      | Device        | W (um)    | L (um)  | Ratio  |
++============+================+===============+===========+=========+========+
+| ``p_quad`` | pair           | nfet_01v8_lvt | 6.0       | 1.5     |        |
++------------+----------------+---------------+-----------+---------+--------+
+| ``m_quad`` | mirror         | pfet_01v8     | 2.0       | 0.15    | 1      |
++------------+----------------+---------------+-----------+---------+--------+
+| ``c_quad`` | cascode mirror | nfet_01v8_lvt | 1.68      | 2.0     | 1      |
++------------+----------------+---------------+-----------+---------+--------+
+
+Every one of them has 4 fingers. Until rows were crossed, the pair was refused with "use a multiple of 8" and the cascode mirror with "1 units of R and 1 of O are both odd, so no row order shares one centroid".
+
+The centroids of ``p_quad`` were computed by hand from its Tcl before the checker was first run on it. The two units of each row sit at x = 4.415 and 8.685 um, in rows at y = 0.905 and 5.995 um. The unit cell holds its two gates from -905 to 595 nm in y about its origin, symmetric in x, so every gate centre lies 155 nm below the unit's origin. A takes the left unit of the lower row and the right unit of the upper row, so its centroid is (4.415 + 8.685) / 2 = 6.550 um in x and (0.905 + 5.995) / 2 - 0.155 = 3.295 um in y. B takes the other two places and has the same centroid. The checker printed (6.5500, 3.2950) um for both.
+
+``drc``, ``lvs`` and ``pex`` of ``signoff run`` passed on the three cells, and ``gribo check`` found every set of them at 0.0 nm. The wiring capacitance of their matched nets, from ``signoff extract`` and ``gribo wiring``, is listed in the following table.
+
++------------+-------------------------+---------------------+------------+
+| Cell       | Nets                    | Capacitance (fF)    | Difference |
++============+=========================+=====================+============+
+| ``p_quad`` | ``inp``, ``inn``        | 13.733, 13.679      | 0.39 %     |
++------------+-------------------------+---------------------+------------+
+| ``p_quad`` | ``outp``, ``outn``      | 13.008, 13.070      | 0.47 %     |
++------------+-------------------------+---------------------+------------+
+| ``c_quad`` | ``mid_in``, ``mid_out`` | 30.518, 30.927      | 1.32 %     |
++------------+-------------------------+---------------------+------------+
+
+The nets of ``m_quad`` are not compared, for the reason given in section 1.4.
 
 2 Guard ring
 ============
@@ -157,7 +192,7 @@ The two agree to the printed digits because the drain is held at a fixed voltage
 4 Interdigitated mirror
 =======================
 
-``InterdigitatedMirror`` draws a reference device R and an output device O of ratio 1:N with a common gate. Both are split into units of two fingers, and every row holds its units in a palindrome, so that R and O share one centroid (R O O R for 1:1, O R O O R O for 1:2 and O O R O O in each of two rows for 1:4). The rarer device takes the centres of equal bins in each half row. A palindrome needs at least one even count, so a row with an odd number of units of each device is refused, and so are a ratio that is not a positive whole number and fingers that do not split into units of two over the rows (``tests/test_mirror.py``). W, L and the fingers given are those of R, and O has N times its width and fingers.
+``InterdigitatedMirror`` draws a reference device R and an output device O of ratio 1:N with a common gate. Both are split into units of two fingers, and every row holds its units in a palindrome, so that R and O share one centroid (R O O R for 1:1, O R O O R O for 1:2 and O O R O O in each of two rows for 1:4). The rarer device takes the centres of equal bins in each half row. A palindrome needs at least one even count. When a row holds an odd number of units of each device, the rows go in pairs and the second row of each pair is the first reversed (R O over O R for 1:1 and O R O O over O O R O for 1:3), with the rarer device at the centres of equal bins of the whole row. The unit at place k of one row then has a unit of the same device at place n - 1 - k of the other, so each device's centroid lies at the middle of the row for any counts. In an odd number of rows such counts have no common centroid in any order, because the places of R would have to sum to an odd number times an odd number over two. They are refused, and so are a ratio that is not a positive whole number and fingers that do not split into units of two over the rows (``tests/test_mirror.py``). W, L and the fingers given are those of R, and O has N times its width and fingers.
 
 Every unit is its own island with a source at both ends and its drain in the middle, a dummy finger on ``source`` closes each end of every row, and the rows, rails, crossings, straps and ring are those of the pair (section 1). The drain rails ``in`` and ``out`` cross at the middle of each row. The gate rail above the row is ``in`` too, and the straps at both ends join it to the drain rail, which makes R a diode.
 
@@ -200,10 +235,16 @@ The sign and scale of the figure were checked on the schematic of ``mirror_small
 
 Without the body term the hand figure would be 15.4 %, 14 % from the run, so the body term is needed at this accuracy.
 
+A second and a third copy of each mirror hold ``out`` 0.4 V from the mirror's own rail and at mid-supply. There the output conductance makes the error, which a designer reads as the mirror's output resistance, and the bench prints it as ``ratio_error_moved_pct``, which no row judges. The figures are listed in the following table, in percent.
+
+.. include:: generated/mirror_moved.rst
+
+On the schematic of ``mirror_small`` at tt and 27 C, ``out`` at mid-supply lies 0.105 V above ``in``, and g_ds of the output device times that step over its current gives 0.97 % against 0.93 % from the bench. ``tests/test_mirror_bench.py`` requires agreement within 10 % there, and requires the error 0.4 V from vss to be negative and larger than the linear figure, because g_ds grows as V_DS falls.
+
 5 Cascode mirror
 ================
 
-``CascodeMirror`` is the interdigitated mirror under rows of cascode devices in the same order, with a dummy at both ends of every row and one ring around both. The cascode devices have the width and fingers of the devices they sit on, and their gates are the ``cascode_gate`` port. The lower devices' gates are ``in``, the drain of the reference's cascode, which is the wide-swing arrangement. The nets between the two rows, ``mid_in`` under the reference and ``mid_out`` under the output, are internal. They carry plain text labels in the cell, so that they keep their names after extraction and the matched-group checker can name them, but they are not ports. Both pairs of drain rails cross at the middle of their rows, with the ``source`` rail between the two crossings of the cascode row.
+``CascodeMirror`` is the interdigitated mirror under rows of cascode devices in the same order, with a dummy at both ends of every row and one ring around both. The cascode devices have the width and fingers of the devices they sit on, and their gates are the ``cascode_gate`` port. The lower devices' gates are ``in``, the drain of the reference's cascode, which is the wide-swing arrangement. The nets between the two rows, ``mid_in`` under the reference and ``mid_out`` under the output, are internal. They carry plain text labels in the cell, so that they keep their names after extraction and the matched-group checker can name them, but they are not ports. Both pairs of drain rails cross at the middle of their rows, with the ``source`` rail between the two crossings of the cascode row. In crossed rows (section 4) an end stripe of ``mid_in`` and one of ``mid_out`` lie beside the middle of each cascode row, where their rails would cross. There the two rails do not cross but change tracks between the two cascode rows of each pair, so that each still runs once on the nearer track and once on the farther one.
 
 5.1 Ports
 ---------
@@ -227,22 +268,61 @@ The ports are listed in the following table, in the order of the reference cell 
 5.2 Sizes
 ---------
 
-The cells of the size table are listed in the following table. Every cascode cell is 1:1, as are the cascoded loads of a folded cascode, so ``mid_in`` and ``mid_out`` carry equal loads and are compared for wiring (section 1.4).
+The cells of the size table are listed in the following table. Every cascode cell is 1:1, as are the cascoded loads of a folded cascode, so ``mid_in`` and ``mid_out`` carry equal loads and are compared for wiring (section 1.4). The n-channel cells run at 1.25 uA for each um of width, and their fingers are 2 um wide, which kept ``mid_in`` and ``mid_out`` within 2.2 % of each other where 4 um and 8 um fingers gave 4.9 % and 5.1 %. ``cascode_pfet_medium`` (pfet_01v8_lvt) can't hold its cascodes in saturation when hot (section 5.3), so ``cascode_pfet_std`` gives the library a p-channel cascode mirror in pfet_01v8 that does.
 
 .. include:: generated/cascode_sizes.rst
 
-5.3 Ratio error and bias
-------------------------
+5.3 Bias
+--------
 
-The ``cascode`` bench feeds each extracted cell its nominal reference current (20 uA for ``cascode_small``, 40 uA for ``cascode_medium``, 80 uA for ``cascode_large`` and 10 uA for ``cascode_pfet_medium``) and holds ``out`` at the voltage of ``in``. The cascode gate sits 0.45 V above ``in`` for the n-channel cells and 0.40 V below it for the p-channel cell, which puts the lower drains near half of ``in``. The locked row ``cascode_mirror_ratio_error`` allows -1 to 1 %. The figures below are on the netlists extracted with resistance and capacitance.
+Each cascode gate is biased as in the OTA, by a diode-connected device of the cell's own kind and length, 1 um wide and fed at a multiple of the cell's current density. Its V_GS tracks the cascode's V_GS over corners and temperature, so the lower devices' V_DS follows the difference of the two overdrives, as in a wide-swing cascode bias. Cells of one kind share their bias device, because they share length and current density. The bias densities are listed in the following table.
 
-.. include:: generated/cascode_error.rst
++-------------------------+---------------+---------------------------+------------------------+
+| Cells                   | Bias device   | Cell density (uA per um)  | Bias density (times)   |
++=========================+===============+===========================+========================+
+| n-channel cells         | nfet_01v8     | 1.25                      | 16                     |
++-------------------------+---------------+---------------------------+------------------------+
+| ``cascode_pfet_medium`` | pfet_01v8_lvt | 1.25                      | 3                      |
++-------------------------+---------------+---------------------------+------------------------+
+| ``cascode_pfet_std``    | pfet_01v8     | 0.625                     | 16                     |
++-------------------------+---------------+---------------------------+------------------------+
 
-The bias must leave every device at least 100 mV above its saturation voltage at ss and -40 C. ``tests/test_mirror_bench.py`` runs ``benches/variants/cascode_op.sp`` on the schematic there and requires it of all sixteen devices. It also checks the margin of ``cascode_small`` M1 by a second route, its drain voltage against the node voltage and its saturation voltage against 2 I/g_m. The margins of the run, V_DS less V_DSAT on magnitudes, are listed in the following table.
+On the input side the gate of the lower device is ``in``, the drain of the cascode above it, so V_GS1 = V_DS1 + V_DS3 whatever the bias. The two margins above saturation therefore add up to V_GS1 - V_DSAT1 - V_DSAT3, and V_GS1 - V_DSAT1 stays at or under the threshold at any inversion level. Both margins can reach 100 mV only where the threshold exceeds V_DSAT3 + 200 mV. In pfet_01v8_lvt the threshold falls to about 0.2 V at 125 C, so no bias and no width gives ``cascode_pfet_medium`` its margins when hot.
+
+``tests/test_mirror_bench.py`` runs ``benches/variants/cascode_op.sp`` on the schematic at the nine points and requires every device of every cell to keep 100 mV above V_DSAT. ``cascode_pfet_medium`` fails that test at every point, which is listed in ``signoff/pending``. The test also checks the margin of ``cascode_small`` M1 by a second route, its drain voltage against the node voltage and its saturation voltage against 2 I/g_m. The weakest margin of each cell, V_DS less V_DSAT on magnitudes, is listed in the following table with the device that holds it.
 
 .. include:: generated/cascode_margin.rst
 
-The wide-swing arrangement leaves a window of about V_th of the lower device less V_DSAT of the cascode for the two margins together. In pfet_01v8_lvt that window closes when hot. A ``signoff sim`` of the variant over the nine points, run while the bench was set (not part of ``make test``), found ``cascode_pfet_medium`` with 99 and 85 mV at tt 27 C, and below zero at 125 C (-108 mV for the cascode at tt, -195 mV at ff). The n-channel cells kept at least 120 mV everywhere. The ratio error stays within the row there, because the bench holds both branches at one bias, but a p-channel cascoded load for hot operation needs a lower overdrive or a different bias.
+5.4 Ratio error
+---------------
+
+The ``cascode`` bench places each extracted cell three times with its nominal reference current (20 uA for ``cascode_small``, 40 uA for ``cascode_medium``, 80 uA for ``cascode_large`` and 10 uA for both p-channel cells). An ideal source holds ``out`` at the voltage of ``in`` in the first copy, so that only the layout can make an error, 0.4 V from the cell's own rail (vss for an n-channel cell, vdd for a p-channel cell) in the second and at mid-supply in the third. A cascode that leaves saturation moves its lower drain and shows in the second and third copies. Every copy prints ``ratio_error_pct``, the output current against the reference in percent, and the locked row ``cascode_mirror_ratio_error`` allows -1 to 1 % for each. The figures below are on the netlists extracted with resistance and capacitance.
+
+.. include:: generated/cascode_error.rst
+
+``cascode_pfet_medium`` misses the row 0.4 V from vdd at every point and at mid-supply when hot, and the row stays on ``signoff/pending``. Every other cell holds within 0.6 %. An ideal reference source can drive ``in`` far outside the rails when the solver lands on a false root, and the copy held at ``in`` then still reads no error. The bench therefore voids its run when any ``in`` lies outside the rails, and ``tests/test_mirror_bench.py`` forces one to -1 mV and to vdd + 1 mV (voided) and to +1 mV and vdd - 1 mV (read).
+
+5.5 Prediction at ff and 125 C
+------------------------------
+
+The figures at ff and 125 C were predicted before the first run of the tracking bias, from the earlier bench's run at that point, and are compared with the runs in the following table. The cells as drawn before this bias were 4 um, 8 um and 16 um wide at the same currents, and their figures come from a ``signoff sim`` of the bench on their schematics while the bias was set, which is not part of ``make test``. The final figures come from the tables above.
+
++--------------------------------------------+--------------------------------+----------------------------------+-------------------------------------+
+| Figure                                     | Predicted                      | Cells as drawn before            | Final cells                         |
++============================================+================================+==================================+=====================================+
+| n-channel, margins of M1 and M3            | about 135 mV each, 275 mV sum  | 164 and 107 mV (bias 8 times)    | 179 and 161 mV                      |
++--------------------------------------------+--------------------------------+----------------------------------+-------------------------------------+
+| n-channel, error 0.4 V from vss            | -0.3 to -1.0 %                 | -3.0 to -3.1 %                   | -0.33 to -0.37 %                    |
++--------------------------------------------+--------------------------------+----------------------------------+-------------------------------------+
+| n-channel, error at mid-supply             | under 0.05 %                   | 0.07 to 0.08 %                   | 0.11 to 0.15 %                      |
++--------------------------------------------+--------------------------------+----------------------------------+-------------------------------------+
+| ``cascode_pfet_medium``, M1 plus M3 margin | about -20 mV, none both 100 mV | -109 to -241 mV (bias 2 to 8)    | -182 and 39 mV                      |
++--------------------------------------------+--------------------------------+----------------------------------+-------------------------------------+
+| ``cascode_pfet_medium``, error 0.4 V from  | -2 to -10 %                    | -1.0 to -4.5 % (bias 2 to 8)     | -3.19 %                             |
+| vdd                                        |                                |                                  |                                     |
++--------------------------------------------+--------------------------------+----------------------------------+-------------------------------------+
+
+The prediction held for the margins and for the p-channel cell, but missed the n-channel error 0.4 V from vss by a factor of 3 to 6. The output cascode does enter triode there and the lower device stays saturated, as predicted. That run moved the lower drain by about 100 mV (M2 kept 65 mV above V_DSAT against 164 mV for M1), so the -3.0 % points to a gds/I_D of about 0.3 per volt near the edge of saturation, not the 0.05 to 0.1 per volt assumed. Keeping the output cascode saturated 0.4 V from the rail needs V_DSAT1 + 100 mV + V_DSAT4 under 0.4 V, so the n-channel cells were widened four times at the same currents, which lowers V_DSAT from 0.235 V to about 0.13 V at ff and 125 C.
 
 6 Matched groups file
 =====================
@@ -302,14 +382,14 @@ The checker fails a cell, with exit status 1, in the cases listed in the followi
 |           | missing or unreadable or has a missing, unknown or ill-typed key                              |
 +-----------+-----------------------------------------------------------------------------------------------+
 
-For every group the checker prints its device count and centroid, for every set its largest distance in x or y and the two groups between which it lies, then the number of dummies and the state of every ring with the number of its groups' gates inside the hole. The last lines name the set of the largest distance, every failure on a line of its own that starts with ``FAIL:``, and the verdict ``gribo check CELL: PASS`` or ``FAIL``.
+For every group the checker prints its device count and centroid, and for every set its largest distance in x or y and the two groups between which it lies. A set in which a group has no device is reported as not measured, and that group is named. Then follow the number of dummies and, for every ring, its state, the number of its groups' gates inside the hole, and the number of gates of no group with how many of them lie inside the hole. Each gate of no group is listed with the rings whose hole holds it and the rings it lies outside. Such a gate fails the cell but opens no ring. The last lines name the set of the largest distance, or the set whose distance was not measured, then every failure on a line of its own that starts with ``FAIL:``, and the verdict ``gribo check CELL: PASS`` or ``FAIL``. A cell whose sets hold one group each ends with ``largest distance: none, every set holds one group``.
 
 The checker does not judge the wells as conductors, so a body reached only through a well is not traced. It sees a ring by its tap alone, so a ring whose metal 1 is cut while its tap stays closed passes the checker. It compares centroids and not gate areas, so the unequal devices of a 1:N mirror pass as long as they share a centroid.
 
 7.2 Figures of the cells
 ------------------------
 
-``make check`` runs the checker on every groups file in ``build/tcl``, and ``make probe`` runs it on the 24 off-table sizes in ``build/probe``. Both are part of ``make test``. The sets of every cell are listed in the following table. In every passing cell the groups of a set share one centroid, so the table gives that of the first group. The guard ring and isolated well cells hold one group, which has no distance.
+``make check`` runs the checker on every cell of ``layout/sizes.toml`` in ``build``, and ``make probe`` runs it on the 27 off-table sizes of ``tests/cases/probe_sizes.toml`` in ``build/probe``. Each fails when a cell of its table has no groups file, or when a groups file in the build folder belongs to no cell of the table. Both are part of ``make test``. The sets of every cell are listed in the following table. In every passing cell the groups of a set share one centroid, so the table gives that of the first group. The guard ring and isolated well cells hold one group, which has no distance.
 
 .. include:: generated/check_sets.rst
 

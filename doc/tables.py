@@ -1,11 +1,11 @@
 # ----------------------------------------------------------------------------
 # tables.py : datasheet tables from a sign-off run of the primitive library
 # ----------------------------------------------------------------------------
-# Writes doc/generated/*.rst from layout/sizes.toml, the report and spec values
-# of 'signoff run signoff/primitives.toml', the schematic runs of
-# tests/test_tub_bench.py and tests/test_mirror_bench.py, and the extracted
-# netlists and groups files that tests/test_wiring.py reads, and the checker's
-# figures of every built cell. Run it from the project's root after
+# Writes doc/generated/*.rst from layout/sizes.toml, the report, spec values
+# and mirror run logs of 'signoff run signoff/primitives.toml', the schematic
+# runs of tests/test_tub_bench.py and tests/test_mirror_bench.py, and the
+# extracted netlists and groups files that tests/test_wiring.py reads, and the
+# checker's figures of every built cell. Run it from the project's root after
 # 'make test' on a clean tree: python3 doc/tables.py
 
 import argparse
@@ -30,8 +30,22 @@ BENCH_CELLS = {
                                   "tub_p_small", "tub_p_medium", "tub_p_large"),
     "mirror_ratio_error": ("mirror_small", "mirror_medium", "mirror_large", "mirror_pfet_medium"),
     "cascode_mirror_ratio_error": ("cascode_small", "cascode_medium", "cascode_large",
-                                   "cascode_pfet_medium"),
+                                   "cascode_pfet_medium", "cascode_pfet_std"),
 }
+
+# Copies of each cell that a bench places, in print order
+BENCH_OUTPUTS = {
+    "cascode_mirror_ratio_error": ("in", "rail", "mid"),
+}
+
+# Copies of each mirror printed as ratio_error_moved_pct
+MOVED_COLUMNS = tuple((cell, output) for cell in BENCH_CELLS["mirror_ratio_error"]
+                      for output in ("rail", "mid"))
+
+OUTPUT_TITLES = {"in": "at ``in``", "rail": "0.4 V from rail", "mid": "mid-supply"}
+
+# Devices of a cascode cell in the order that cascode_op prints their margins
+MARGIN_DEVICES = ("M1", "M2", "M3", "M4")
 
 # Cells whose matched nets are compared for wiring capacitance
 MATCHED_PRIMITIVES = ("pair", "mirror", "cascode_mirror")
@@ -41,6 +55,7 @@ HAND_OHMS = 1000.0
 
 CORNERS      = ("tt", "ss", "ff")
 TEMPERATURES = ("-40", "27", "125")
+POINTS       = tuple((corner, temperature) for corner in CORNERS for temperature in TEMPERATURES)
 WHERE        = re.compile(r"(tt|ss|ff) temp=(-?\d+)")
 NUMBER       = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 
@@ -74,8 +89,16 @@ def read_report(path):
     return report
 
 
+def bench_columns(row):
+    """What one point of a row holds in print order: cells, or (cell, output) pairs."""
+    cells = BENCH_CELLS[row]
+    if row not in BENCH_OUTPUTS:
+        return cells
+    return tuple((cell, output) for cell in cells for output in BENCH_OUTPUTS[row])
+
+
 def read_values(path, row):
-    """Values of one row by (corner, temperature), each a list in print order."""
+    """Values of one row by (corner, temperature), each keyed by its bench column."""
     text = read_text(path)
     lines = list(csv.reader(text.splitlines()))
     if not lines or lines[0][:3] != ["row", "where", "value"]:
@@ -92,31 +115,71 @@ def read_values(path, row):
         if not NUMBER.fullmatch(line[2]):
             raise TableError(f"{path}:{number}: value {line[2]!r} is not a number")
         found.setdefault(where.groups(), []).append(float(line[2]))
-    cells = BENCH_CELLS[row]
+    columns = bench_columns(row)
     table = {}
     for corner in CORNERS:
         for temperature in TEMPERATURES:
             values = found.get((corner, temperature))
             if values is None:
                 raise TableError(f"{path}: no value of {row} at {corner} {temperature} C")
-            if len(values) != len(cells):
+            if len(values) != len(columns):
                 raise TableError(f"{path}: {len(values)} values of {row} at {corner} {temperature} C, "
-                                 f"not {len(cells)}")
-            table[(corner, temperature)] = dict(zip(cells, values))
+                                 f"not {len(columns)}")
+            table[(corner, temperature)] = dict(zip(columns, values))
     return table
 
 
 def read_log_figures(path, figure, count):
     values = []
-    for line in read_text(path).splitlines():
-        match = re.fullmatch(rf"\s*{figure}\s*=\s*(\S+)\s*", line)
-        if match:
-            if not NUMBER.fullmatch(match[1]):
-                raise TableError(f"{path}: {figure} = {match[1]} is not a number")
-            values.append(float(match[1]))
+    for number, line in enumerate(read_text(path).splitlines(), 1):
+        named = re.match(rf"\s*{re.escape(figure)}\b(.*)", line)
+        if not named:
+            continue
+        # Refuse any other line under the figure's name, because a skipped line
+        # could hide behind a full count
+        match = re.fullmatch(r"\s*=\s*(\S+)\s*", named[1])
+        if not match:
+            raise TableError(f"{path}:{number}: line can't be read: {line.strip()}")
+        if not NUMBER.fullmatch(match[1]):
+            raise TableError(f"{path}: {figure} = {match[1]} is not a number")
+        values.append(float(match[1]))
     if len(values) != count:
         raise TableError(f"{path}: {len(values)} lines '{figure} = number', not {count}")
     return values
+
+
+def read_point_logs(folder, figure, count, suffix=""):
+    """Figures of one bench's run logs by (corner, temperature), each a list in print order."""
+    table = {}
+    for corner, temperature in POINTS:
+        log = Path(folder) / f"{corner}_temp_{temperature}{suffix}" / "run.log"
+        if not log.is_file():
+            raise TableError(f"{folder}: no run log at {corner} {temperature} C ({log.parent.name})")
+        table[(corner, temperature)] = read_log_figures(log, figure, count)
+    return table
+
+
+def read_moved(folder):
+    """Errors of the moved mirror copies by point, keyed (cell, output), from signoff run."""
+    points = read_point_logs(folder, "ratio_error_moved_pct", len(MOVED_COLUMNS))
+    return {point: dict(zip(MOVED_COLUMNS, values)) for point, values in points.items()}
+
+
+def read_copies(folder, row, figure):
+    """One row's figures by point, keyed by bench column, from its bench's run logs.
+
+    signoff's values.csv keeps each distinct value once a point, so copies that
+    print one value (the copies held at in, on a schematic) can't be told apart there.
+    """
+    columns = bench_columns(row)
+    points = read_point_logs(folder, figure, len(columns))
+    return {point: dict(zip(columns, values)) for point, values in points.items()}
+
+
+def read_margins(folder):
+    """Saturation margins of cascode_op by point, M1 to M4 cell by cell, from signoff sim."""
+    count = len(MARGIN_DEVICES) * len(BENCH_CELLS["cascode_mirror_ratio_error"])
+    return read_point_logs(folder, "sat_margin_mv", count, suffix=".0")
 
 
 # ----------------------------------------------------------------------------
@@ -140,7 +203,13 @@ def grid_table(header, rows):
 
 
 def number(value, digits):
-    return f"{value:.{digits}f}"
+    # Print a rounded zero without its sign
+    text = f"{value:.{digits}f}"
+    return text.lstrip("-") if float(text) == 0 else text
+
+
+def point_header():
+    return [f"{corner} {temperature} C" for corner, temperature in POINTS]
 
 
 def point_table(table, cells, digits):
@@ -202,14 +271,40 @@ def op_table(bench, operating, cells):
     return grid_table(header, rows)
 
 
-def margin_table(margins, cells):
-    """Saturation margins printed M1 to M4 for each cell in turn, one row a cell."""
-    if len(margins) != 4 * len(cells):
-        raise TableError(f"{len(margins)} margins, not {4 * len(cells)}")
-    header = ["Cell", "M1 (mV)", "M2 (mV)", "M3 (mV)", "M4 (mV)"]
-    rows = [[f"``{cell}``"] + [f"{value:.0f}" for value in margins[4 * k:4 * k + 4]]
-            for k, cell in enumerate(cells)]
+def copy_table(table, columns, digits):
+    """One line for each (cell, output) copy, one column for each point."""
+    header = ["Cell", "Output"] + point_header()
+    rows = [[f"``{cell}``", OUTPUT_TITLES[output]]
+            + [number(table[point][(cell, output)], digits) for point in POINTS]
+            for cell, output in columns]
     return grid_table(header, rows)
+
+
+def weakest_margin(margins):
+    """(device, margin) of the least margin among M1 to M4, the first of a tie."""
+    device, least = MARGIN_DEVICES[0], margins[0]
+    for name, value in zip(MARGIN_DEVICES[1:], margins[1:]):
+        if value < least:
+            device, least = name, value
+    return device, least
+
+
+def margin_table(points, cells):
+    """The weakest saturation margin of each cell at each point, with its device."""
+    count = len(MARGIN_DEVICES)
+    for corner, temperature in POINTS:
+        margins = points.get((corner, temperature))
+        if margins is None:
+            raise TableError(f"no margins at {corner} {temperature} C")
+        if len(margins) != count * len(cells):
+            raise TableError(f"{len(margins)} margins at {corner} {temperature} C, not {count * len(cells)}")
+
+    def weakest(point, k):
+        device, least = weakest_margin(points[point][count * k:count * k + count])
+        return f"{number(least, 0)} ({device})"
+
+    rows = [[f"``{cell}``"] + [weakest(point, k) for point in POINTS] for k, cell in enumerate(cells)]
+    return grid_table(["Cell"] + point_header(), rows)
 
 
 def hand_table(plain, resistor, ohms):
@@ -305,7 +400,9 @@ def write_tables(root, out, run):
     tests = root / "build" / "tests"
     plain_log = tests / "mirror_op" / "spec" / "mirror_op" / "tt_temp_27.0" / "run.log"
     resistor_log = tests / "mirror_op_drain_resistor" / "spec" / "mirror_op" / "tt_temp_27.0" / "run.log"
-    cold_log = tests / "cascode_op_ss_cold" / "spec" / "cascode_op" / "ss_temp_-40.0" / "run.log"
+    margin_runs = tests / "cascode_op_points" / "spec" / "cascode_op"
+    mirror_runs = build / "spec" / "mirror"
+    cascode_runs = build / "spec" / "cascode"
     cascode_cells = BENCH_CELLS["cascode_mirror_ratio_error"]
     point = ("out_current_a", "op_gm", "op_gmbs")
     check_sets, check_rings = check_tables(root, sizes)
@@ -316,9 +413,10 @@ def write_tables(root, out, run):
         "cascode_sizes":  sizes_table(sizes, report["figures"], "cascode_mirror"),
         "mirror_error":   point_table(read_values(values, "mirror_ratio_error"),
                                       BENCH_CELLS["mirror_ratio_error"], 4),
-        "cascode_error":  point_table(read_values(values, "cascode_mirror_ratio_error"), cascode_cells, 4),
-        "cascode_margin": margin_table(read_log_figures(cold_log, "sat_margin_mv", 4 * len(cascode_cells)),
-                                       cascode_cells),
+        "mirror_moved":   copy_table(read_moved(mirror_runs), MOVED_COLUMNS, 2),
+        "cascode_error":  copy_table(read_copies(cascode_runs, "cascode_mirror_ratio_error", "ratio_error_pct"),
+                                     bench_columns("cascode_mirror_ratio_error"), 4),
+        "cascode_margin": margin_table(read_margins(margin_runs), cascode_cells),
         "mirror_hand":    hand_table(log_point(plain_log, point), log_point(resistor_log, point[:1]),
                                      HAND_OHMS),
         "wiring":         wiring_table(root, sizes),
@@ -333,8 +431,12 @@ def write_tables(root, out, run):
                                 read_log_figures(op_log, "op_gmb_ratio", len(tub_cells)), tub_cells),
     }
     sources = {name: source for name in tables}
+    sources["cascode_error"] = (f"signoff {report['version']}, run logs of the cascode bench of signoff run "
+                                f"signoff/primitives.toml in make test at commit {run}")
+    sources["mirror_moved"] = (f"signoff {report['version']}, run logs of the mirror bench of signoff run "
+                               f"signoff/primitives.toml in make test at commit {run}")
     sources["cascode_margin"] = (f"signoff {report['version']}, signoff sim tests/cases/cascode_op.toml "
-                                 f"cascode_op --schematic at ss and -40 C in make test "
+                                 f"cascode_op --schematic at tt, ss and ff and -40, 27 and 125 C in make test "
                                  f"(tests/test_mirror_bench.py) at commit {run}")
     sources["mirror_hand"] = (f"signoff {report['version']}, signoff sim tests/cases/mirror_op.toml mirror_op "
                               f"--schematic at tt and 27 C, with and without the source resistor, in make test "

@@ -238,8 +238,9 @@ def run_log(folder, bench):
     return logs[0]
 
 
-def run_signoff_sim(config, bench, name, corner="tt", temp=27, defines=()):
-    """Run one bench of config on the schematics by signoff sim and return its one run log."""
+def run_signoff_sim(config, bench, name, corner="tt", temp=27, defines=(), missed_row=False):
+    """Run one bench of config on the schematics by signoff sim and return its one run log.
+    With missed_row, a run whose figures miss a row (exit status 1) is read all the same."""
     program = shutil.which("signoff")
     if program is None:
         raise BenchError("signoff is not on PATH")
@@ -252,7 +253,7 @@ def run_signoff_sim(config, bench, name, corner="tt", temp=27, defines=()):
     environment = os.environ | {"OMP_NUM_THREADS": "1"}
     done = subprocess.run(command, cwd=ROOT, env=environment, stdin=subprocess.DEVNULL,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
-    if done.returncode != 0:
+    if done.returncode != 0 and not (missed_row and done.returncode == 1):
         raise BenchError(f"signoff sim exited with {done.returncode}: {done.stdout.strip()}")
 
     log = run_log(folder, bench)
@@ -260,6 +261,55 @@ def run_signoff_sim(config, bench, name, corner="tt", temp=27, defines=()):
     if faults := log_faults(text):
         raise BenchError(f"ngspice reported {faults[0]!r}; see {log}")
     return text
+
+
+# Nine points of the specification, as signoff sim names their run folders
+NINE_POINTS = tuple((corner, temp) for corner in ("tt", "ss", "ff") for temp in (-40, 27, 125))
+POINT_FOLDER = re.compile(r"(tt|ss|ff)_temp_(-?\d+)\.0")
+
+
+def point_logs(folder, bench, points=NINE_POINTS):
+    """{(corner, temp): run log} of every point under folder; exactly the points asked for."""
+    logs = {}
+    for log in sorted(Path(folder).glob(f"spec/{bench}/*/run.log")):
+        match = POINT_FOLDER.fullmatch(log.parent.name)
+        if not match:
+            raise BenchError(f"run folder {log.parent.name} of bench {bench} names no corner and temperature")
+        logs[(match[1], int(match[2]))] = log
+    if missing := [point for point in points if point not in logs]:
+        raise BenchError(f"no run log of bench {bench} at {', '.join(f'{c} {t} C' for c, t in missing)}")
+    if extra := [point for point in logs if point not in points]:
+        raise BenchError(f"run logs of bench {bench} at points not asked for: "
+                         f"{', '.join(f'{c} {t} C' for c, t in extra)}")
+    return logs
+
+
+def run_signoff_points(config, bench, name, points=NINE_POINTS, defines=()):
+    """Run one bench of config on the schematics at every point and return {(corner, temp): log text}."""
+    program = shutil.which("signoff")
+    if program is None:
+        raise BenchError("signoff is not on PATH")
+
+    corners = ",".join(dict.fromkeys(corner for corner, _ in points))
+    temps = ",".join(str(temp) for temp in dict.fromkeys(temp for _, temp in points))
+    folder = SIMS / name
+    command = [program, "sim", str(config), bench, "--schematic", "--corner", corners,
+               "--at", f"temp={temps}", "--out", str(folder)]
+    for define in defines:
+        command += ["-D", define]
+    environment = os.environ | {"OMP_NUM_THREADS": "1"}
+    done = subprocess.run(command, cwd=ROOT, env=environment, stdin=subprocess.DEVNULL,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+    if done.returncode != 0:
+        raise BenchError(f"signoff sim exited with {done.returncode}: {done.stdout.strip()}")
+
+    texts = {}
+    for point, log in point_logs(folder, bench, points).items():
+        text = log.read_text(errors="replace")
+        if faults := log_faults(text):
+            raise BenchError(f"ngspice reported {faults[0]!r}; see {log}")
+        texts[point] = text
+    return texts
 
 
 # ----------------------------------------------------------------------------

@@ -20,6 +20,8 @@ MIRROR_CONFIG  = CASES / "mirror_op.toml"
 MIRROR_BENCH   = "mirror_op"
 CASCODE_CONFIG = CASES / "cascode_op.toml"
 CASCODE_BENCH  = "cascode_op"
+GUARD_CONFIG   = CASES / "cascode_guard.toml"
+CASCODE_DECK   = Path(__file__).resolve().parent.parent / "benches" / "cascode.sp"
 
 LIMIT          = 0.10
 RATIO_LIMIT    = 0.01
@@ -27,14 +29,29 @@ MARGIN_MV      = 100.0
 DRAIN_OHMS     = 1000.0
 LOOP_RANGE     = (0.1, 0.3)
 
+# Output levels of the moved copies at tt, 1.8 V (benches/mirror.sp)
+RAIL_V         = 0.4
+MID_V          = 0.9
+
 # The model's V_DSAT lies under the square law's 2 I/gm by 10 to 20 % here
 SQUARE_LAW_LIMIT = 0.30
 MARGIN_ROUTE_MV  = 60.0
 
 # Deck order, which is also the order of the printed figures
 MIRRORS  = ("mirror_small", "mirror_medium", "mirror_large", "mirror_pfet_medium")
-CASCODES = ("cascode_small", "cascode_medium", "cascode_large", "cascode_pfet_medium")
+CASCODES = ("cascode_small", "cascode_medium", "cascode_large", "cascode_pfet_medium",
+            "cascode_pfet_std")
+OUTPUTS  = ("in", "rail", "mid")
 DEVICES  = tuple(f"{cell}.M{index}" for cell in CASCODES for index in range(1, 5))
+COPIES   = tuple(f"{cell}.{output}" for cell in CASCODES for output in OUTPUTS)
+MOVED    = tuple(f"{cell}.{output}" for cell in MIRRORS for output in OUTPUTS[1:])
+
+# Cells whose margin misses the 100 mV bar at some of the nine points. Each is
+# on signoff/pending with its weakest figure, and its test must fail.
+MARGIN_MISSES = {
+    "cascode_pfet_medium": "the pfet_01v8_lvt threshold falls under V_DSAT1 + V_DSAT3 + 200 mV, so the "
+                           "reference cascode and its lower device can't both keep 100 mV",
+}
 
 # The hand check edits mirror_small alone, whose output device drains into out
 EDITED = "mirror_small"
@@ -51,6 +68,23 @@ def operating_point(text):
     """Output and reference current, gm and gmbs of the mirror_small output device."""
     names = ("out_current_a", "ref_current_a", "op_gm", "op_gmbs")
     return {name: benchrun.parse_figures(text, name, (EDITED,))[EDITED] for name in names}
+
+
+def moved_errors(text):
+    return benchrun.parse_figures(text, "ratio_error_moved_pct", MOVED)
+
+
+def output_conductance(text):
+    """gds of the mirror_small output device and the voltage of its in, held at mid-supply apart."""
+    return {name: benchrun.parse_figures(text, name, (EDITED,))[EDITED]
+            for name in ("op_gds", "in_voltage_v", "out_current_a")}
+
+
+def linear_error_pct(gds, current, step):
+    """The output current error in % that a constant gds gives for an output moved by step volts."""
+    if not all(math.isfinite(value) for value in (gds, current, step)) or current <= 0 or gds < 0:
+        raise BenchError(f"no linear error for gds {gds} S at {current} A over {step} V")
+    return 100 * gds * step / current
 
 
 def margins(text):
@@ -91,9 +125,17 @@ def resistor(netlists):
 
 
 @pytest.fixture(scope="module")
-def cascode_cold(netlists):
-    return benchrun.run_signoff_sim(CASCODE_CONFIG, CASCODE_BENCH, "cascode_op_ss_cold", corner="ss", temp=-40,
-                                    defines=[f"netlists={netlists}"])
+def cascode_points(netlists):
+    try:
+        return benchrun.run_signoff_points(CASCODE_CONFIG, CASCODE_BENCH, "cascode_op_points",
+                                           defines=[f"netlists={netlists}"])
+    except BenchError as error:
+        pytest.fail(str(error))
+
+
+@pytest.fixture(scope="module")
+def cascode_cold(cascode_points):
+    return cascode_points[("ss", -40)]
 
 
 # ----------------------------------------------------------------------------
@@ -131,6 +173,44 @@ def test_drain_source_resistor_holds_reference(plain, resistor):
     assert benchrun.agrees(after, before, 1e-6), f"{EDITED}: reference {after} A against {before} A"
 
 
+def test_moved_output_error_against_output_conductance(plain):
+    # Output held at mid-supply, 0.1 V above in at tt and 27 C: the error must
+    # follow gds times the step, sign included. At 0.4 V, 0.4 V under in, gds
+    # grows as V_DS falls, so the error is larger than the linear figure.
+    point = output_conductance(plain)
+    moved = moved_errors(plain)
+    mid_step = MID_V - point["in_voltage_v"]
+    rail_step = RAIL_V - point["in_voltage_v"]
+    mid_hand = linear_error_pct(point["op_gds"], point["out_current_a"], mid_step)
+    rail_hand = linear_error_pct(point["op_gds"], point["out_current_a"], rail_step)
+    assert mid_step > 0 > rail_step
+    assert benchrun.agrees(moved["mirror_small.mid"], mid_hand, LIMIT), (
+        f"mid-supply error {moved['mirror_small.mid']:.3f} % against gds step / I {mid_hand:.3f} %")
+    assert moved["mirror_small.rail"] < rail_hand < 0, (
+        f"rail error {moved['mirror_small.rail']:.3f} % against gds step / I {rail_hand:.3f} %")
+
+
+@pytest.mark.parametrize("gds, current, step, error", [
+    (1.8e-6, 20e-6, 0.1,  0.9),
+    (1.8e-6, 20e-6, -0.4, -3.6),
+    (0.0,    20e-6, 0.1,  0.0),
+])
+def test_linear_error(gds, current, step, error):
+    assert linear_error_pct(gds, current, step) == pytest.approx(error)
+
+
+@pytest.mark.parametrize("gds, current, step", [
+    (1.8e-6,       0.0,   0.1),
+    (1.8e-6,       -2e-5, 0.1),
+    (-1.8e-6,      2e-5,  0.1),
+    (float("nan"), 2e-5,  0.1),
+    (1.8e-6,       2e-5,  float("inf")),
+])
+def test_linear_error_refuses(gds, current, step):
+    with pytest.raises(BenchError):
+        linear_error_pct(gds, current, step)
+
+
 @pytest.mark.parametrize("cell", UNTOUCHED)
 def test_untouched_mirrors_hold(resistor, cell):
     error = ratio_errors(resistor, MIRRORS)[cell]
@@ -138,14 +218,32 @@ def test_untouched_mirrors_hold(resistor, cell):
 
 
 # ----------------------------------------------------------------------------
-# Cascode saturation at ss and -40 C
+# Cascode saturation at the nine points
 # ----------------------------------------------------------------------------
 
-def test_cascode_saturation_margin(cascode_cold):
-    figures = margins(cascode_cold)
+def margin_case(cell):
+    if cell in MARGIN_MISSES:
+        return pytest.param(cell, marks=pytest.mark.xfail(strict=True, reason=MARGIN_MISSES[cell]))
+    return cell
+
+
+def cell_margins(points, cell):
+    """Margins of the cell's four devices at every point, keyed 'corner temp C M<n>'."""
+    figures = {}
+    for (corner, temp), text in points.items():
+        for device, value in margins(text).items():
+            if device.startswith(f"{cell}."):
+                figures[f"{corner} {temp} C {device.split('.')[1]}"] = value
+    return figures
+
+
+@pytest.mark.parametrize("cell", [margin_case(cell) for cell in CASCODES])
+def test_cascode_saturation_margin(cascode_points, cell):
+    figures = cell_margins(cascode_points, cell)
+    assert len(figures) == 4 * len(benchrun.NINE_POINTS), sorted(figures)
     name, value = benchrun.weakest_margin(figures)
     short = {device: margin for device, margin in figures.items() if margin < MARGIN_MV}
-    assert not short, f"weakest {name} at {value} mV; under {MARGIN_MV:g} mV: {short}"
+    assert not short, f"{cell}: weakest {name} at {value} mV; under {MARGIN_MV:g} mV: {short}"
 
 
 def test_margin_of_one_device_by_a_second_route(cascode_cold):
@@ -159,6 +257,46 @@ def test_margin_of_one_device_by_a_second_route(cascode_cold):
     assert benchrun.agrees(point["check_vdsat"], square_law, SQUARE_LAW_LIMIT), (
         f"V_DSAT {point['check_vdsat']:.4f} V against 2 I/gm {square_law:.4f} V")
     assert margin == pytest.approx(1000 * (point["check_node"] - square_law), abs=MARGIN_ROUTE_MV)
+
+
+# ----------------------------------------------------------------------------
+# Operating point outside the rails
+# ----------------------------------------------------------------------------
+
+def forced_deck(name, node, volts):
+    """A copy of the cascode bench with node held at volts by one more source."""
+    text = CASCODE_DECK.read_text()
+    mark = "\n.control\n"
+    if mark not in text:
+        raise BenchError(f"{CASCODE_DECK} has no control section")
+    # outside the run folder, which signoff sim empties first
+    folder = benchrun.SIMS / "cascode_guard_decks"
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text.replace(mark, f"\nVforce   {node}  0  {volts}\n{mark}", 1))
+    return deck
+
+
+@pytest.mark.parametrize("volts, outside", [
+    (-0.001, True),
+    (0.001,  False),
+    (1.799,  False),
+    (1.801,  True),
+])
+def test_reference_input_outside_the_rails_voids_the_run(netlists, volts, outside):
+    # An ideal reference source can drive in to -141 V when the solver lands on a
+    # false root, and the copy held at in still reads no error; the bench must
+    # then void its run
+    name = f"cascode_guard_{volts:g}"
+    deck = forced_deck(name, "in_si", volts)
+    # the forced copy misses the row by design, so only the log is judged
+    run = lambda: benchrun.run_signoff_sim(GUARD_CONFIG, "cascode", name, missed_row=True,
+                                           defines=[f"netlists={netlists}", f"deck={deck}"])
+    if outside:
+        with pytest.raises(BenchError, match="in_si lies outside the rails"):
+            run()
+    else:
+        assert len(ratio_errors(run(), COPIES)) == len(COPIES)
 
 
 # ----------------------------------------------------------------------------
@@ -247,13 +385,15 @@ def test_parser_reads_mirror_log_in_cell_order():
 
 def test_parser_reads_cascode_log_in_deck_order():
     text = (CASES / "cascode_log_good.txt").read_text()
-    errors = ratio_errors(text, CASCODES)
-    assert list(errors) == list(CASCODES)
-    assert errors["cascode_small"] == 3.062e-11
+    errors = ratio_errors(text, COPIES)
+    assert list(errors) == list(COPIES)
+    assert errors["cascode_small.rail"] == -0.0849144
+    assert errors["cascode_pfet_medium.rail"] == -2.9499
+    assert errors["cascode_pfet_std.mid"] == -0.00668976
     figures = margins(text)
     assert list(figures) == list(DEVICES)
-    assert figures["cascode_large.M3"] == 300.707
-    assert benchrun.weakest_margin(figures) == ("cascode_pfet_medium.M1", 148.029)
+    assert figures["cascode_large.M3"] == 376.848
+    assert benchrun.weakest_margin(figures) == ("cascode_pfet_medium.M1", -40.1218)
     assert benchrun.log_faults(text) == []
 
 
@@ -269,14 +409,14 @@ def test_parser_refuses_mirror_log(case, says):
 
 
 @pytest.mark.parametrize("case, says", [
-    ("cascode_log_missing.txt", "no line 'ratio_error_pct"),
-    ("cascode_log_garbled.txt", "garbled"),
-    ("cascode_log_three.txt",   "3 lines 'ratio_error_pct"),
-    ("cascode_log_five.txt",    "5 lines 'ratio_error_pct"),
+    ("cascode_log_missing.txt",  "no line 'ratio_error_pct"),
+    ("cascode_log_garbled.txt",  "garbled"),
+    ("cascode_log_fourteen.txt", "14 lines 'ratio_error_pct"),
+    ("cascode_log_sixteen.txt",  "16 lines 'ratio_error_pct"),
 ])
 def test_parser_refuses_cascode_log(case, says):
     with pytest.raises(BenchError, match=says):
-        ratio_errors((CASES / case).read_text(), CASCODES)
+        ratio_errors((CASES / case).read_text(), COPIES)
 
 
 @pytest.mark.parametrize("case, says", [
@@ -288,9 +428,9 @@ def test_parser_refuses_operating_point(case, says):
         operating_point((CASES / case).read_text())
 
 
-def test_parser_refuses_fifteen_margins():
-    with pytest.raises(BenchError, match="15 lines 'sat_margin_mv"):
-        margins((CASES / "cascode_log_fifteen.txt").read_text())
+def test_parser_refuses_nineteen_margins():
+    with pytest.raises(BenchError, match="19 lines 'sat_margin_mv"):
+        margins((CASES / "cascode_log_nineteen.txt").read_text())
 
 
 # ----------------------------------------------------------------------------

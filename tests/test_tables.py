@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import importlib.util
+import shutil
 from pathlib import Path
 
 import pytest
@@ -106,13 +107,6 @@ def test_mirror_sizes_table_gives_ratio_and_rows():
     assert "| 1:2 " in text and "| 12  " in text and "152.2" in text
 
 
-def test_margin_table_needs_four_margins_a_cell():
-    text = tables.margin_table([100.4, 101.0, 250.6, 99.5], ("cascode_small",))
-    assert "| 100 " in text and "| 251 " in text
-    with pytest.raises(tables.TableError, match="3 margins, not 4"):
-        tables.margin_table([1.0, 2.0, 3.0], ("cascode_small",))
-
-
 def test_hand_table_compares_the_drop_with_the_hand_figure():
     # (gm + gmbs) R = 0.25 gives a drop of 20 %; the run shows 19 %
     plain = {"out_current_a": 20e-6, "op_gm": 200e-6, "op_gmbs": 50e-6}
@@ -165,3 +159,243 @@ def test_check_tables_refuse_a_failing_cell(tmp_path):
     (tmp_path / "build" / "gds" / "pair_small.gds").write_bytes(built.read_bytes())
     with pytest.raises(tables.TableError, match="pair_small: the checker fails"):
         tables.check_tables(tmp_path, {"pair_small": {"primitive": "pair"}})
+
+
+# ----------------------------------------------------------------------------
+# Cascode and moved-copy tables
+# ----------------------------------------------------------------------------
+
+CASCODE_ROW = "cascode_mirror_ratio_error"
+CASCODES    = tables.BENCH_CELLS[CASCODE_ROW]
+POINTS      = ["tt -40 C", "tt 27 C", "tt 125 C", "ss -40 C", "ss 27 C", "ss 125 C",
+               "ff -40 C", "ff 27 C", "ff 125 C"]
+
+
+def rows_of(text):
+    return [[cell.strip() for cell in line.split("|")[1:-1]] for line in text.splitlines()
+            if line.startswith("|")]
+
+
+def run_folders(tmp_path, prefix, suffix="", point=None, case=None):
+    """Point folders as signoff leaves them, each run.log copied from PREFIX_POINT.txt.
+    The log of point is taken from case instead, or left out where case is None."""
+    for corner, temperature in tables.POINTS:
+        name = f"{corner}_temp_{temperature}"
+        if name == point and case is None:
+            continue
+        folder = tmp_path / prefix / f"{name}{suffix}"
+        folder.mkdir(parents=True)
+        shutil.copy(CASES / (case if name == point else f"{prefix}_{name}.txt"), folder / "run.log")
+    return tmp_path / prefix
+
+
+@pytest.fixture
+def moved_runs(tmp_path):
+    return run_folders(tmp_path, "mirror_moved")
+
+
+@pytest.fixture
+def margin_runs(tmp_path):
+    return run_folders(tmp_path, "margin_log", ".0")
+
+
+def test_cascode_columns_are_cell_and_output_in_print_order():
+    columns = tables.bench_columns(CASCODE_ROW)
+    assert len(columns) == 15
+    assert columns[:4] == (("cascode_small", "in"), ("cascode_small", "rail"), ("cascode_small", "mid"),
+                           ("cascode_medium", "in"))
+    assert columns[-1] == ("cascode_pfet_std", "mid")
+    assert tables.bench_columns(ROW) == CELLS
+
+
+def test_cascode_values_read_by_cell_and_output():
+    table = tables.read_values(CASES / "values_cascode_good.csv", CASCODE_ROW)
+    assert len(table) == 9 and all(len(values) == 15 for values in table.values())
+    assert table[("tt", "-40")][("cascode_small", "in")] == pytest.approx(0.0312)
+    assert table[("tt", "-40")][("cascode_small", "mid")] == pytest.approx(0.0278)
+    assert table[("ss", "27")][("cascode_pfet_medium", "rail")] == pytest.approx(-3.6604)
+    assert table[("ff", "125")][("cascode_pfet_std", "mid")] == pytest.approx(-0.0017)
+
+
+@pytest.mark.parametrize("case, says", [
+    ("values_cascode_fourteen.csv",  "14 values of cascode_mirror_ratio_error at ss 27 C, not 15"),
+    ("values_cascode_sixteen.csv",   "16 values of cascode_mirror_ratio_error at ss 27 C, not 15"),
+    ("values_cascode_no_tt_125.csv", "no value of cascode_mirror_ratio_error at tt 125 C"),
+    ("values_cascode_garbled.csv",   "value '-0.08.70' is not a number"),
+    ("values_no_header.csv",         "does not start with the header"),
+    ("values_missing.csv",           "is missing"),
+])
+def test_cascode_values_refused(case, says):
+    with pytest.raises(tables.TableError, match=says):
+        tables.read_values(CASES / case, CASCODE_ROW)
+
+
+def test_cascode_error_table_has_a_line_a_copy_and_a_column_a_point():
+    table = tables.read_values(CASES / "values_cascode_good.csv", CASCODE_ROW)
+    rows = rows_of(tables.copy_table(table, tables.bench_columns(CASCODE_ROW), 4))
+    assert rows[0] == ["Cell", "Output"] + POINTS
+    assert len(rows) == 16
+    assert rows[1] == ["``cascode_small``", "at ``in``", "0.0312", "0.0259", "0.0211", "0.0302", "0.0251",
+                       "0.0204", "0.0321", "0.0267", "0.0219"]
+    assert rows[11] == ["``cascode_pfet_medium``", "0.4 V from rail", "-2.8663", "-3.5231", "-4.3127",
+                        "-2.9499", "-3.6604", "-4.5410", "-2.7744", "-3.3860", "-4.1006"]
+    assert rows[15][:3] == ["``cascode_pfet_std``", "mid-supply", "-0.0070"]
+
+
+@pytest.mark.parametrize("value, digits, text", [
+    (-3.87579e-11, 4, "0.0000"),
+    (-0.00006,     4, "-0.0001"),
+    (-0.4,         0, "0"),
+    (-0.6,         0, "-1"),
+])
+def test_number_drops_the_sign_of_a_rounded_zero(value, digits, text):
+    assert tables.number(value, digits) == text
+
+
+def test_moved_errors_read_from_every_point(moved_runs):
+    table = tables.read_moved(moved_runs)
+    assert len(table) == 9 and all(len(values) == 8 for values in table.values())
+    assert table[("tt", "27")][("mirror_small", "rail")] == pytest.approx(-4.7021)
+    assert table[("ss", "-40")][("mirror_medium", "mid")] == pytest.approx(1.1702)
+    assert table[("ff", "125")][("mirror_pfet_medium", "mid")] == pytest.approx(5.0467)
+
+
+def test_moved_table_gives_two_decimals(moved_runs):
+    rows = rows_of(tables.copy_table(tables.read_moved(moved_runs), tables.MOVED_COLUMNS, 2))
+    assert rows[0] == ["Cell", "Output"] + POINTS
+    assert len(rows) == 9
+    assert rows[1] == ["``mirror_small``", "0.4 V from rail", "-5.08", "-4.70", "-4.54", "-5.24", "-4.87",
+                       "-4.73", "-4.91", "-4.53", "-4.34"]
+    assert rows[8] == ["``mirror_pfet_medium``", "mid-supply", "0.99", "1.86", "3.63", "0.66", "1.46",
+                       "2.81", "1.34", "2.37", "5.05"]
+
+
+@pytest.mark.parametrize("case, says", [
+    (None,                       "no run log at tt 27 C"),
+    ("mirror_moved_seven.txt",   "7 lines 'ratio_error_moved_pct = number', not 8"),
+    ("mirror_moved_nine.txt",    "9 lines 'ratio_error_moved_pct = number', not 8"),
+    ("mirror_moved_garbled.txt", "ratio_error_moved_pct = 0.92.64 is not a number"),
+    ("mirror_moved_unit.txt",    "line can't be read: ratio_error_moved_pct = 0.9264 %"),
+])
+def test_moved_errors_refused(tmp_path, case, says):
+    runs = run_folders(tmp_path, "mirror_moved", point="tt_temp_27", case=case)
+    with pytest.raises(tables.TableError, match=says):
+        tables.read_moved(runs)
+
+
+def test_run_folders_of_the_other_command_are_refused(moved_runs, margin_runs):
+    # signoff run names a point tt_temp_-40, signoff sim tt_temp_-40.0
+    with pytest.raises(tables.TableError, match=r"no run log at tt -40 C \(tt_temp_-40\)"):
+        tables.read_moved(margin_runs)
+    with pytest.raises(tables.TableError, match=r"no run log at tt -40 C \(tt_temp_-40\.0\)"):
+        tables.read_margins(moved_runs)
+
+
+@pytest.mark.parametrize("margins, weakest", [
+    ([100.0, 200.0, 300.0, 400.0], ("M1", 100.0)),
+    ([400.0, 300.0, 200.0, 100.0], ("M4", 100.0)),
+    ([172.2, 172.1, 300.0, 300.0], ("M2", 172.1)),
+    ([172.1, 172.2, 300.0, 300.0], ("M1", 172.1)),
+    ([150.0, 150.0, 300.0, 300.0], ("M1", 150.0)),
+    ([300.0, 120.0, 120.0, 300.0], ("M2", 120.0)),
+    ([-40.1, 172.2, -40.2, 502.0], ("M3", -40.2)),
+])
+def test_weakest_margin_names_the_first_device_of_a_tie(margins, weakest):
+    assert tables.weakest_margin(margins) == weakest
+
+
+def test_margins_read_from_every_point(margin_runs):
+    table = tables.read_margins(margin_runs)
+    assert len(table) == 9 and all(len(values) == 20 for values in table.values())
+    assert table[("ss", "-40")][:4] == [172.2, 172.2, 386.8, 386.8]
+    assert table[("ff", "125")][14] == pytest.approx(-195.2)
+
+
+def test_margin_table_gives_the_weakest_device_of_each_cell(margin_runs):
+    rows = rows_of(tables.margin_table(tables.read_margins(margin_runs), CASCODES))
+    assert rows == [
+        ["Cell"] + POINTS,
+        ["``cascode_small``", "205 (M1)", "191 (M1)", "169 (M1)", "172 (M1)", "160 (M1)", "142 (M1)",
+         "231 (M1)", "215 (M1)", "190 (M1)"],
+        ["``cascode_medium``", "202 (M1)", "187 (M1)", "165 (M1)", "168 (M1)", "157 (M1)", "138 (M1)",
+         "228 (M1)", "212 (M1)", "187 (M1)"],
+        ["``cascode_large``", "220 (M4)", "207 (M4)", "188 (M4)", "174 (M4)", "164 (M4)", "147 (M4)",
+         "243 (M4)", "230 (M4)", "209 (M4)"],
+        ["``cascode_pfet_medium``", "141 (M3)", "99 (M3)", "-108 (M3)", "103 (M3)", "63 (M3)", "-32 (M3)",
+         "130 (M4)", "85 (M3)", "-195 (M3)"],
+        ["``cascode_pfet_std``", "159 (M2)", "144 (M2)", "122 (M2)", "150 (M2)", "138 (M2)", "116 (M2)",
+         "176 (M2)", "159 (M2)", "134 (M2)"],
+    ]
+
+
+@pytest.mark.parametrize("case, says", [
+    (None,                       "no run log at ss -40 C"),
+    ("margin_log_nineteen.txt",  "19 lines 'sat_margin_mv = number', not 20"),
+    ("margin_log_twentyone.txt", "21 lines 'sat_margin_mv = number', not 20"),
+    ("margin_log_garbled.txt",   "sat_margin_mv = 1O2.6 is not a number"),
+])
+def test_margins_refused(tmp_path, case, says):
+    runs = run_folders(tmp_path, "margin_log", ".0", point="ss_temp_-40", case=case)
+    with pytest.raises(tables.TableError, match=says):
+        tables.read_margins(runs)
+
+
+def test_margin_table_needs_every_point_and_four_margins_a_cell(margin_runs):
+    points = tables.read_margins(margin_runs)
+    with pytest.raises(tables.TableError, match="no margins at ff 125 C"):
+        tables.margin_table({point: values for point, values in points.items() if point != ("ff", "125")},
+                            CASCODES)
+    with pytest.raises(tables.TableError, match="19 margins at tt -40 C, not 20"):
+        tables.margin_table(points | {("tt", "-40"): points[("tt", "-40")][:19]}, CASCODES)
+
+
+# ----------------------------------------------------------------------------
+# Cascode copies from the run logs
+# ----------------------------------------------------------------------------
+
+def cascode_logs(tmp_path, values, point=None, line=None):
+    """A run log at every point holding values, with point's log ending in line instead."""
+    for corner, temperature in tables.POINTS:
+        folder = tmp_path / "cascode" / f"{corner}_temp_{temperature}"
+        folder.mkdir(parents=True)
+        lines = [f"ratio_error_pct = {value}" for value in values]
+        if point == f"{corner}_temp_{temperature}":
+            lines = lines[:-1] + ([line] if line else [])
+        (folder / "run.log").write_text("\n".join(["Circuit: * run"] + lines + [""]))
+    return tmp_path / "cascode"
+
+
+def test_cascode_copies_keep_repeated_values(tmp_path):
+    values = [-3.87579e-11, -0.0849, 0.0237] * 5
+    table = tables.read_copies(cascode_logs(tmp_path, values), CASCODE_ROW, "ratio_error_pct")
+    assert len(table) == 9 and all(len(row) == 15 for row in table.values())
+    assert table[("ss", "-40")][("cascode_small", "in")] == -3.87579e-11
+    assert table[("ss", "-40")][("cascode_pfet_std", "in")] == -3.87579e-11
+    assert table[("ff", "125")][("cascode_pfet_medium", "rail")] == -0.0849
+
+
+@pytest.mark.parametrize("line, says", [
+    (None,                        "14 lines 'ratio_error_pct = number', not 15"),
+    ("ratio_error_pct = 1e-3",    None),
+    ("ratio_error_pct = 0.0.237", "ratio_error_pct = 0.0.237 is not a number"),
+])
+def test_cascode_copies_count_and_garble(tmp_path, line, says):
+    logs = cascode_logs(tmp_path, [0.01 * k for k in range(15)], "ff_temp_125", line)
+    if says is None:
+        assert tables.read_copies(logs, CASCODE_ROW, "ratio_error_pct")[("ff", "125")][("cascode_pfet_std", "mid")] == 1e-3
+    else:
+        with pytest.raises(tables.TableError, match=says):
+            tables.read_copies(logs, CASCODE_ROW, "ratio_error_pct")
+
+
+def test_cascode_copies_need_every_point(tmp_path):
+    logs = cascode_logs(tmp_path, [0.01 * k for k in range(15)])
+    shutil.rmtree(logs / "tt_temp_27")
+    with pytest.raises(tables.TableError, match="no run log at tt 27 C"):
+        tables.read_copies(logs, CASCODE_ROW, "ratio_error_pct")
+
+
+def test_cascode_copies_refuse_one_over(tmp_path):
+    logs = cascode_logs(tmp_path, [0.01 * k for k in range(16)])
+    with pytest.raises(tables.TableError, match="16 lines 'ratio_error_pct = number', not 15"):
+        tables.read_copies(logs, CASCODE_ROW, "ratio_error_pct")

@@ -10,7 +10,8 @@ include = "signoff/primitives.limits.toml"
 netlists = "build/netlist"
 
 [library]
-cells     = ["cascode_small", "cascode_medium", "cascode_large", "cascode_pfet_medium"]
+cells     = ["cascode_small", "cascode_medium", "cascode_large", "cascode_pfet_medium",
+             "cascode_pfet_std"]
 layout    = ""
 schematic = "$netlists/{cell}.spice"
 

@@ -2,7 +2,7 @@
 
 Gribo is a Python 3.11 library of layout primitives for matched analog circuits on SKY130. Each primitive is a parameterised Python object that writes a Magic 8.3 Tcl script. The script calls the kit's own device generators, places the devices, draws rings and routing, labels the ports on metal and writes GDS. Every layout is compared with an xschem schematic drawn apart from it.
 
-Release 0.1 holds the common-centroid pair (`CommonCentroidPair`) at six sizes, the interdigitated mirror (`InterdigitatedMirror`) and the cascode mirror (`CascodeMirror`) at four each, the guard ring (`GuardRing`) at three and the isolated well (`IsolatedWell`) at three sizes of each kind, an nfet in its own p-well over deep n-well and a pfet in its own n-well. `gribo check` reads each built cell's GDS and fails it when its matched groups do not share a centroid or a ring is open. The OTA and the monitor follow, and `signoff/pending` lists what is not built or not met yet.
+Release 0.1 holds the common-centroid pair (`CommonCentroidPair`) at six sizes, the interdigitated mirror (`InterdigitatedMirror`) at four sizes and the cascode mirror (`CascodeMirror`) at five, the guard ring (`GuardRing`) at three and the isolated well (`IsolatedWell`) at three sizes of each kind, an nfet in its own p-well over deep n-well and a pfet in its own n-well. `gribo check` reads each built cell's GDS and fails it when its matched groups do not share a centroid or a ring is open. The OTA and the monitor follow, and `signoff/pending` lists what is not built or not met yet.
 
 ## 1 Commands
 
@@ -11,7 +11,7 @@ The commands are listed in the following table. Each of them but `make check` cr
 | Command | Action |
 |---|---|
 | `make signoff` | builds every layout and netlist into `build/`, then runs `signoff run` on every configuration in `signoff/` |
-| `make check` | runs `gribo check` on every cell built in `build/` (it builds nothing itself) |
+| `make check` | runs `gribo check` on every cell of `layout/sizes.toml` in `build/`, and fails when a cell's groups file is missing or a groups file in `build/tcl/` belongs to no cell of the table (it builds nothing itself). `CHECKED` and `SIZES` name another build folder and size table, as `make probe` does for `build/probe/` |
 | `make probe` | draws the off-table sizes of `tests/cases/probe_sizes.toml` into `build/probe/` and runs DRC, LVS and extraction on them |
 | `make test` | runs the unit tests, the build, the checker, the off-table sizes and the sign-off, then prints `signoff/pending` |
 
