@@ -279,7 +279,7 @@ The review of release 0.1 ran cases outside the project on the primitives and on
      - A pair of nfet_01v8_lvt, 6/1.5, 4 fingers, 2 rows was refused with "use a multiple of 8", and a 1:1 cascode mirror of nfet_01v8_lvt, 1.68/2, 4 fingers, 2 rows with "1 units of R and 1 of O are both odd, so no row order shares one centroid". Both have a common centroid in AB over BA.
      - medium
      - Odd counts in a row are drawn in pairs of rows, the second reversed (datasheet, sections 1.5 and 4). Odd counts in one row or in an odd number of rows, which have no common centroid, are refused with a message that says so.
-     - ``tests/test_mirror.py`` and ``tests/test_tcl.py``, and ``p_quad``, ``m_quad`` and ``c_quad`` of ``make probe`` through ``drc``, ``lvs``, ``pex`` and ``gribo check``. The centroids of ``p_quad`` were computed by hand before its first check (datasheet, section 1.5).
+     - ``tests/test_mirror.py`` and ``tests/test_tcl.py``, and ``p_quad``, ``m_quad`` and ``c_quad`` of ``make probe`` through ``drc``, ``lvs``, ``pex`` and ``gribo check``. The centroids of ``p_quad`` were predicted from its Tcl by arithmetic before its first check (datasheet, section 1.5).
    * - V4
      - ``gribo netlist`` took its cells by an option where ``gribo layout`` takes them as arguments.
      - ``gribo netlist pair_small`` was refused.

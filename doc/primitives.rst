@@ -86,7 +86,7 @@ No cell of the size table has crossed rows. Three sizes of ``tests/cases/probe_s
 
 Every one of them has 4 fingers. Until rows were crossed, the pair was refused with "use a multiple of 8" and the cascode mirror with "1 units of R and 1 of O are both odd, so no row order shares one centroid".
 
-The centroids of ``p_quad`` were computed by hand from its Tcl before the checker was first run on it. The two units of each row sit at x = 4.415 and 8.685 um, in rows at y = 0.905 and 5.995 um. The unit cell holds its two gates from -905 to 595 nm in y about its origin, symmetric in x, so every gate centre lies 155 nm below the unit's origin. A takes the left unit of the lower row and the right unit of the upper row, so its centroid is (4.415 + 8.685) / 2 = 6.550 um in x and (0.905 + 5.995) / 2 - 0.155 = 3.295 um in y. B takes the other two places and has the same centroid. The checker printed (6.5500, 3.2950) um for both.
+The centroids of ``p_quad`` were predicted from its Tcl by arithmetic before the checker was first run on it. The two units of each row sit at x = 4.415 and 8.685 um, in rows at y = 0.905 and 5.995 um. The unit cell holds its two gates from -905 to 595 nm in y about its origin, symmetric in x, so every gate centre lies 155 nm below the unit's origin. A takes the left unit of the lower row and the right unit of the upper row, so its centroid is (4.415 + 8.685) / 2 = 6.550 um in x and (0.905 + 5.995) / 2 - 0.155 = 3.295 um in y. B takes the other two places and has the same centroid. The checker printed (6.5500, 3.2950) um for both.
 
 ``drc``, ``lvs`` and ``pex`` of ``signoff run`` passed on the three cells, and ``gribo check`` found every set of them at 0.0 nm. The wiring capacitance of their matched nets, from ``signoff extract`` and ``gribo wiring``, is listed in the following table.
 

@@ -238,16 +238,16 @@ def run_log(folder, bench):
     return logs[0]
 
 
-def run_signoff_sim(config, bench, name, corner="tt", temp=27, defines=(), missed_row=False):
-    """Run one bench of config on the schematics by signoff sim and return its one run log.
+def signoff_sim(config, bench, name, corners, temps, defines=(), missed_row=False):
+    """Run one bench of config on the schematics by signoff sim into build/tests/name.
     With missed_row, a run whose figures miss a row (exit status 1) is read all the same."""
     program = shutil.which("signoff")
     if program is None:
         raise BenchError("signoff is not on PATH")
 
     folder = SIMS / name
-    command = [program, "sim", str(config), bench, "--schematic", "--corner", corner,
-               "--at", f"temp={temp}", "--out", str(folder)]
+    command = [program, "sim", str(config), bench, "--schematic", "--corner", ",".join(corners),
+               "--at", f"temp={','.join(str(temp) for temp in temps)}", "--out", str(folder)]
     for define in defines:
         command += ["-D", define]
     environment = os.environ | {"OMP_NUM_THREADS": "1"}
@@ -255,12 +255,21 @@ def run_signoff_sim(config, bench, name, corner="tt", temp=27, defines=(), misse
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
     if done.returncode != 0 and not (missed_row and done.returncode == 1):
         raise BenchError(f"signoff sim exited with {done.returncode}: {done.stdout.strip()}")
+    return folder
 
-    log = run_log(folder, bench)
+
+def clean_log(log):
+    """The text of one run log, which must hold no ngspice fault."""
     text = log.read_text(errors="replace")
     if faults := log_faults(text):
         raise BenchError(f"ngspice reported {faults[0]!r}; see {log}")
     return text
+
+
+def run_signoff_sim(config, bench, name, corner="tt", temp=27, defines=(), missed_row=False):
+    """Run one bench of config at one point and return its one run log."""
+    folder = signoff_sim(config, bench, name, [corner], [temp], defines, missed_row)
+    return clean_log(run_log(folder, bench))
 
 
 # Nine points of the specification, as signoff sim names their run folders
@@ -285,31 +294,11 @@ def point_logs(folder, bench, points=NINE_POINTS):
 
 
 def run_signoff_points(config, bench, name, points=NINE_POINTS, defines=()):
-    """Run one bench of config on the schematics at every point and return {(corner, temp): log text}."""
-    program = shutil.which("signoff")
-    if program is None:
-        raise BenchError("signoff is not on PATH")
-
-    corners = ",".join(dict.fromkeys(corner for corner, _ in points))
-    temps = ",".join(str(temp) for temp in dict.fromkeys(temp for _, temp in points))
-    folder = SIMS / name
-    command = [program, "sim", str(config), bench, "--schematic", "--corner", corners,
-               "--at", f"temp={temps}", "--out", str(folder)]
-    for define in defines:
-        command += ["-D", define]
-    environment = os.environ | {"OMP_NUM_THREADS": "1"}
-    done = subprocess.run(command, cwd=ROOT, env=environment, stdin=subprocess.DEVNULL,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
-    if done.returncode != 0:
-        raise BenchError(f"signoff sim exited with {done.returncode}: {done.stdout.strip()}")
-
-    texts = {}
-    for point, log in point_logs(folder, bench, points).items():
-        text = log.read_text(errors="replace")
-        if faults := log_faults(text):
-            raise BenchError(f"ngspice reported {faults[0]!r}; see {log}")
-        texts[point] = text
-    return texts
+    """Run one bench of config at every point and return {(corner, temp): log text}."""
+    corners = list(dict.fromkeys(corner for corner, _ in points))
+    temps = list(dict.fromkeys(temp for _, temp in points))
+    folder = signoff_sim(config, bench, name, corners, temps, defines)
+    return {point: clean_log(log) for point, log in point_logs(folder, bench, points).items()}
 
 
 # ----------------------------------------------------------------------------

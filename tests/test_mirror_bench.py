@@ -466,3 +466,36 @@ def test_drain_source_resistor_refuses(cell, says):
     text = (CASES / "mirror_cells.spice").read_text()
     with pytest.raises(BenchError, match=says):
         benchrun.with_drain_source_resistor(text, cell, "out", 1000.0)
+
+
+# ----------------------------------------------------------------------------
+# Run folders of the nine points
+# ----------------------------------------------------------------------------
+
+def point_folders(root, names):
+    for name in names:
+        folder = root / "spec" / CASCODE_BENCH / name
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text("sat_margin_mv = 1\n")
+    return root
+
+
+NINE_FOLDERS = [f"{corner}_temp_{temp}.0" for corner, temp in benchrun.NINE_POINTS]
+
+
+def test_point_logs_by_corner_and_temperature(tmp_path):
+    logs = benchrun.point_logs(point_folders(tmp_path, NINE_FOLDERS), CASCODE_BENCH)
+    assert set(logs) == set(benchrun.NINE_POINTS)
+    assert logs[("ff", -40)].parent.name == "ff_temp_-40.0"
+
+
+@pytest.mark.parametrize("names, says", [
+    (NINE_FOLDERS[:-1],                    "no run log of bench cascode_op at ff 125 C"),
+    (NINE_FOLDERS + ["ff_temp_85.0"],      "at points not asked for: ff 85 C"),
+    (NINE_FOLDERS[1:] + ["tt_temp_-40"],   "run folder tt_temp_-40 of bench cascode_op names no corner"),
+    (NINE_FOLDERS[1:] + ["sf_temp_-40.0"], "run folder sf_temp_-40.0 of bench cascode_op names no corner"),
+    ([],                                   "no run log of bench cascode_op at tt -40 C"),
+])
+def test_point_logs_refused(tmp_path, names, says):
+    with pytest.raises(BenchError, match=says):
+        benchrun.point_logs(point_folders(tmp_path, names), CASCODE_BENCH)
