@@ -347,3 +347,5 @@ The wall time of ``.ci/run`` at each landing is recorded in the following table.
 +---------------------------------------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------------------+---------+
 | release 0.1, checker                        | as for the mirrors, with ``gribo check`` on 23 cells and 24 off-table sizes and five faults (commit 07e7411)                                     | 217 s (2 cores by ``taskset -c 0,1``)                | 2       |
 +---------------------------------------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------------------+---------+
+| release 0.1, repairs                        | 24 cells, the cascode bench at three outputs, margins at nine points, 27 off-table sizes, make check by table (commit a4040e3)                   | 212 s (2 cores by ``taskset -c 0,1``)                | 2       |
++---------------------------------------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------------------+---------+

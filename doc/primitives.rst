@@ -416,24 +416,27 @@ Signoff reported both faults caught, with the checker's message, in ``make test`
 8 Release 0.1
 =============
 
-Release 0.1 holds the pair, the two mirrors, the guard ring and the isolated well at the sizes of sections 1 to 5, their reference cells and benches, and the checker with its two damaged copies. ``signoff run --release signoff/primitives.toml`` ended with ``SIGNOFF PASS``, and ``signoff/pending`` holds no row of release 0.1. The run is listed in the following table.
+Release 0.1 holds the pair, the two mirrors, the guard ring and the isolated well at the sizes of sections 1 to 5, their reference cells and benches, and the checker with its two damaged copies. Its scope was first completed at commit 07e7411, where ``taskset -c 0,1 signoff run --release signoff/primitives.toml`` ended with ``SIGNOFF PASS`` in 73 s on 2 cores. The cascode bench of section 5 then judged every cell 0.4 V from its rail and at mid-supply, and ``cascode_pfet_medium`` misses the row there, so the scope is open again. The release run with that bench is listed in the following table.
 
-+------------------------------------------------+------------------------------------------------------------------------------+
-| Item                                           | Value                                                                        |
-+================================================+==============================================================================+
-| command                                        | ``taskset -c 0,1 signoff run --release signoff/primitives.toml``             |
-+------------------------------------------------+------------------------------------------------------------------------------+
-| commit                                         | 07e7411, in a fresh clone after ``.ci/run``                                  |
-+------------------------------------------------+------------------------------------------------------------------------------+
-| signoff                                        | 1.6c                                                                         |
-+------------------------------------------------+------------------------------------------------------------------------------+
-| checks passed                                  | lock (3 items), drc, lvs and pex (23 cells each), spec (5 items), faults (5) |
-+------------------------------------------------+------------------------------------------------------------------------------+
-| not applicable                                 | lef, rebuilt, goals                                                          |
-+------------------------------------------------+------------------------------------------------------------------------------+
-| last line                                      | ``SIGNOFF PASS primitives: 6 passed; not applicable: lef, rebuilt, goals``   |
-+------------------------------------------------+------------------------------------------------------------------------------+
-| wall time                                      | 73 s on 2 cores                                                              |
-+------------------------------------------------+------------------------------------------------------------------------------+
++------------------------------------------------+------------------------------------------------------------------------------------------+
+| Item                                           | Value                                                                                    |
++================================================+==========================================================================================+
+| command                                        | ``taskset -c 0,1 signoff run --release signoff/primitives.toml``                         |
++------------------------------------------------+------------------------------------------------------------------------------------------+
+| commit                                         | a4040e3, in a fresh clone after ``.ci/run``                                              |
++------------------------------------------------+------------------------------------------------------------------------------------------+
+| signoff                                        | 1.6c                                                                                     |
++------------------------------------------------+------------------------------------------------------------------------------------------+
+| checks passed                                  | lock (3 items), drc, lvs and pex (24 cells each), faults (5)                             |
++------------------------------------------------+------------------------------------------------------------------------------------------+
+| checks failed                                  | spec, on ``cascode_mirror_ratio_error`` (-5.05 % at ss 125 C, ``cascode_pfet_medium``)   |
++------------------------------------------------+------------------------------------------------------------------------------------------+
+| not applicable                                 | lef, rebuilt, goals                                                                      |
++------------------------------------------------+------------------------------------------------------------------------------------------+
+| last line                                      | ``SIGNOFF FAIL primitives (not signed off): 5 passed; failed: spec; not applicable:      |
+|                                                | lef, rebuilt, goals``                                                                    |
++------------------------------------------------+------------------------------------------------------------------------------------------+
+| wall time                                      | 79 s on 2 cores                                                                          |
++------------------------------------------------+------------------------------------------------------------------------------------------+
 
-The ``MimCapacitor`` of release 0.2 is still listed in ``signoff/pending`` (``gribo:cells:mim``), as are the OTA and the monitor, so no release is tagged yet.
+A release run admits no open row, and only the locked specification can mark a row out of reach, so release 0.1 waits for ``cascode_pfet_medium`` to leave the table or for its row to be marked out of reach there. The ``MimCapacitor`` of release 0.2, the OTA and the monitor are still listed in ``signoff/pending`` too, so no release is tagged yet.
