@@ -98,7 +98,7 @@ def bench_columns(row):
 
 
 def read_values(path, row):
-    """Values of one row by (corner, temperature), each keyed by its bench column."""
+    """Values of one row by (corner, temperature), each keyed by its cell."""
     text = read_text(path)
     lines = list(csv.reader(text.splitlines()))
     if not lines or lines[0][:3] != ["row", "where", "value"]:
@@ -115,17 +115,17 @@ def read_values(path, row):
         if not NUMBER.fullmatch(line[2]):
             raise TableError(f"{path}:{number}: value {line[2]!r} is not a number")
         found.setdefault(where.groups(), []).append(float(line[2]))
-    columns = bench_columns(row)
+    cells = BENCH_CELLS[row]
     table = {}
     for corner in CORNERS:
         for temperature in TEMPERATURES:
             values = found.get((corner, temperature))
             if values is None:
                 raise TableError(f"{path}: no value of {row} at {corner} {temperature} C")
-            if len(values) != len(columns):
+            if len(values) != len(cells):
                 raise TableError(f"{path}: {len(values)} values of {row} at {corner} {temperature} C, "
-                                 f"not {len(columns)}")
-            table[(corner, temperature)] = dict(zip(columns, values))
+                                 f"not {len(cells)}")
+            table[(corner, temperature)] = dict(zip(cells, values))
     return table
 
 

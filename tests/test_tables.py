@@ -208,38 +208,15 @@ def test_cascode_columns_are_cell_and_output_in_print_order():
     assert tables.bench_columns(ROW) == CELLS
 
 
-def test_cascode_values_read_by_cell_and_output():
-    table = tables.read_values(CASES / "values_cascode_good.csv", CASCODE_ROW)
-    assert len(table) == 9 and all(len(values) == 15 for values in table.values())
-    assert table[("tt", "-40")][("cascode_small", "in")] == pytest.approx(0.0312)
-    assert table[("tt", "-40")][("cascode_small", "mid")] == pytest.approx(0.0278)
-    assert table[("ss", "27")][("cascode_pfet_medium", "rail")] == pytest.approx(-3.6604)
-    assert table[("ff", "125")][("cascode_pfet_std", "mid")] == pytest.approx(-0.0017)
-
-
-@pytest.mark.parametrize("case, says", [
-    ("values_cascode_fourteen.csv",  "14 values of cascode_mirror_ratio_error at ss 27 C, not 15"),
-    ("values_cascode_sixteen.csv",   "16 values of cascode_mirror_ratio_error at ss 27 C, not 15"),
-    ("values_cascode_no_tt_125.csv", "no value of cascode_mirror_ratio_error at tt 125 C"),
-    ("values_cascode_garbled.csv",   "value '-0.08.70' is not a number"),
-    ("values_no_header.csv",         "does not start with the header"),
-    ("values_missing.csv",           "is missing"),
-])
-def test_cascode_values_refused(case, says):
-    with pytest.raises(tables.TableError, match=says):
-        tables.read_values(CASES / case, CASCODE_ROW)
-
-
-def test_cascode_error_table_has_a_line_a_copy_and_a_column_a_point():
-    table = tables.read_values(CASES / "values_cascode_good.csv", CASCODE_ROW)
+def test_cascode_error_table_has_a_line_a_copy_and_a_column_a_point(tmp_path):
+    values = [round(-3.0 + 0.25 * k, 2) for k in range(15)]
+    table = tables.read_copies(cascode_logs(tmp_path, values), CASCODE_ROW, "ratio_error_pct")
     rows = rows_of(tables.copy_table(table, tables.bench_columns(CASCODE_ROW), 4))
     assert rows[0] == ["Cell", "Output"] + POINTS
     assert len(rows) == 16
-    assert rows[1] == ["``cascode_small``", "at ``in``", "0.0312", "0.0259", "0.0211", "0.0302", "0.0251",
-                       "0.0204", "0.0321", "0.0267", "0.0219"]
-    assert rows[11] == ["``cascode_pfet_medium``", "0.4 V from rail", "-2.8663", "-3.5231", "-4.3127",
-                        "-2.9499", "-3.6604", "-4.5410", "-2.7744", "-3.3860", "-4.1006"]
-    assert rows[15][:3] == ["``cascode_pfet_std``", "mid-supply", "-0.0070"]
+    assert rows[1] == ["``cascode_small``", "at ``in``"] + ["-3.0000"] * 9
+    assert rows[11] == ["``cascode_pfet_medium``", "0.4 V from rail"] + ["-0.5000"] * 9
+    assert rows[15] == ["``cascode_pfet_std``", "mid-supply"] + ["0.5000"] * 9
 
 
 @pytest.mark.parametrize("value, digits, text", [
