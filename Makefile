@@ -13,7 +13,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      ?= sky130A
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup netlists layouts check signoff probe unit built test pending clean
+.PHONY: all setup netlists layouts gmid check signoff probe unit built test pending clean
 
 all: netlists layouts
 
@@ -38,6 +38,14 @@ netlists: setup
 
 layouts: setup
 	$(GRIBO) layout --sizes layout/sizes.toml --build build
+
+# gm/ID tables of the four core devices, one ngspice run per device, corner
+# and temperature, and their second routes
+JOBS ?= $(shell nproc)
+
+gmid: setup
+	$(GRIBO) gmid --out build/gmid -j $(JOBS)
+	$(GRIBO) gmid-check --tables build/gmid --run build/gmid/check
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests
@@ -68,7 +76,7 @@ probe: setup
 unit: setup
 	$(VPYTHON) -m pytest -q -m "not build" tests
 
-built: all
+built: all gmid
 	$(VPYTHON) -m pytest -q -m build tests
 
 pending:

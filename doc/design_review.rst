@@ -5,7 +5,7 @@ Gribo Design Review Table
 1 Findings
 ==========
 
-The plan was reviewed in three rounds, which raised 21 findings (Gribo Design Review, sections 2, 3 and 4). Each finding is listed below with the case in which the plan fails, the fix or the reason for none, and the test or run in the project that covers it. A finding whose part is not built names the rows of ``signoff/pending`` that stand for it, and it is not covered until that part lands and those rows are cleared.
+The plan and its work items were reviewed in four rounds, which raised 29 findings (Gribo Design Review, sections 2, 3, 4 and 5). Each finding is listed below with the case in which the plan fails, the fix or the reason for none, and the test or run in the project that covers it. A finding whose part is not built names the rows of ``signoff/pending`` that stand for it, and it is not covered until that part lands and those rows are cleared.
 
 A finding is graded high when the circuit as planned would fail a binding row or sign-off could pass a block that fails its specification, medium when a check or a planted fault would reject correct work or judge nothing, or when the circuit loses margin without failing a row, and low when only an estimate, a stretch row or the schedule is affected.
 
@@ -29,13 +29,13 @@ The findings of the first review are listed in the following table.
      - With its gate at 0.9 V, M13 needs its source near 2.0 V. A pfet_01v8 9/0.5 at 0.8 V source-gate conducts 59 nA at tt and 0.8 nA at ss -40 C, so the boost is absent and the gain row fails.
      - high
      - M12 in nfet_01v8_lvt, M13 and the p input pair in pfet_01v8_lvt. Every primitive accepts pfet_01v8_lvt, and ``IsolatedWell`` holds it in its own n-well.
-     - Covered for the primitives. pfet_01v8_lvt is a library device with its own 0.35 um length limit (``tests/test_devices.py``). ``pair_pfet_medium`` is drawn in it and passes DRC, LVS, extraction and ``pair_systematic_offset``, and ``tub_p_small``, ``tub_p_medium`` and ``tub_p_large`` hold it in its own n-well and pass DRC, LVS, extraction and ``tub_body_transconductance``, all in ``make test``. Not covered yet for the OTA, which is not built (``gribo:design:ota_sizing``, ``ota:spec:dc_gain``). The ``op`` bench will print ``headroom_mv`` at ss -40 C and ff 125 C.
+     - Covered for the primitives. pfet_01v8_lvt is a library device with its own 0.35 um length limit (``tests/test_devices.py``). ``pair_pfet_medium`` is drawn in it and passes DRC, LVS, extraction and ``pair_systematic_offset``, and ``tub_p_small``, ``tub_p_medium`` and ``tub_p_large`` hold it in its own n-well and pass DRC, LVS, extraction and ``tub_body_transconductance``, all in ``make test``. Not covered yet for the OTA, which is not built (``gribo:design:ota_sizing``, ``ota:spec:dc_gain``). The ``op`` bench will print ``headroom_mv`` at ss -40 C and ff 125 C. The gm/ID tables now supply this finding's threshold input: |V_T| of nfet_01v8_lvt and pfet_01v8_lvt at all nine points with 2 um fingers (OTA datasheet, section 2.4). pfet_01v8_lvt reads 0.623 V at ss -40 C and 0.060 V at ff 125 C, against 0.65 V and 0.10 V in the plan, and its threshold moves with finger width (OTA datasheet, section 1.6).
    * - R2
      - The auxiliary offset leaks into the input offset.
      - An auxiliary offset of about 5 mV sigma appears as about 22 mV at node X (gmbs/gm of 0.23). With M1 at 100 mV drain-source, its output conductance turns this into about 8 mV of input 3 sigma at 27 C, over the limit of ``input_offset``.
      - high
      - The offset budget counts the auxiliary path and holds its term under 0.5 mV. M1 and M4 are kept 150 mV above saturation.
-     - Not covered yet. The sizing test that prints each offset term and the ``input_offset`` row over 40 samples wait for the OTA (``gribo:design:ota_sizing``, ``ota:spec:input_offset``, ``ota:spec:input_offset/schematic``).
+     - Not covered yet. The sizing test that prints each offset term and the ``input_offset`` row over 40 samples wait for the OTA (``gribo:design:ota_sizing``, ``ota:spec:input_offset``, ``ota:spec:input_offset/schematic``). The gmb/gm study now supplies the ratio that this estimate took as 0.23: gmbs/gm of the boost devices at +100 mV is 0.178 to 0.189 for nfet_01v8_lvt and 0.217 to 0.234 for pfet_01v8_lvt over the nine points (OTA datasheet, sections 1.2 and 1.6), so the n-side auxiliary term is about 30 % larger than estimated.
    * - R3
      - The quarter-width boost fault may not fail the gain row.
      - If the replicas are cut as well, the boost gmbs falls from 24.4 to 15.5 uS (about 4 dB), and a design with more gain margin still meets the gain row.
@@ -183,7 +183,71 @@ The findings on the lifted boost sources of R14 are listed in the following tabl
      - Every probe point is named, and the ``loop`` bench fails when fewer are probed.
      - Not covered yet (``gribo:bench:internal_loops``). The count check goes into the ``loop`` bench's tests.
 
-1.4 Findings of the project's own runs
+1.4 Review of the OTA work items
+--------------------------------
+
+A fourth round read the OTA work items (gm/ID tables, sizing and schematic, AC and loop benches) against the locked specification and the plan. R22 to R26 rest on short ngspice runs with the kit's models. R27 to R29 rest on a schematic study of the whole OTA, biased entirely on chip and run at the nine points, which is kept outside the project. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 24 7 20 27
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R22
+     - A plain deck cannot break a loop inside the block.
+     - Because signoff puts in its own ``gribo_ota`` and discards the one in the deck, a deck can drive a net inside the block but cannot split it. Neither the body of M11n nor the output of the common-mode amplifier can be probed, and a loop count printed by the deck is a constant.
+     - high
+     - ``loop`` is a ``command`` bench. Its script copies ``$SIGNOFF_NETLIST`` with probes inserted, opening every loop at a device terminal that it locates by net name, and prints ``loop_count``, how many loops it opened and measured.
+     - Not covered yet (``gribo:bench:internal_loops``, ``ota:spec:cm_phase_margin``, ``ota:spec:cm_phase_margin/schematic``). The script's tests come with the ``loop`` bench. With every probe at zero the operating point must stay within 1 uV, every probed loop must show more than 20 dB of low-frequency gain, and a netlist missing one break net must fail.
+   * - R23
+     - A single probe in one half of a symmetric pair reads the loop wrongly in both directions.
+     - A model of a fully differential unity-gain loop, probed in the wire from outp to inn alone, reads a flat -0.18 dB and never crosses, which fails a sound loop. The two boost loops on ``lift_n`` show 70 degrees each when probed one side at a time, while their differential mode has 41 degrees.
+     - high
+     - Each symmetric pair is probed by two probes, driven first in antiphase and then in phase. This applies to the two feedback wires (differential mode only), to both bodies of M11n and to both bodies of M14p. The common-mode loop is broken in its own path. The ten loops are the main differential loop, the common-mode loop, the n and p boost pairs in their differential and common modes, the two replica loops and the boost loop nested in each replica.
+     - Not covered yet (``gribo:bench:internal_loops``, ``ota:spec:phase_margin``, ``ota:spec:phase_margin/schematic``, ``ota:spec:cm_phase_margin``, ``ota:spec:cm_phase_margin/schematic``). The ``loop`` bench will print its ten figures at nine points, and its differential phase margin is to be compared with the phase that the ``ac`` bench reads at its unity-gain crossing.
+   * - R24
+     - The start-up check comes before compensation, and nothing judges start-up once the loops are compensated.
+     - A supply ramp can ring past 10 mV while the boost loops are uncompensated, and the capacitors fitted later are never checked again. The check had no bench, no figure and no row.
+     - high
+     - The sizing step checks only the operating point. After compensation a ``startup`` bench prints ``err_mv``, and the project row ``startup_error`` holds it to at most 10 mV at nine points.
+     - Not covered yet (``gribo:bench:startup_error``, ``gribo:design:ota_sizing``). The ``startup`` row at nine points comes with the compensation, first on the schematic and later after extraction.
+   * - R25
+     - The DC path of the ``ac`` bench pins the input common mode that ``icmr`` sweeps.
+     - The DC feedback from output to input forces the input common mode to equal the output common mode. Stepping the source then moves nothing, and a dead p pair passes both input-range rows. A gain taken at 1 Hz, inside the bandwidth of that path, measures only the feedback factor.
+     - high
+     - Only the low-passed differential output is fed back, and the input common mode is set by its own source ``vicm``. The gain is v(outp,outn)/v(inp,inn) taken at the pins.
+     - Not covered yet (``gribo:bench:icmr_outward_sweep``, ``ota:spec:dc_gain``, ``ota:spec:input_range_low``, ``ota:spec:input_range_high`` and their ``/schematic`` rows). The ``ac`` bench will print how far the input common mode it reached lies from ``vicm`` (``vicm_error_mv``) and fail beyond 1 mV.
+   * - R26
+     - The body-bias range of the gm/ID grid does not reach the input pairs at the ends of the input range.
+     - With its gate at 1.5 V and its body at vss, an nfet_01v8_lvt is reverse-biased by 0.76 to 0.88 V, and a pfet_01v8_lvt with its gate at 0.3 V by 0.66 to 1.04 V. The grid stopped at -600 mV, and at +200 mV forward, short of the 300 mV limit of ``junction_forward_bias``.
+     - low
+     - The grid covers -1.2 V to +300 mV of body bias, with 50 mV steps between -100 and +300 mV.
+     - The gm/ID sweep runs body bias from -1.2 V to +300 mV (run: RUN26).
+   * - R27
+     - The swing row, not gain or phase margin, binds when hot.
+     - The study of the whole OTA, biased entirely on chip (102 transistors, 8 MIM capacitors), met every other binding row at nine points (110 to 117 dB, 76 to 108 MHz, 69 to 71 degrees, 228 to 239 uA), but its swing at 1 dB gain loss was 0.50 to 1.21 Vpp, below 1.0 Vpp at seven points. The gain is lost because gds/gm of each cascode curves with its drain voltage, by 1.8 to 2.7 per V squared about 0.6 V from its folding node at 125 C, while 1 dB of loss at 0.25 V a side allows about 1.95. Neither equal output conductance on both sides (0.45 Vpp) nor longer cascodes (0.50 Vpp) helped. Wider cascodes at low saturation voltage, with X and Y further apart, gave 0.80 Vpp. The study reached 1.07 to 1.33 Vpp only once the output common mode was held within a few tens of mV of the centre of the cascodes' headroom at every point. Its on-chip common-mode feedback let it spread over 80 mV at 125 C, which by itself cost 0.2 to 0.3 Vpp.
+     - high
+     - The sizing budgets the swing before anything else. The cascodes are given a low saturation voltage, X and Y are spread as far as the margins of M1, M4 and the lift sources permit, and the output common mode is placed at the centre of the headroom. The common-mode loop keeps it within about 20 mV (an integrating stage, or the whole folding source under feedback). How much of the 150 mV margin of M1 and M4 (R2, R20) is given up for swing is decided in the sizing code, and any margin below it is accepted only if the auxiliary offset term of the budget stays under 0.5 mV.
+     - Not covered yet (``ota:spec:output_swing``, ``ota:spec:output_swing/schematic``, ``gribo:design:ota_sizing``). ``output_swing`` at nine points on the schematic, the sizing code's swing prediction held within 15 % of the ``swing`` bench, and the row on the output common-mode error of R29 come with the OTA.
+   * - R28
+     - A nested boost loop shows no loop gain while its replica loop is closed.
+     - In the same study the boost loops nested inside the two replica loops showed about -70 dB of low-frequency loop gain while the replica loop was closed, and fail the 20 dB check of R22.
+     - medium
+     - Each loop is measured while every loop enclosing it is held open at its operating point (closed at DC only).
+     - Not covered yet (``gribo:bench:internal_loops``). The ``loop`` script's test that every probed loop, nested ones included, shows more than 20 dB comes with the bench.
+   * - R29
+     - The output common mode drifts away from ``vcm``, and the swing pays for it.
+     - In the same study a degenerated sense, used for 0.4 V of linear range, cut the gain of the common-mode loop, and the output common mode ranged from 0.85 to 0.96 V across the nine points.
+     - high
+     - The common-mode loop is given enough gain by one of the two means of R27. The project row ``output_cm_error`` limits the error to at most 20 mV at nine points.
+     - Not covered yet (``gribo:bench:output_cm_error``, ``ota:spec:output_swing``, ``ota:spec:output_swing/schematic``, ``gribo:design:ota_sizing``). The ``op`` bench's ``vocm_error_mv`` under ``output_cm_error`` comes with the OTA.
+
+1.5 Findings of the project's own runs
 --------------------------------------
 
 The findings below came from trying the library as a user would and from its own runs, not from the review of the plan.
@@ -247,7 +311,7 @@ The findings below came from trying the library as a user would and from its own
      - The ``cascode`` and ``mirror`` benches void their run when any ``in`` lies outside the rails. The p-channel bias of ``cascode_pfet_medium`` is 3 times its density, where every point solves.
      - ``tests/test_mirror_bench.py`` forces ``in`` of one copy to -1 mV and vdd + 1 mV, which void the run, and to +1 mV and vdd - 1 mV, which are read.
 
-1.5 Review of release 0.1
+1.6 Review of release 0.1
 -------------------------
 
 The review of release 0.1 ran cases outside the project on the primitives and on ``gribo check``. Its findings other than P7 are listed below.
@@ -303,7 +367,7 @@ The three cases of the second review (R13 to R15) were raised against the plan f
 
 As first planned, the ``loop`` bench probed only the outer differential loop and the common-mode loop. A boost loop (auxiliary amplifier, cascode, node X back to the body) or a replica loop with right-half-plane poles would leave the DC and AC rows unaffected, and only the stretch ``settle`` bench runs a transient. The case holds for the plan. No OTA exists yet, so nothing was simulated.
 
-Rule for the ``loop`` bench: every boost loop and replica loop (ten in all, R21) is broken by a probe at all nine points. The bench fails when any of them has less than 45 degrees of phase margin, no crossing or a right-half-plane pole, and when fewer loops are probed. Pending row ``gribo:bench:internal_loops``.
+Rule for the ``loop`` bench: the ten loops (R21, R23) are probed at all nine points, each symmetric pair by two probes and each loop with every loop around it held open (R28). The bench fails when any of them has less than 45 degrees of phase margin, no crossing or a right-half-plane pole, and when fewer loops are probed. Pending row ``gribo:bench:internal_loops``.
 
 2.2 M1 cannot hold both the body bias and its saturation margin
 ---------------------------------------------------------------
@@ -322,7 +386,7 @@ The body of M11n is node X, the drain of M1. With M11n's source on the rail, the
 
 At 100 mV M1 is in triode at 27 C and 125 C, and at the margin node X would forward-bias M11n by up to 307 mV, over the 300 mV limit of ``junction_forward_bias``. The case holds.
 
-Rule for the OTA sizing: the sources of M11n and M14p are lifted off their rails by a replica-tracked drop of about 150 mV, shared by the two halves of each side (R19). The replica loop holds X at the lift node plus 100 mV (R16), the gates of M12 and M13 follow the lift node plus a replica V_GS (R18), and X stays at about 310 mV or more when hot (R20). The sizing test prints the drain-source voltage, saturation voltage and body-source bias of M1, M4, M11n and M14p at all nine points. Pending row ``gribo:design:boost_source_bias``.
+Rule for the OTA sizing: the sources of M11n and M14p are lifted off their rails by a replica-tracked drop of about 150 mV, shared by the two halves of each side (R19). The replica loop holds X at the lift node plus 100 mV (R16), the gates of M12 and M13 follow the lift node plus a replica V_GS (R18), and X stays at about 310 mV or more when hot (R20) unless the swing trade of R27 settles on a smaller margin. The sizing test prints the drain-source voltage, saturation voltage and body-source bias of M1, M4, M11n and M14p at all nine points. Pending row ``gribo:design:boost_source_bias``.
 
 2.3 The input-range bench passes a dead zone inside the range
 -------------------------------------------------------------

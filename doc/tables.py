@@ -4,9 +4,10 @@
 # Writes doc/generated/*.rst from layout/sizes.toml, the report, spec values
 # and mirror run logs of 'signoff run signoff/primitives.toml', the schematic
 # runs of tests/test_tub_bench.py and tests/test_mirror_bench.py, and the
-# extracted netlists and groups files that tests/test_wiring.py reads, and the
-# checker's figures of every built cell. Run it from the project's root after
-# 'make test' on a clean tree: python3 doc/tables.py
+# extracted netlists and groups files that tests/test_wiring.py reads, the
+# checker's figures of every built cell, and the gm/ID tables and second
+# routes of 'make gmid'. Run it from the project's root after 'make test' on a
+# clean tree: python3 doc/tables.py
 
 import argparse
 import csv
@@ -20,7 +21,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "src"))
 
-from gribo import check, wiring  # noqa: E402
+from gribo import check, gmbstudy, wiring  # noqa: E402
+from gribo.gmid import TableError as GmidError, Tables  # noqa: E402
 
 # Cells in the order that each bench prints them
 BENCH_CELLS = {
@@ -378,6 +380,54 @@ def log_point(path, names):
 # Run
 # ----------------------------------------------------------------------------
 
+def gmid_tables(root, op_log, run):
+    """OTA datasheet tables from the gm/ID tables, their routes and the tub run."""
+    tables = Tables(root / "build" / "gmid")
+    tub_cells = BENCH_CELLS["tub_body_transconductance"]
+    bench = read_log_figures(op_log, "gmb_ratio", len(tub_cells))
+    try:
+        parts = {
+            "ota_thresholds":   gmbstudy.thresholds_table(tables),
+            "ota_gmb_bias":     gmbstudy.bias_table(tables),
+            "ota_gmb_points":   gmbstudy.points_table(tables),
+            "ota_gmb_fit":      gmbstudy.fit_table(tables),
+            "ota_gmb_readings": gmbstudy.readings_table(tables),
+            "ota_gmb_exceed":   gmbstudy.equation_two_table(tables),
+        }
+        rows = []
+        for cell, measured in zip(tub_cells, bench):
+            figure = gmbstudy.tub_figure(tables, root / "layout" / "sizes.toml", cell)
+            rows.append([f"``{cell}``", f"{figure:.4f}", f"{measured:.4f}",
+                         f"{100 * (figure - measured) / measured:+.2f} %"])
+    except (GmidError, gmbstudy.StudyError) as error:
+        raise TableError(str(error)) from None
+    tables_out = {name: "\n".join(lines) + "\n" for name, lines in parts.items()}
+    tables_out["ota_gmb_tub"] = grid_table(["Cell", "gm/ID table", "``gmb_ratio`` (bench)", "Difference"],
+                                           rows)
+    tables_out["ota_gmid_routes"] = routes_table(root / "build" / "gmid" / "check" / "routes.json")
+    source = f"gribo gmb-study on the tables of make gmid in make test at commit {run}"
+    sources = {name: source for name in tables_out}
+    sources["ota_gmb_tub"] = (f"the tables of make gmid and signoff sim tests/cases/tub_op.toml tub_op "
+                              f"--schematic at tt and 27 C in make test (tests/test_tub_bench.py) at commit {run}")
+    sources["ota_gmid_routes"] = f"gribo gmid-check in make gmid in make test at commit {run}"
+    return tables_out, sources
+
+
+def routes_table(path):
+    try:
+        record = json.loads(read_text(path))
+        comparisons, misses = record["comparisons"], record["misses"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise TableError(f"{path}: garbled ({error})") from None
+    if not comparisons:
+        raise TableError(f"{path}: no comparison")
+    header = ["Route", "Quantity and point", "Table", "Second route", "Difference", "Limit"]
+    rows = [[c["route"], c["what"], f"{c['table']:.4g}", f"{c['second']:.4g}",
+             f"{100 * c['error']:+.2f} %", f"{100 * c['limit']:.0f} %"] for c in comparisons]
+    rows += [["miss", miss, "", "", "", ""] for miss in misses]
+    return grid_table(header, rows)
+
+
 def commit_of(root):
     done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
     if done.returncode != 0:
@@ -448,6 +498,9 @@ def write_tables(root, out, run):
     sources["tub_op"] = (f"signoff {report['version']}, signoff sim tests/cases/tub_op.toml tub_op "
                          f"--schematic at tt and 27 C in make test (tests/test_tub_bench.py) "
                          f"at commit {run}")
+    ota_tables, ota_sources = gmid_tables(root, op_log, run)
+    tables.update(ota_tables)
+    sources.update(ota_sources)
 
     out.mkdir(parents=True, exist_ok=True)
     written = []

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import importlib.util
+import json
 import shutil
 from pathlib import Path
 
@@ -376,3 +377,28 @@ def test_cascode_copies_refuse_one_over(tmp_path):
     logs = cascode_logs(tmp_path, [0.01 * k for k in range(16)])
     with pytest.raises(tables.TableError, match="16 lines 'ratio_error_pct = number', not 15"):
         tables.read_copies(logs, CASCODE_ROW, "ratio_error_pct")
+
+
+def test_routes_table_lists_every_comparison(tmp_path):
+    record = {"comparisons": [{"route": "ft", "what": "nfet_01v8 L 0.5", "table": 4.17e9,
+                               "second": 4.44e9, "limit": 0.1, "error": -0.0612, "passed": True}],
+              "misses": ["nfet_01v8: |V_T| does not fall"]}
+    (tmp_path / "routes.json").write_text(json.dumps(record))
+    text = tables.routes_table(tmp_path / "routes.json")
+    assert "-6.12 %" in text and "|V_T| does not fall" in text
+
+
+@pytest.mark.parametrize("content, says", [
+    ("{", "garbled"),
+    ('{"comparisons": []}', "garbled"),
+    ('{"comparisons": [], "misses": []}', "no comparison"),
+])
+def test_routes_table_refused(tmp_path, content, says):
+    (tmp_path / "routes.json").write_text(content)
+    with pytest.raises(tables.TableError, match=says):
+        tables.routes_table(tmp_path / "routes.json")
+
+
+def test_routes_table_missing_is_refused(tmp_path):
+    with pytest.raises(tables.TableError):
+        tables.routes_table(tmp_path / "routes.json")

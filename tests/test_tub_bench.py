@@ -10,6 +10,8 @@ import pytest
 
 import benchrun
 from benchrun import ROOT, BenchError
+from gribo import gmbstudy
+from gribo.gmid import Tables
 
 # ----------------------------------------------------------------------------
 # Cells, limits and set-up of the hand check
@@ -69,6 +71,16 @@ def test_bench_agrees_with_operating_point(schematic, cell):
     error = benchrun.relative_error(bench[cell], operating[cell])
     assert benchrun.agrees(bench[cell], operating[cell], LIMIT), \
         f"{cell}: gmb_ratio {bench[cell]} against gmbs/gm {operating[cell]} ({100*error:.1f} %)"
+
+
+@pytest.mark.build
+@pytest.mark.parametrize("cell", CELLS)
+def test_gmid_table_agrees_with_bench(schematic, cell):
+    bench, _ = figures(schematic)
+    table = gmbstudy.tub_figure(Tables(ROOT / "build" / "gmid"), ROOT / "layout" / "sizes.toml", cell)
+    error = benchrun.relative_error(table, bench[cell])
+    assert benchrun.agrees(table, bench[cell], LIMIT), \
+        f"{cell}: gm/ID table {table:.4f} against gmb_ratio {bench[cell]} ({100*error:.1f} %)"
 
 
 @pytest.mark.build

@@ -7,10 +7,13 @@ from __future__ import annotations
 import sys
 
 COMMANDS = {
-    "layout":  "gribo.cells",
-    "netlist": "gribo.netlist",
-    "check":   "gribo.check",
-    "wiring":  "gribo.wiring",
+    "layout":     "gribo.cells",
+    "netlist":    "gribo.netlist",
+    "check":      "gribo.check",
+    "wiring":     "gribo.wiring",
+    "gmid":       "gribo.gmidsweep",
+    "gmid-check": "gribo.gmidcheck",
+    "gmb-study":  "gribo.gmbstudy",
 }
 
 

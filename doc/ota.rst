@@ -1,0 +1,155 @@
+===================
+Gribo OTA Datasheet
+===================
+
+The OTA is a fully differential folded cascode with complementary input pairs, whose n-channel and p-channel cascodes are gain-boosted by auxiliary amplifiers that drive the bodies of the boost devices M11n (nfet_01v8_lvt in an isolated p-well) and M14p (pfet_01v8_lvt in its own n-well). It is sized in code from gm/ID tables of the kit's four core devices. This datasheet grows with the OTA. Its first sections hold the body transconductance of the boost devices and the tables that the sizing reads.
+
+1 Body transconductance of the boost devices
+============================================
+
+The boost that an auxiliary amplifier gives its cascode is its own gain times gmbs/gm of the boost device, and an offset of the auxiliary amplifier reaches node X divided by the same ratio. The ratio is therefore taken from the operating points of the kit's models, never from a textbook figure.
+
+1.1 Bias
+--------
+
+The study biases each device as the ``tub_n_medium`` and ``tub_p_medium`` cells: W/L = 4/0.5 um in two fingers of 2 um, at 6 uA (the share of one boost device in the OTA), with V_DS = 0.75 V (drain at vdd/2, source lifted 0.15 V) and 0 or 100 mV of forward body bias. The sizing can use this bias as it stands. The operating points at tt and 27 C are listed in the following table.
+
+.. include:: generated/ota_gmb_bias.rst
+
+At this bias the n-channel devices sit in moderate inversion (gm/I_D near 18 /V) and the p-channel ones nearer strong inversion (gm/I_D of 9.5 to 11.3 /V).
+
+1.2 Nine points
+---------------
+
+gmbs/gm at the study's bias, with 0 and +100 mV of forward body bias, is listed in the following table for every corner and temperature.
+
+.. include:: generated/ota_gmb_points.rst
+
+Over the nine points, 100 mV of forward bias raises the ratio by 3.8 to 7.1 %. The least figure of each boost device at +100 mV is 0.178 for nfet_01v8_lvt and 0.217 for pfet_01v8_lvt.
+
+1.3 Body-effect fit and equation (1)
+------------------------------------
+
+*Cascode Bulk Driven Operational Amplifier with Improved Gain*, section II, gives gmb/gm = gamma / (2 sqrt(2 phi_F + V_BS)) as its equation (1). gamma and phi_F of each device are fitted to the table's |V_T| against body bias over the whole body axis (-1.2 V to +300 mV) at the study's bias, tt and 27 C, with V_T = V_T0 + gamma (sqrt(2 phi_F + s V) - sqrt(2 phi_F)). Here V is the forward bias, s = +1 reads the document's V_BS as written (body above source for an nfet), and s = -1 reads it as reverse bias. The fits under both readings and equation (1) at 0 and +100 mV are listed in the following table.
+
+.. include:: generated/ota_gmb_fit.rst
+
+The threshold supports the reverse reading. It fits the table to within 0.4 mV rms with gamma of 0.31 to 0.46 V^0.5 and phi_F of 0.33 to 0.42 V. Read as written, no phi_F up to the end of the search fits better than 11 mV rms, and gamma comes out negative.
+
+Equation (1) with the fitted gamma and phi_F is set against the operating point in the following table, under both readings.
+
+.. include:: generated/ota_gmb_readings.rst
+
+At 0 mV both readings give the same figure, from 2.7 to 26.8 % above the operating point. The equation overstates the ratio at every bias, because the devices are in moderate inversion, where the surface potential is below 2 phi_F, and because the kit's threshold is not a single square root. At +100 mV the figure as written happens to land nearer the operating point for three of the four devices (-8.6 to +11.8 %, against +3.1 to +29.7 % read as reverse bias), but it moves the wrong way. As written, equation (1) falls by 5.5 to 6.9 % from 0 to +100 mV, while the operating point rises by 5.9 to 6.2 %. Read as reverse bias it rises by 6.6 to 8.7 %. The simulation therefore supports V_BS read as reverse bias (the textbook V_SB), and the document's sign is taken as a slip. gmbs/gm against body bias, with equation (1) drawn over it under both readings, is plotted for each device in the following figures.
+
+.. figure:: figures/gmb_nfet_01v8_lvt.png
+
+   gmbs/gm of nfet_01v8_lvt against forward body bias (written by ``doc/figures/charts.py`` from the tables of ``make gmid``, as its footer states)
+
+.. figure:: figures/gmb_pfet_01v8_lvt.png
+
+   gmbs/gm of pfet_01v8_lvt against forward body bias
+
+.. figure:: figures/gmb_nfet_01v8.png
+
+   gmbs/gm of nfet_01v8 against forward body bias
+
+.. figure:: figures/gmb_pfet_01v8.png
+
+   gmbs/gm of pfet_01v8 against forward body bias
+
+1.4 Equation (2)
+----------------
+
+The document's equation (2) says that gmb exceeds gm for V_BS >= 2 phi_F - 0.25. Setting equation (1) to one gives 2 phi_F - gamma^2/4, so the document's constant holds for gamma = 1 V^0.5 only, two to three times the kit's. The bias at which gmb would reach gm is listed in the following table, from the document's form with the fitted phi_F and from equation (1) with the fitted gamma under both readings, beside the operating point at the bias that the as-written reading names.
+
+.. include:: generated/ota_gmb_exceed.rst
+
+Read as reverse bias, gmb would reach gm only at 627 to 777 mV of forward bias, and the document's own form gives 402 to 581 mV. Both lie beyond the 300 mV limit of ``junction_forward_bias``, where the junction conducts, so neither can be reached in this design. As written, gmb would reach gm at 627 to 777 mV of reverse bias, where the operating point reads 0.130 to 0.183. That reading is refuted. Within the table, gmbs/gm stays at or below 0.306.
+
+1.5 Agreement with the tub bench
+--------------------------------
+
+The table's gmbs/gm at the bias of the ``tub`` bench (6 uA, V_DS = 0.75 V, +100 mV, each cell's own W and L) is set against the bench's ``gmb_ratio`` in the following table. ``tests/test_tub_bench.py`` holds every cell within 10 %.
+
+.. include:: generated/ota_gmb_tub.rst
+
+The medium and large cells agree within 0.05 %. The small cells differ by 5 to 6 %, because their fingers are 1 um wide, against the table's 2 um.
+
+1.6 What the sizing takes from the study
+----------------------------------------
+
+The sizing uses the table's figures and not equation (1), and it takes the following from this section.
+
+* The boost is computed with gmbs/gm of 0.178 for M11n and 0.217 for M14p, the least figures at +100 mV over the nine points.
+* An auxiliary offset reaches node X multiplied by 1/(gmbs/gm), which is 5.6 for M11n. The estimate of design review R2 took 0.23 (4.3), so the n-side auxiliary term of the offset budget is about 30 % larger than that estimate.
+* The boost devices are drawn with 2 um fingers, or the tables are swept again at the finger width that is drawn. The threshold of pfet_01v8_lvt at L = 0.5 um moves from 0.336 V at 1 um fingers to 0.428 V at 9 um (``ngspice -b benches/review/pfet_lvt_width.sp``, tt and 27 C).
+* pfet_01v8_lvt falls to a |V_T| of 0.060 V at ff and 125 C with 2 um fingers (section 2.4), lower than the plan's 0.10 V. Every margin that rests on it is checked at that point.
+
+2 gm/ID tables
+==============
+
+2.1 Sweep
+---------
+
+``gribo gmid`` sweeps nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt from the kit's ``sky130.lib.spice`` at tt, ss and ff and at -40, 27 and 125 C. Each device is one finger 2 um wide, inside the kit's 1 to 3 um bins at every length. Voltages are magnitudes for both kinds, and body bias is forward bias (body above source for an nfet, source above well for a pfet), so that no sign depends on the polarity. The axes are listed in the following table.
+
++----------------+----------------------------------------------------------------------------------+
+| Axis           | Points                                                                           |
++================+==================================================================================+
+| L              | 0.15, 0.25, 0.5, 1, 2 and 4 um (pfet_01v8_lvt: 0.35, 0.5, 1, 1.5, 2 and 4 um)    |
++----------------+----------------------------------------------------------------------------------+
+| V_GS           | 0 to 1.8 V in 25 mV steps                                                        |
++----------------+----------------------------------------------------------------------------------+
+| V_DS           | 0.05 to 1.8 V in 50 mV steps                                                     |
++----------------+----------------------------------------------------------------------------------+
+| body bias      | -1.2, -1.0, -0.8, -0.6, -0.4 and -0.2 V, then -100 to +300 mV in 50 mV steps     |
++----------------+----------------------------------------------------------------------------------+
+
+Each device, corner and temperature is one ngspice run, single-threaded in its own folder under ``build/gmid/runs/``. It loads the models once, places all lengths on shared nodes and runs one nested DC sweep of V_GS and V_DS for each body bias, so the 36 runs of ``make gmid`` each hold 15 sweeps of 2,628 points for six devices. The runs go in parallel over ``-j`` (``JOBS``, the number of cores by default). A run whose ngspice log holds an error line, such as a length with no model bin, fails the sweep and names the device, corner, temperature and length. So does a missing raw file, a sweep vector off its grid, a missing parameter or a value that is not a number. Nothing is filled in or extrapolated.
+
+At each point the table keeps I_D, gm, gds, gmbs, C_gg, |V_T| and |V_DS,sat| from ngspice's operating-point device parameters. C_gg is the model's ``cgg`` plus ``cgso``, ``cgdo`` and ``cgbo``, because ngspice reports the overlap capacitances apart from the intrinsic one. The reader derives I_D/W, gm/I_D, gm/gds, f_T = gm / (2 pi C_gg) and gmbs/gm. The tables are build products in ``build/gmid/`` and are not committed.
+
+2.2 Reader
+----------
+
+``gribo.gmid.Tables`` answers, for a device, corner, temperature, length, V_DS and body bias, every quantity at a given gm/I_D (``at_gmid``), at a given current density (``at_id_w``) or at a given V_GS (``at_vgs``). Between grid points it interpolates linearly in V_DS and body bias and in the logarithm of L. gm/I_D is flat deep in weak inversion, and at strong reverse bias the pfet_01v8 model gives it a bump on the way up, so a gm/I_D query takes the crossing nearest strong inversion. A query outside the table (a length, V_DS, body bias, corner or temperature that is not swept, or a gm/I_D or current that no point reaches) fails with the axis and value named.
+
+``tests/cases/gmid_slice.txt`` holds every parameter of nfet_01v8_lvt at tt, 27 C and L = 0.5 um on four values of V_DS and five body biases, written by the sweep's own writer. ``tests/test_gmid_built.py`` writes it again from the built table in ``make test`` and holds every value within 0.1 %, so that a change in the kit or the sweep shows.
+
+2.3 Second routes
+-----------------
+
+``gribo gmid-check`` runs in ``make gmid`` and fails on any miss. At one point of each device it compares gm, gds and gmbs with central differences of I_D along V_GS, V_DS and body bias in the same table (within 2 %). It compares the largest gm/I_D at -40 and at 125 C with 1/(n U_T), where n comes from the steepest subthreshold slope of the same sweep and U_T from the absolute temperature (within 3 %), and it fails when n lies outside 1 to 2 or differs by more than a factor of 1.25 between the two temperatures, which a temperature that never reached the model would show. It runs one AC run of each device at L = 0.5 um and gm/I_D = 10 /V, and compares the frequency at which the small-signal drain current equals the gate current with the table's f_T (within 10 %). Along the whole body axis, forward bias must lower |V_T| and raise gmbs/gm for both kinds. The comparisons are listed in the following table.
+
+.. include:: generated/ota_gmid_routes.rst
+
+2.4 Thresholds
+--------------
+
+|V_T| of the four devices at L = 0.5 um, V_DS = 0.9 V and no body bias, with 2 um fingers, is listed in the following table for every corner and temperature.
+
+.. include:: generated/ota_thresholds.rst
+
+The n-channel figures match the plan's table to within 10 mV. The p-channel figures lie 24 to 40 mV below it. The kit bins these devices by width, and the plan's table does not name its width. With 5 um fingers pfet_01v8_lvt reads 0.409 V at tt and 27 C, within 1 mV of the plan's 0.41 V (``ngspice -b benches/review/pfet_lvt_width.sp``).
+
+2.5 Design charts
+-----------------
+
+gm/gds, f_T and I_D/W against gm/I_D, one curve a length, at tt and 27 C with V_DS = 0.9 V and no body bias, are plotted for each device in the following figures.
+
+.. figure:: figures/gmid_nfet_01v8.png
+
+   nfet_01v8 (written by ``doc/figures/charts.py`` from the tables of ``make gmid``, as its footer states)
+
+.. figure:: figures/gmid_nfet_01v8_lvt.png
+
+   nfet_01v8_lvt
+
+.. figure:: figures/gmid_pfet_01v8.png
+
+   pfet_01v8
+
+.. figure:: figures/gmid_pfet_01v8_lvt.png
+
+   pfet_01v8_lvt

@@ -12,8 +12,9 @@ The commands are listed in the following table. Each of them but `make check` cr
 |---|---|
 | `make signoff` | builds every layout and netlist into `build/`, then runs `signoff run` on every configuration in `signoff/` |
 | `make check` | runs `gribo check` on every cell of `layout/sizes.toml` in `build/`, and fails when a cell's groups file is missing or a groups file in `build/tcl/` belongs to no cell of the table (it builds nothing itself). `CHECKED` and `SIZES` name another build folder and size table, as `make probe` does for `build/probe/` |
+| `make gmid` | sweeps the kit's four core devices into gm/ID tables in `build/gmid/` (one ngspice run per device, corner and temperature, `JOBS` at a time) and runs their second routes (`gribo gmid-check`) |
 | `make probe` | draws the off-table sizes of `tests/cases/probe_sizes.toml` into `build/probe/` and runs DRC, LVS and extraction on them |
-| `make test` | runs the unit tests, the build, the checker, the off-table sizes and the sign-off, then prints `signoff/pending` |
+| `make test` | runs the unit tests, the build with the gm/ID tables, the checker, the off-table sizes and the sign-off, then prints `signoff/pending` |
 
 `make test` is the project's test command, and `.ci/run` calls it. `make` alone builds the layouts and reference netlists. After `make test` on a clean tree, `python3 doc/tables.py` writes the datasheet's tables from that run into `doc/generated/`.
 
@@ -31,7 +32,7 @@ The following tools must be on the machine. None of them is installed by the pro
 | SKY130 kit (`sky130A`) under `$PDK_ROOT` | devices, rules and models |
 | `signoff` | DRC, LVS, extraction, specification and lock checks |
 
-The Python packages `klayout`, `numpy` and `pytest` come from PyPI and are installed into the virtual environment.
+The Python packages `klayout`, `numpy` and `pytest` come from PyPI and are installed into the virtual environment. `matplotlib` (the optional group `doc`) draws the design charts of `doc/figures/` and is needed only to draw them again.
 
 ## 3 Sign-off
 
@@ -45,11 +46,11 @@ The repository is laid out as follows.
 
 | Path | Contents |
 |---|---|
-| `src/gribo/` | geometry on the 5 nm grid, Tcl writer, kit devices and rules, the size table reader, Magic runner, netlisting, the matched-group checker (`check.py`) and the wiring balance (`wiring.py`) |
+| `src/gribo/` | geometry on the 5 nm grid, Tcl writer, kit devices and rules, the size table reader, Magic runner, netlisting, the matched-group checker (`check.py`), the wiring balance (`wiring.py`), the gm/ID sweep, reader and second routes (`gmidsweep.py`, `gmid.py`, `gmidcheck.py`) and the gmb/gm study (`gmbstudy.py`) |
 | `src/gribo/primitives/` | the primitives |
 | `layout/` | `sizes.toml`, with every cell's primitive and size; `gribo layout` draws every cell of it |
 | `xschem/primitives/` | reference cells of the primitives |
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | configurations, locked limits and the pending list |
-| `doc/` | datasheets and the review table, in reStructuredText; `tables.py` writes `generated/` from a run |
+| `doc/` | datasheets and the review table, in reStructuredText; `tables.py` writes `generated/` from a run, and `figures/charts.py` draws the design charts from the gm/ID tables |
 | `tests/` | unit tests, with `cases/` (inputs written here) and `fixtures/` (files from elsewhere) |
