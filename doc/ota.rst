@@ -113,7 +113,7 @@ At each point the table keeps I_D, gm, gds, gmbs, C_gg, |V_T| and |V_DS,sat| fro
 2.2 Reader
 ----------
 
-``gribo.gmid.Tables`` answers, for a device, corner, temperature, length, V_DS and body bias, every quantity at a given gm/I_D (``at_gmid``), at a given current density (``at_id_w``) or at a given V_GS (``at_vgs``). Between grid points it interpolates linearly in V_DS and body bias and in the logarithm of L. gm/I_D is flat deep in weak inversion, and at strong reverse bias the pfet_01v8 model gives it a bump on the way up, so a gm/I_D query takes the crossing nearest strong inversion. A query outside the table (a length, V_DS, body bias, corner or temperature that is not swept, or a gm/I_D or current that no point reaches) fails with the axis and value named.
+``gribo.gmid.Tables`` answers, for a device, corner, temperature, length, V_DS and body bias, every quantity at a given gm/I_D (``at_gmid``), at a given current density (``at_id_w``) or at a given V_GS (``at_vgs``). Between grid points it interpolates linearly in V_DS and body bias and in the logarithm of L. gm/I_D is flat deep in weak inversion, and the pfet_01v8 model gives it a dip on the way up, in weak inversion at most lengths and at strong reverse bias, so a gm/I_D query takes the crossing nearest strong inversion. The charts of section 2.5 draw each curve down to the same point. A query outside the table (a length, V_DS, body bias, corner or temperature that is not swept, or a gm/I_D or current that no point reaches) fails with the axis and value named.
 
 ``tests/cases/gmid_slice.txt`` holds every parameter of nfet_01v8_lvt at tt, 27 C and L = 0.5 um on four values of V_DS and five body biases, written by the sweep's own writer. ``tests/test_gmid_built.py`` writes it again from the built table in ``make test`` and holds every value within 0.1 %, so that a change in the kit or the sweep shows.
 

@@ -138,3 +138,27 @@ def test_current_density_query(folder):
 def test_forward_bias_raises_current_in_model(folder):
     table = Tables(folder).table("nfet_01v8", "tt", 27)
     assert table.at_vgs(1.0, 0.9, 0.1, 0.6)["id_w"] > table.at_vgs(1.0, 0.9, 0.0, 0.6)["id_w"]
+
+
+@pytest.mark.parametrize("bump_first", [True, False])
+def test_gmid_takes_crossing_nearest_strong_inversion(bump_first):
+    from gribo.gmid import QUANTITIES, interpolate_gmid
+    vgs = np.linspace(0, 1.0, 11)
+    # gm/I_D crosses 20 twice: once on a bump low in V_GS, once on the way down
+    ratio = np.array([25, 19, 22, 24, 21, 18, 15, 12, 9, 6, 3], dtype=float)
+    if not bump_first:
+        ratio = np.array([25, 24, 23, 22, 21, 19, 22, 12, 9, 6, 3], dtype=float)
+    curve = {name: vgs.copy() for name in QUANTITIES}
+    curve["gm_id"] = ratio
+    found = interpolate_gmid(curve, 20.0, "synthetic")
+    upper = np.flatnonzero(ratio >= 20)[-1]
+    expected = vgs[upper] + (ratio[upper] - 20) / (ratio[upper] - ratio[upper + 1]) * 0.1
+    assert found["vgs"] == pytest.approx(expected)
+    assert found["gm_id"] == pytest.approx(20.0)
+
+
+def test_cut_short_table_fails(folder):
+    path = folder / "nfet_01v8_tt_27.npz"
+    path.write_bytes(path.read_bytes()[:5000])
+    with pytest.raises(TableError, match="unreadable"):
+        Table.load(folder, "nfet_01v8", "tt", 27)

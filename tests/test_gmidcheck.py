@@ -4,6 +4,7 @@
 
 import math
 
+import numpy as np
 import pytest
 
 import gmid_synthetic
@@ -149,3 +150,15 @@ def test_ft_deck_drives_each_gate():
     assert "vg1 g1 0 dc -0.500000 ac 1" in text
     assert "vd1 d1 0 -0.9" in text
     assert "meas ac ft1 when ratio1 = 1" in text
+
+
+@pytest.mark.parametrize("steep_first", [True, False])
+def test_slope_takes_steepest_segment(steep_first):
+    table = gmid_synthetic.table()
+    vgs = table.vgs
+    # two straight decades a volt, one of them three times as steep
+    slopes = np.where(vgs < 0.9, 3.0, 1.0) if steep_first else np.where(vgs < 0.9, 1.0, 3.0)
+    logs = np.concatenate([[0.0], np.cumsum(slopes[1:] * np.diff(vgs))]) - 12
+    table.data["id"][1, 3, 3] = 10 ** logs
+    found = gmidcheck.slope(table, 1.0, 0.9, 0.0)
+    assert found.swing == pytest.approx(1 / 3.0, rel=1e-6)

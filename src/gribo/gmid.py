@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import json
 import math
+import zipfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -125,7 +126,7 @@ class Table:
                         for name in ("lengths", "body", "vds", "vgs")]
                 data = {name: np.asarray(store[f"p_{name}"], dtype=float)
                         for name in PARAMETERS}
-        except (OSError, ValueError, KeyError, json.JSONDecodeError) as error:
+        except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile) as error:
             raise TableError(f"{path}: unreadable table ({error})") from None
         table = cls(device, corner, temperature, *axes, data, meta)
         table.validate(path)
