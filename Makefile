@@ -40,8 +40,9 @@ layouts: setup
 	$(GRIBO) layout --sizes layout/sizes.toml --build build
 
 # gm/ID tables of the four core devices, one ngspice run per device, corner
-# and temperature, and their second routes
-JOBS ?= $(shell nproc)
+# and temperature, and their second routes. nproc counts OMP_NUM_THREADS, so
+# the cores are counted without it.
+JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 
 gmid: setup
 	$(GRIBO) gmid --out build/gmid -j $(JOBS)

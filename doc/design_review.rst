@@ -29,7 +29,7 @@ The findings of the first review are listed in the following table.
      - With its gate at 0.9 V, M13 needs its source near 2.0 V. A pfet_01v8 9/0.5 at 0.8 V source-gate conducts 59 nA at tt and 0.8 nA at ss -40 C, so the boost is absent and the gain row fails.
      - high
      - M12 in nfet_01v8_lvt, M13 and the p input pair in pfet_01v8_lvt. Every primitive accepts pfet_01v8_lvt, and ``IsolatedWell`` holds it in its own n-well.
-     - Covered for the primitives. pfet_01v8_lvt is a library device with its own 0.35 um length limit (``tests/test_devices.py``). ``pair_pfet_medium`` is drawn in it and passes DRC, LVS, extraction and ``pair_systematic_offset``, and ``tub_p_small``, ``tub_p_medium`` and ``tub_p_large`` hold it in its own n-well and pass DRC, LVS, extraction and ``tub_body_transconductance``, all in ``make test``. Not covered yet for the OTA, which is not built (``gribo:design:ota_sizing``, ``ota:spec:dc_gain``). The ``op`` bench will print ``headroom_mv`` at ss -40 C and ff 125 C. The gm/ID tables now supply this finding's threshold input: |V_T| of nfet_01v8_lvt and pfet_01v8_lvt at all nine points with 2 um fingers (OTA datasheet, section 2.4). pfet_01v8_lvt reads 0.623 V at ss -40 C and 0.060 V at ff 125 C, against 0.65 V and 0.10 V in the plan, and its threshold moves with finger width (OTA datasheet, section 1.6).
+     - Covered for the primitives. pfet_01v8_lvt is a library device with its own 0.35 um length limit (``tests/test_devices.py``). ``pair_pfet_medium`` is drawn in it and passes DRC, LVS, extraction and ``pair_systematic_offset``, and ``tub_p_small``, ``tub_p_medium`` and ``tub_p_large`` hold it in its own n-well and pass DRC, LVS, extraction and ``tub_body_transconductance``, all in ``make test``. Not covered yet for the OTA, which is not built (``gribo:design:ota_sizing``, ``ota:spec:dc_gain``). The ``op`` bench will print ``headroom_mv`` at ss -40 C and ff 125 C. The gm/ID tables now supply this finding's threshold input: the threshold magnitude of nfet_01v8_lvt and pfet_01v8_lvt at all nine points with 2 um fingers (OTA datasheet, section 2.4). pfet_01v8_lvt reads 0.623 V at ss -40 C and 0.060 V at ff 125 C, against 0.65 V and 0.10 V in the plan, and its threshold moves with finger width (OTA datasheet, section 1.6).
    * - R2
      - The auxiliary offset leaks into the input offset.
      - An auxiliary offset of about 5 mV sigma appears as about 22 mV at node X (gmbs/gm of 0.23). With M1 at 100 mV drain-source, its output conductance turns this into about 8 mV of input 3 sigma at 27 C, over the limit of ``input_offset``.

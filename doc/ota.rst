@@ -30,7 +30,7 @@ Over the nine points, 100 mV of forward bias raises the ratio by 3.8 to 7.1 %. T
 1.3 Body-effect fit and equation (1)
 ------------------------------------
 
-*Cascode Bulk Driven Operational Amplifier with Improved Gain*, section II, gives gmb/gm = gamma / (2 sqrt(2 phi_F + V_BS)) as its equation (1). gamma and phi_F of each device are fitted to the table's |V_T| against body bias over the whole body axis (-1.2 V to +300 mV) at the study's bias, tt and 27 C, with V_T = V_T0 + gamma (sqrt(2 phi_F + s V) - sqrt(2 phi_F)). Here V is the forward bias, s = +1 reads the document's V_BS as written (body above source for an nfet), and s = -1 reads it as reverse bias. The fits under both readings and equation (1) at 0 and +100 mV are listed in the following table.
+*Cascode Bulk Driven Operational Amplifier with Improved Gain*, section II, gives gmb/gm = gamma / (2 sqrt(2 phi_F + V_BS)) as its equation (1). gamma and phi_F of each device are fitted to the table's V_T against body bias over the whole body axis (-1.2 V to +300 mV) at the study's bias, tt and 27 C, with V_T = V_T0 + gamma (sqrt(2 phi_F + s V) - sqrt(2 phi_F)). Here V is the forward bias, s = +1 reads the document's V_BS as written (body above source for an nfet), and s = -1 reads it as reverse bias. The fits under both readings and equation (1) at 0 and +100 mV are listed in the following table.
 
 .. include:: generated/ota_gmb_fit.rst
 
@@ -74,7 +74,7 @@ The table's gmbs/gm at the bias of the ``tub`` bench (6 uA, V_DS = 0.75 V, +100 
 
 .. include:: generated/ota_gmb_tub.rst
 
-The medium and large cells agree within 0.05 %. The small cells differ by 5 to 6 %, because their fingers are 1 um wide, against the table's 2 um.
+The medium and large cells agree within 0.05 %. The small cells differ by 5.5 and 6.1 %, because their fingers are 1 um wide, against the table's 2 um.
 
 1.6 What the sizing takes from the study
 ----------------------------------------
@@ -84,7 +84,7 @@ The sizing uses the table's figures and not equation (1), and it takes the follo
 * The boost is computed with gmbs/gm of 0.178 for M11n and 0.217 for M14p, the least figures at +100 mV over the nine points.
 * An auxiliary offset reaches node X multiplied by 1/(gmbs/gm), which is 5.6 for M11n. The estimate of design review R2 took 0.23 (4.3), so the n-side auxiliary term of the offset budget is about 30 % larger than that estimate.
 * The boost devices are drawn with 2 um fingers, or the tables are swept again at the finger width that is drawn. The threshold of pfet_01v8_lvt at L = 0.5 um moves from 0.336 V at 1 um fingers to 0.428 V at 9 um (``ngspice -b benches/review/pfet_lvt_width.sp``, tt and 27 C).
-* pfet_01v8_lvt falls to a |V_T| of 0.060 V at ff and 125 C with 2 um fingers (section 2.4), lower than the plan's 0.10 V. Every margin that rests on it is checked at that point.
+* The threshold of pfet_01v8_lvt falls to 0.060 V at ff and 125 C with 2 um fingers (section 2.4), lower than the plan's 0.10 V. Every margin that rests on it is checked at that point.
 
 2 gm/ID tables
 ==============
@@ -108,7 +108,7 @@ The sizing uses the table's figures and not equation (1), and it takes the follo
 
 Each device, corner and temperature is one ngspice run, single-threaded in its own folder under ``build/gmid/runs/``. It loads the models once, places all lengths on shared nodes and runs one nested DC sweep of V_GS and V_DS for each body bias, so the 36 runs of ``make gmid`` each hold 15 sweeps of 2,628 points for six devices. The runs go in parallel over ``-j`` (``JOBS``, the number of cores by default). A run whose ngspice log holds an error line, such as a length with no model bin, fails the sweep and names the device, corner, temperature and length. So does a missing raw file, a sweep vector off its grid, a missing parameter or a value that is not a number. Nothing is filled in or extrapolated.
 
-At each point the table keeps I_D, gm, gds, gmbs, C_gg, |V_T| and |V_DS,sat| from ngspice's operating-point device parameters. C_gg is the model's ``cgg`` plus ``cgso``, ``cgdo`` and ``cgbo``, because ngspice reports the overlap capacitances apart from the intrinsic one. The reader derives I_D/W, gm/I_D, gm/gds, f_T = gm / (2 pi C_gg) and gmbs/gm. The tables are build products in ``build/gmid/`` and are not committed.
+At each point the table keeps I_D, gm, gds, gmbs, C_gg, V_T and V_DS,sat (the last two as magnitudes) from ngspice's operating-point device parameters. C_gg is the model's ``cgg`` plus ``cgso``, ``cgdo`` and ``cgbo``, because ngspice reports the overlap capacitances apart from the intrinsic one. The reader derives I_D/W, gm/I_D, gm/gds, f_T = gm / (2 pi C_gg) and gmbs/gm. The tables are build products in ``build/gmid/`` and are not committed.
 
 2.2 Reader
 ----------
@@ -120,14 +120,14 @@ At each point the table keeps I_D, gm, gds, gmbs, C_gg, |V_T| and |V_DS,sat| fro
 2.3 Second routes
 -----------------
 
-``gribo gmid-check`` runs in ``make gmid`` and fails on any miss. At one point of each device it compares gm, gds and gmbs with central differences of I_D along V_GS, V_DS and body bias in the same table (within 2 %). It compares the largest gm/I_D at -40 and at 125 C with 1/(n U_T), where n comes from the steepest subthreshold slope of the same sweep and U_T from the absolute temperature (within 3 %), and it fails when n lies outside 1 to 2 or differs by more than a factor of 1.25 between the two temperatures, which a temperature that never reached the model would show. It runs one AC run of each device at L = 0.5 um and gm/I_D = 10 /V, and compares the frequency at which the small-signal drain current equals the gate current with the table's f_T (within 10 %). Along the whole body axis, forward bias must lower |V_T| and raise gmbs/gm for both kinds. The comparisons are listed in the following table.
+``gribo gmid-check`` runs in ``make gmid`` and fails on any miss. At one point of each device it compares gm, gds and gmbs with central differences of I_D along V_GS, V_DS and body bias in the same table (within 2 %). It compares the largest gm/I_D at -40 and at 125 C with 1/(n U_T), where n comes from the steepest subthreshold slope of the same sweep and U_T from the absolute temperature (within 3 %), and it fails when n lies outside 1 to 2 or differs by more than a factor of 1.25 between the two temperatures, which a temperature that never reached the model would show. It runs one AC run of each device at L = 0.5 um and gm/I_D = 10 /V, and compares the frequency at which the small-signal drain current equals the gate current with the table's f_T (within 10 %). Along the whole body axis, forward bias must lower the magnitude of V_T and raise gmbs/gm for both kinds. The comparisons are listed in the following table.
 
 .. include:: generated/ota_gmid_routes.rst
 
 2.4 Thresholds
 --------------
 
-|V_T| of the four devices at L = 0.5 um, V_DS = 0.9 V and no body bias, with 2 um fingers, is listed in the following table for every corner and temperature.
+The threshold magnitude of the four devices at L = 0.5 um, V_DS = 0.9 V and no body bias, with 2 um fingers, is listed in the following table for every corner and temperature.
 
 .. include:: generated/ota_thresholds.rst
 

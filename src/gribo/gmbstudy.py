@@ -134,23 +134,24 @@ def study_point(tables: Tables, device: str, corner: str, temperature: int,
                  found["gm_id"], found["gmbs_gm"])
 
 
-def threshold_curve(tables: Tables, device: str, corner: str,
-                    temperature: int) -> tuple[np.ndarray, np.ndarray]:
-    """|V_T| against forward bias at the study's current, over the whole body axis."""
+def body_curve(tables: Tables, device: str, corner: str, temperature: int,
+               quantity: str) -> tuple[np.ndarray, np.ndarray]:
+    """One quantity against forward bias at the study's current, over the whole body axis."""
     table = tables.table(device, corner, temperature)
     density = STUDY_CURRENT / (STUDY_WIDTH * 1e-6)
-    values = [table.at_id_w(STUDY_LENGTH, STUDY_VDS, float(body), density)["vth"]
+    values = [table.at_id_w(STUDY_LENGTH, STUDY_VDS, float(body), density)[quantity]
               for body in table.body]
     return np.array(table.body), np.array(values)
+
+
+def threshold_curve(tables: Tables, device: str, corner: str,
+                    temperature: int) -> tuple[np.ndarray, np.ndarray]:
+    return body_curve(tables, device, corner, temperature, "vth")
 
 
 def ratio_curve(tables: Tables, device: str, corner: str,
                 temperature: int) -> tuple[np.ndarray, np.ndarray]:
-    table = tables.table(device, corner, temperature)
-    density = STUDY_CURRENT / (STUDY_WIDTH * 1e-6)
-    values = [table.at_id_w(STUDY_LENGTH, STUDY_VDS, float(body), density)["gmbs_gm"]
-              for body in table.body]
-    return np.array(table.body), np.array(values)
+    return body_curve(tables, device, corner, temperature, "gmbs_gm")
 
 
 def device_fit(tables: Tables, device: str, corner: str, temperature: int, reading: str) -> Fit:
@@ -272,7 +273,7 @@ def equation_two_table(tables: Tables) -> list[str]:
 
 
 def bias_table(tables: Tables) -> list[str]:
-    header = ["Device", "Body bias", "V_GS (V)", "|V_T| (V)", "gm/I_D (1/V)", "gmbs/gm"]
+    header = ["Device", "Body bias", "V_GS (V)", "V_T magnitude (V)", "gm/I_D (1/V)", "gmbs/gm"]
     rows = []
     for device in STUDY_DEVICES:
         for body in STUDY_BODY:
