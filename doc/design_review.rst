@@ -227,7 +227,7 @@ A fourth round read the OTA work items (gm/ID tables, sizing and schematic, AC a
      - With its gate at 1.5 V and its body at vss, an nfet_01v8_lvt is reverse-biased by 0.76 to 0.88 V, and a pfet_01v8_lvt with its gate at 0.3 V by 0.66 to 1.04 V. The grid stopped at -600 mV, and at +200 mV forward, short of the 300 mV limit of ``junction_forward_bias``.
      - low
      - The grid covers -1.2 V to +300 mV of body bias, with 50 mV steps between -100 and +300 mV.
-     - The gm/ID sweep runs body bias from -1.2 V to +300 mV (run: RUN26).
+     - The gm/ID sweep runs body bias from -1.2 V to +300 mV, and ``gribo gmid-check`` finds the threshold falling and gmbs/gm rising with forward bias over that whole axis for the four devices (``make gmid`` in ``make test`` at commit 09d133d, OTA datasheet, sections 2.1 and 2.3). The sizing code's checks of both input-range ends inside the table come with the sizing (``gribo:design:ota_sizing``).
    * - R27
      - The swing row, not gain or phase margin, binds when hot.
      - The study of the whole OTA, biased entirely on chip (102 transistors, 8 MIM capacitors), met every other binding row at nine points (110 to 117 dB, 76 to 108 MHz, 69 to 71 degrees, 228 to 239 uA), but its swing at 1 dB gain loss was 0.50 to 1.21 Vpp, below 1.0 Vpp at seven points. The gain is lost because gds/gm of each cascode curves with its drain voltage, by 1.8 to 2.7 per V squared about 0.6 V from its folding node at 125 C, while 1 dB of loss at 0.25 V a side allows about 1.95. Neither equal output conductance on both sides (0.45 Vpp) nor longer cascodes (0.50 Vpp) helped. Wider cascodes at low saturation voltage, with X and Y further apart, gave 0.80 Vpp. The study reached 1.07 to 1.33 Vpp only once the output common mode was held within a few tens of mV of the centre of the cascodes' headroom at every point. Its on-chip common-mode feedback let it spread over 80 mV at 125 C, which by itself cost 0.2 to 0.3 Vpp.
@@ -412,4 +412,6 @@ The wall time of ``.ci/run`` at each landing is recorded in the following table.
 | release 0.1, checker                        | as for the mirrors, with ``gribo check`` on 23 cells and 24 off-table sizes and five faults (commit 07e7411)                                     | 217 s (2 cores by ``taskset -c 0,1``)                | 2       |
 +---------------------------------------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------------------+---------+
 | release 0.1, repairs                        | 24 cells, the cascode bench at three outputs, margins at nine points, 27 off-table sizes, make check by table (commit a4040e3)                   | 212 s (2 cores by ``taskset -c 0,1``)                | 2       |
++---------------------------------------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------------------+---------+
+| release 0.2, gm/ID tables                   | as for the repairs, with the gm/ID sweep of 36 runs (126 s), its second routes and the gmb/gm study's tests (commit 09d133d)                     | 344 s (2 cores by ``taskset -c 0,1``)                | 2       |
 +---------------------------------------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------------------+---------+

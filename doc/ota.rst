@@ -106,7 +106,7 @@ The sizing uses the table's figures and not equation (1), and it takes the follo
 | body bias      | -1.2, -1.0, -0.8, -0.6, -0.4 and -0.2 V, then -100 to +300 mV in 50 mV steps     |
 +----------------+----------------------------------------------------------------------------------+
 
-Each device, corner and temperature is one ngspice run, single-threaded in its own folder under ``build/gmid/runs/``. It loads the models once, places all lengths on shared nodes and runs one nested DC sweep of V_GS and V_DS for each body bias, so the 36 runs of ``make gmid`` each hold 15 sweeps of 2,628 points for six devices. The runs go in parallel over ``-j`` (``JOBS``, the number of cores by default). A run whose ngspice log holds an error line, such as a length with no model bin, fails the sweep and names the device, corner, temperature and length. So does a missing raw file, a sweep vector off its grid, a missing parameter or a value that is not a number. Nothing is filled in or extrapolated.
+Each device, corner and temperature is one ngspice run, single-threaded in its own folder under ``build/gmid/runs/``. It loads the models once, places all lengths on shared nodes and runs one nested DC sweep of V_GS and V_DS for each body bias, so the 36 runs of ``make gmid`` each hold 15 sweeps of 2,628 points for six devices. The runs go in parallel over ``-j`` (``JOBS``, the number of cores by default). In ``make test`` at commit 09d133d on 2 cores (``taskset -c 0,1``), the 36 runs took 126 s. A run whose ngspice log holds an error line, such as a length with no model bin, fails the sweep and names the device, corner, temperature and length. So does a missing raw file, a sweep vector off its grid, a missing parameter or a value that is not a number. Nothing is filled in or extrapolated.
 
 At each point the table keeps I_D, gm, gds, gmbs, C_gg, V_T and V_DS,sat (the last two as magnitudes) from ngspice's operating-point device parameters. C_gg is the model's ``cgg`` plus ``cgso``, ``cgdo`` and ``cgbo``, because ngspice reports the overlap capacitances apart from the intrinsic one. The reader derives I_D/W, gm/I_D, gm/gds, f_T = gm / (2 pi C_gg) and gmbs/gm. The tables are build products in ``build/gmid/`` and are not committed.
 
@@ -153,3 +153,5 @@ gm/gds, f_T and I_D/W against gm/I_D, one curve a length, at tt and 27 C with V_
 .. figure:: figures/gmid_pfet_01v8_lvt.png
 
    pfet_01v8_lvt
+
+nfet_01v8_lvt at L = 1 um reads less gm/gds than at 0.5 um above a gm/I_D of about 8 /V. The two lengths fall in different model bins of the kit. The charts show the tables as swept, and this was not looked into further.

@@ -64,7 +64,7 @@ def test_unknown_reading_fails():
 
 
 # ----------------------------------------------------------------------------
-# Equations (1) and (2) by hand
+# Equations (1) and (2) against worked values
 # ----------------------------------------------------------------------------
 
 def test_equation_one_by_hand():
