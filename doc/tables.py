@@ -22,6 +22,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "src"))
 
 from gribo import check, gmbstudy, wiring  # noqa: E402
+from gribo.rst import grid_table  # noqa: E402
 from gribo.gmid import TableError as GmidError, Tables  # noqa: E402
 
 # Cells in the order that each bench prints them
@@ -187,22 +188,6 @@ def read_margins(folder):
 # ----------------------------------------------------------------------------
 # Tables
 # ----------------------------------------------------------------------------
-
-def grid_table(header, rows):
-    """A reStructuredText grid table."""
-    widths = [max(len(str(row[k])) for row in [header] + rows) for k in range(len(header))]
-
-    def line(char):
-        return "+" + "+".join(char * (width + 2) for width in widths) + "+"
-
-    def cells(row):
-        return "|" + "|".join(f" {str(value):<{width}} " for value, width in zip(row, widths)) + "|"
-
-    out = [line("-"), cells(header), line("=")]
-    for row in rows:
-        out += [cells(row), line("-")]
-    return "\n".join(out) + "\n"
-
 
 def number(value, digits):
     # Print a rounded zero without its sign
@@ -401,7 +386,7 @@ def gmid_tables(root, op_log, run):
                          f"{100 * (figure - measured) / measured:+.2f} %"])
     except (GmidError, gmbstudy.StudyError) as error:
         raise TableError(str(error)) from None
-    tables_out = {name: "\n".join(lines) + "\n" for name, lines in parts.items()}
+    tables_out = dict(parts)
     tables_out["ota_gmb_tub"] = grid_table(["Cell", "gm/ID table", "``gmb_ratio`` (bench)", "Difference"],
                                            rows)
     tables_out["ota_gmid_routes"] = routes_table(root / "build" / "gmid" / "check" / "routes.json")

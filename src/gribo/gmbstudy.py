@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from gribo.gmid import CORNERS, TEMPERATURES, TableError, Tables
+from gribo.rst import grid_table
 from gribo.sizes import SizesError, read_sizes
 
 # ----------------------------------------------------------------------------
@@ -22,16 +23,17 @@ from gribo.sizes import SizesError, read_sizes
 # 6 uA share of one boost device, with V_DS as in the tub bench (drain at vdd/2,
 # source lifted 0.15 V).
 
-STUDY_DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8")
-STUDY_WIDTH   = 4.0
-STUDY_LENGTH  = 0.5
-STUDY_CURRENT = 6e-6
-STUDY_VDS     = 0.75
-STUDY_BODY    = (0.0, 0.1)
-
 TUB_CURRENT = 6e-6
 TUB_VDS     = 0.75
 TUB_BODY    = 0.1
+
+STUDY_DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8")
+STUDY_WIDTH   = 4.0
+STUDY_LENGTH  = 0.5
+STUDY_CURRENT = TUB_CURRENT
+STUDY_VDS     = TUB_VDS
+STUDY_BODY    = (0.0, 0.1)
+STUDY_DENSITY = STUDY_CURRENT / (STUDY_WIDTH * 1e-6)
 
 READINGS = ("as_written", "reverse")
 
@@ -129,7 +131,7 @@ class Point:
 def study_point(tables: Tables, device: str, corner: str, temperature: int,
                 body: float) -> Point:
     table = tables.table(device, corner, temperature)
-    found = table.at_id_w(STUDY_LENGTH, STUDY_VDS, body, STUDY_CURRENT / (STUDY_WIDTH * 1e-6))
+    found = table.at_id_w(STUDY_LENGTH, STUDY_VDS, body, STUDY_DENSITY)
     return Point(device, corner, temperature, body, found["vgs"], found["vth"],
                  found["gm_id"], found["gmbs_gm"])
 
@@ -138,8 +140,7 @@ def body_curve(tables: Tables, device: str, corner: str, temperature: int,
                quantity: str) -> tuple[np.ndarray, np.ndarray]:
     """One quantity against forward bias at the study's current, over the whole body axis."""
     table = tables.table(device, corner, temperature)
-    density = STUDY_CURRENT / (STUDY_WIDTH * 1e-6)
-    values = [table.at_id_w(STUDY_LENGTH, STUDY_VDS, float(body), density)[quantity]
+    values = [table.at_id_w(STUDY_LENGTH, STUDY_VDS, float(body), STUDY_DENSITY)[quantity]
               for body in table.body]
     return np.array(table.body), np.array(values)
 
@@ -182,21 +183,7 @@ def tub_figure(tables: Tables, sizes: Path, cell: str) -> float:
 # Report
 # ----------------------------------------------------------------------------
 
-def rst_table(header: list[str], rows: list[list[str]]) -> list[str]:
-    widths = [max(len(row[i]) for row in [header] + rows) for i in range(len(header))]
-    rule = "+" + "+".join("-" * (w + 2) for w in widths) + "+"
-    head = "+" + "+".join("=" * (w + 2) for w in widths) + "+"
-
-    def line(row: list[str]) -> str:
-        return "|" + "|".join(f" {cell:<{w}} " for cell, w in zip(row, widths)) + "|"
-
-    lines = [rule, line(header), head]
-    for row in rows:
-        lines += [line(row), rule]
-    return lines
-
-
-def points_table(tables: Tables) -> list[str]:
+def points_table(tables: Tables) -> str:
     header = ["Corner", "Temperature"]
     for device in STUDY_DEVICES:
         header += [f"``{device}`` 0 mV", f"``{device}`` +100 mV"]
@@ -208,10 +195,10 @@ def points_table(tables: Tables) -> list[str]:
                 for body in STUDY_BODY:
                     row.append(f"{study_point(tables, device, corner, temperature, body).gmbs_gm:.3f}")
             rows.append(row)
-    return rst_table(header, rows)
+    return grid_table(header, rows)
 
 
-def fit_table(tables: Tables) -> list[str]:
+def fit_table(tables: Tables) -> str:
     header = ["Device", "Reading", "V_T0 (V)", "gamma (V^0.5)", "phi_F (V)", "Fit rms (mV)",
               "Eq. (1) at 0 mV", "Eq. (1) at +100 mV", "Operating point 0 mV",
               "Operating point +100 mV"]
@@ -226,10 +213,10 @@ def fit_table(tables: Tables) -> list[str]:
                 row.append(f"{equation_one(fit.gamma, fit.phi_f, body, reading):.3f}")
             row += [f"{value:.3f}" for value in simulated]
             rows.append(row)
-    return rst_table(header, rows)
+    return grid_table(header, rows)
 
 
-def readings_table(tables: Tables) -> list[str]:
+def readings_table(tables: Tables) -> str:
     """Equation (1) with the reverse-reading fit, under both readings, against the table."""
     header = ["Device", "Operating point 0 mV", "Eq. (1) 0 mV", "Operating point +100 mV",
               "Eq. (1) as written", "Eq. (1) as reverse bias", "Rise 0 to +100 mV: operating point",
@@ -246,14 +233,14 @@ def readings_table(tables: Tables) -> list[str]:
                      f"{forward:.3f}", f"{written:.3f} ({percent(written, forward)})",
                      f"{reverse:.3f} ({percent(reverse, forward)})", percent(forward, zero),
                      percent(written, at_zero), percent(reverse, at_zero)])
-    return rst_table(header, rows)
+    return grid_table(header, rows)
 
 
 def percent(value: float, reference: float) -> str:
     return f"{100 * (value / reference - 1):+.1f} %"
 
 
-def equation_two_table(tables: Tables) -> list[str]:
+def equation_two_table(tables: Tables) -> str:
     header = ["Device", "Document, 2 phi_F - 0.25", "Eq. (1) = 1, as reverse bias",
               "Eq. (1) = 1, as written", "Operating point there",
               "Largest operating-point gmbs/gm (body bias)"]
@@ -264,15 +251,15 @@ def equation_two_table(tables: Tables) -> list[str]:
         top = int(np.argmax(ratios))
         written = equation_two(fit.gamma, fit.phi_f, "as_written")
         there = tables.table(device, "tt", 27).at_id_w(
-            STUDY_LENGTH, STUDY_VDS, written, STUDY_CURRENT / (STUDY_WIDTH * 1e-6))["gmbs_gm"]
+            STUDY_LENGTH, STUDY_VDS, written, STUDY_DENSITY)["gmbs_gm"]
         rows.append([f"``{device}``", f"{1000 * equation_two_document(fit.phi_f):+.0f} mV",
                      f"{1000 * equation_two(fit.gamma, fit.phi_f, 'reverse'):+.0f} mV",
                      f"{1000 * written:+.0f} mV", f"{there:.3f}",
                      f"{ratios[top]:.3f} ({1000 * body[top]:+.0f} mV)"])
-    return rst_table(header, rows)
+    return grid_table(header, rows)
 
 
-def bias_table(tables: Tables) -> list[str]:
+def bias_table(tables: Tables) -> str:
     header = ["Device", "Body bias", "V_GS (V)", "V_T magnitude (V)", "gm/I_D (1/V)", "gmbs/gm"]
     rows = []
     for device in STUDY_DEVICES:
@@ -280,10 +267,10 @@ def bias_table(tables: Tables) -> list[str]:
             point = study_point(tables, device, "tt", 27, body)
             rows.append([f"``{device}``", f"{1000 * body:+.0f} mV", f"{point.vgs:.3f}",
                          f"{point.vth:.3f}", f"{point.gm_id:.1f}", f"{point.gmbs_gm:.3f}"])
-    return rst_table(header, rows)
+    return grid_table(header, rows)
 
 
-def thresholds_table(tables: Tables) -> list[str]:
+def thresholds_table(tables: Tables) -> str:
     """|V_T| of the four devices at L = 0.5 um, V_DS = 0.9 V and no body bias."""
     header = ["Corner", "Temperature"] + [f"``{device}``" for device in STUDY_DEVICES]
     rows = []
@@ -294,7 +281,7 @@ def thresholds_table(tables: Tables) -> list[str]:
                 point = tables.table(device, corner, temperature).at_vgs(0.5, 0.9, 0.0, 0.9)
                 row.append(f"{point['vth']:.3f} V")
             rows.append(row)
-    return rst_table(header, rows)
+    return grid_table(header, rows)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -315,9 +302,9 @@ def main(argv: list[str] | None = None) -> int:
         return 1
     print(f"bias: W/L = {STUDY_WIDTH:g}/{STUDY_LENGTH:g} um in two fingers, "
           f"I_D = {1e6 * STUDY_CURRENT:g} uA, V_DS = {STUDY_VDS:g} V")
-    for name, lines in parts.items():
+    for name, text in parts.items():
         print(f"\n{name}")
-        print("\n".join(lines))
+        print(text, end="")
     return 0
 
 

@@ -49,18 +49,6 @@ PARAMETERS = ("id", "gm", "gds", "gmbs", "cgg", "vth", "vdsat")
 
 QUANTITIES = ("vgs", "id_w", "gm_id", "gm_gds", "ft", "gmbs_gm", "vth", "vdsat")
 
-UNITS = {
-    "vgs":     "V",
-    "id_w":    "A/m",
-    "gm_id":   "1/V",
-    "gm_gds":  "",
-    "ft":      "Hz",
-    "gmbs_gm": "",
-    "vth":     "V",
-    "vdsat":   "V",
-}
-
-
 class TableError(Exception):
     """A table that is missing or unreadable, or a query outside it."""
 

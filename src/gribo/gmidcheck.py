@@ -7,10 +7,7 @@ from __future__ import annotations
 import argparse
 import json
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -18,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from gribo.gmid import KINDS, WIDTH, Table, TableError, Tables
-from gribo.gmidsweep import SweepError, check_log, library_path, Run
+from gribo.gmidsweep import Run, SweepError, library_path, run_ngspice
 
 BOLTZMANN = 1.380649e-23
 CHARGE    = 1.602176634e-19
@@ -31,7 +28,7 @@ SLOPE_SPREAD     = 1.25
 FT_LIMIT         = 0.10
 
 # points of the routes, at tt and 27 C unless named
-POINT_LENGTH = {"nfet_01v8": 1.0, "nfet_01v8_lvt": 1.0, "pfet_01v8": 1.0, "pfet_01v8_lvt": 1.0}
+POINT_LENGTH = 1.0
 POINT_VDS    = 0.9
 POINT_GMID   = 10.0
 FT_LENGTH    = 0.5
@@ -223,18 +220,8 @@ def ft_route(tables: Tables, folder: Path) -> list[Comparison]:
         point = table.at_gmid(FT_LENGTH, POINT_VDS, 0.0, POINT_GMID)
         points.append((device, FT_LENGTH, point["vgs"]))
         expected.append(point["ft"])
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "ft.sp").write_text(ft_deck(points, POINT_VDS))
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(folder / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "ft.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, env=env)
-    text = (folder / "ngspice.log").read_text(errors="replace")
-    check_log(text, Run("transit frequency run", "tt", 27, tuple(FT_LENGTH for _ in points)))
-    if result.returncode != 0:
-        raise SweepError(f"transit frequency run: ngspice exited with {result.returncode}")
+    text = run_ngspice(folder, "ft.sp", ft_deck(points, POINT_VDS),
+                       Run("transit frequency run", "tt", 27, tuple(FT_LENGTH for _ in points)))
     measured = parse_ft(text, len(points))
     return [Comparison("ft", f"{device} L {FT_LENGTH:g} gm/I_D {POINT_GMID:g} V_DS {POINT_VDS:g}",
                        table_ft, run_ft, FT_LIMIT)
@@ -249,15 +236,15 @@ def run_checks(tables: Tables, folder: Path) -> tuple[list[Comparison], list[str
     comparisons: list[Comparison] = []
     misses: list[str] = []
     for device in KINDS:
-        length = POINT_LENGTH[device]
-        comparisons += differences(tables.table(device, "tt", 27), length, POINT_VDS, 0.0,
+        comparisons += differences(tables.table(device, "tt", 27), POINT_LENGTH, POINT_VDS, 0.0,
                                    POINT_GMID)
-        cold = slope(tables.table(device, "tt", -40), length, POINT_VDS, 0.0)
-        hot = slope(tables.table(device, "tt", 125), length, POINT_VDS, 0.0)
+        cold = slope(tables.table(device, "tt", -40), POINT_LENGTH, POINT_VDS, 0.0)
+        hot = slope(tables.table(device, "tt", 125), POINT_LENGTH, POINT_VDS, 0.0)
         found, missed = slope_checks(cold, hot)
         comparisons += found
         misses += missed
-        misses += body_direction(tables.table(device, "tt", 27), length, POINT_VDS, POINT_GMID)
+        misses += body_direction(tables.table(device, "tt", 27), POINT_LENGTH, POINT_VDS,
+                                 POINT_GMID)
     comparisons += ft_route(tables, folder)
     return comparisons, misses
 

@@ -205,19 +205,25 @@ def ngspice_version() -> str:
     return found.group(0)
 
 
-def simulate(run: Run, folder: Path) -> Table:
+def run_ngspice(folder: Path, name: str, text: str, run: Run) -> str:
+    """One single-threaded ngspice run in a fresh folder; its log, checked."""
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / "sweep.sp").write_text(deck(run, library_path()))
+    (folder / name).write_text(text)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     with open(folder / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, stdout=log,
+        result = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, env=env)
-    text = (folder / "ngspice.log").read_text(errors="replace")
-    check_log(text, run)
+    log_text = (folder / "ngspice.log").read_text(errors="replace")
+    check_log(log_text, run)
     if result.returncode != 0:
         raise SweepError(f"{run.describe()}: ngspice exited with {result.returncode}")
+    return log_text
+
+
+def simulate(run: Run, folder: Path) -> Table:
+    run_ngspice(folder, "sweep.sp", deck(run, library_path()), run)
     table = collect(run, folder)
     for raw in folder.glob("body*.raw"):
         raw.unlink()

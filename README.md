@@ -46,7 +46,7 @@ The repository is laid out as follows.
 
 | Path | Contents |
 |---|---|
-| `src/gribo/` | geometry on the 5 nm grid, Tcl writer, kit devices and rules, the size table reader, Magic runner, netlisting, the matched-group checker (`check.py`), the wiring balance (`wiring.py`), the gm/ID sweep, reader and second routes (`gmidsweep.py`, `gmid.py`, `gmidcheck.py`) and the gmb/gm study (`gmbstudy.py`) |
+| `src/gribo/` | geometry on the 5 nm grid, Tcl writer, kit devices and rules, the size table reader, Magic runner, netlisting, the matched-group checker (`check.py`), the wiring balance (`wiring.py`), the gm/ID sweep, reader and second routes (`gmidsweep.py`, `gmid.py`, `gmidcheck.py`) the gmb/gm study (`gmbstudy.py`) and the datasheet grid tables (`rst.py`) |
 | `src/gribo/primitives/` | the primitives |
 | `layout/` | `sizes.toml`, with every cell's primitive and size; `gribo layout` draws every cell of it |
 | `xschem/primitives/` | reference cells of the primitives |
