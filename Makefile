@@ -7,13 +7,13 @@ VENV    := .venv
 VPYTHON := $(VENV)/bin/python
 GRIBO   := $(VENV)/bin/gribo
 SIGNOFF ?= signoff
-CONFIGS := signoff/primitives.toml
+CONFIGS := signoff/primitives.toml signoff/ota.toml
 
 export PDK_ROOT ?= /opt/pdk
 export PDK      ?= sky130A
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup netlists layouts gmid check signoff probe unit built test pending clean
+.PHONY: all setup netlists layouts gmid size check signoff probe unit built test pending clean
 
 all: netlists layouts
 
@@ -35,6 +35,7 @@ setup: $(VENV)/ready
 
 netlists: setup
 	$(GRIBO) netlist --sizes layout/sizes.toml --out build/netlist
+	$(GRIBO) netlist --block xschem/ota/gribo_ota.sch --out build/netlist
 
 layouts: setup
 	$(GRIBO) layout --sizes layout/sizes.toml --build build
@@ -77,7 +78,15 @@ probe: setup
 unit: setup
 	$(VPYTHON) -m pytest -q -m "not build" tests
 
-built: all gmid
+# OTA sizing from the tables; the committed sizes file must be its output
+size: setup
+	@mkdir -p build/size
+	$(GRIBO) size ota --tables build/gmid --out build/size/ota.sizes.toml --json build/size/ota.json \
+	    > build/size/ota.txt || { cat build/size/ota.txt; exit 1; }
+	@cmp design/ota.sizes.toml build/size/ota.sizes.toml || \
+	    { echo "design/ota.sizes.toml is not the output of gribo size ota"; exit 1; }
+
+built: all gmid size
 	$(VPYTHON) -m pytest -q -m build tests
 
 pending:

@@ -2,7 +2,7 @@
 Gribo OTA Datasheet
 ===================
 
-The OTA is a fully differential folded cascode with complementary input pairs, whose n-channel and p-channel cascodes are gain-boosted by auxiliary amplifiers that drive the bodies of the boost devices M11n (nfet_01v8_lvt in an isolated p-well) and M14p (pfet_01v8_lvt in its own n-well). It is sized in code from gm/ID tables of the kit's four core devices. This datasheet grows with the OTA. Its first sections hold the body transconductance of the boost devices and the tables that the sizing reads.
+The OTA is a fully differential folded cascode with complementary input pairs, whose n-channel and p-channel cascodes are gain-boosted by auxiliary amplifiers that drive the bodies of the boost devices M11n (nfet_01v8_lvt in an isolated p-well) and M14p (pfet_01v8_lvt in its own n-well). Every bias is generated on chip from the reference current at ``ibias``. It is sized in code from gm/ID tables of the kit's four core devices.
 
 1 Body transconductance of the boost devices
 ============================================
@@ -155,3 +155,136 @@ gm/gds, f_T and I_D/W against gm/I_D, one curve a length, at tt and 27 C with V_
    pfet_01v8_lvt
 
 nfet_01v8_lvt at L = 1 um reads less gm/gds than at 0.5 um above a gm/I_D of about 8 /V. The two lengths fall in different model bins of the kit. The charts show the tables as swept, and this was not looked into further.
+
+3 Circuit and sizing
+====================
+
+3.1 Ports
+---------
+
+The ports of ``gribo_ota`` are listed in the following table, in the order of its subcircuit.
+
++-----------+-----------+-----------------------------------------------------------------+
+| Port      | Direction | Function                                                        |
++===========+===========+=================================================================+
+| ``vdd``   | supply    | 1.8 V nominal                                                   |
++-----------+-----------+-----------------------------------------------------------------+
+| ``vss``   | supply    | ground                                                          |
++-----------+-----------+-----------------------------------------------------------------+
+| ``inp``   | input     | non-inverting input (``outp`` rises with it)                    |
++-----------+-----------+-----------------------------------------------------------------+
+| ``inn``   | input     | inverting input                                                 |
++-----------+-----------+-----------------------------------------------------------------+
+| ``outp``  | output    | differential output, 1 pF in every bench                        |
++-----------+-----------+-----------------------------------------------------------------+
+| ``outn``  | output    | differential output, 1 pF in every bench                        |
++-----------+-----------+-----------------------------------------------------------------+
+| ``ibias`` | input     | 10 uA into a diode-connected nfet_01v8                          |
++-----------+-----------+-----------------------------------------------------------------+
+| ``vcm``   | input     | analog ground, (vdd + vss)/2, and the output common-mode target |
++-----------+-----------+-----------------------------------------------------------------+
+
+3.2 Topology
+------------
+
+The n input pair (nfet_01v8_lvt) folds into the p-side nodes Y and the p input pair (pfet_01v8_lvt) into the n-side nodes X. The n folding sinks M1 and the p folding sources M4 carry 40 uA each, and 20 uA flows in each output branch through the n cascode M2 (nfet_01v8_lvt) and the p cascode M3 (pfet_01v8_lvt). Each cascode is boosted by an auxiliary amplifier after Figure 5 of the first document. In A_auxn the body of M11n is the input at X, its gate is at V_Nrepl, and the cascodes M12 and M13 and the source M14 carry 6 uA to the gate of M2. A_auxp is the complement around M14p, whose body is Y.
+
+The two boost devices of a side share one source node, ``lift_n`` or ``lift_p``, so the differential body signal sees a virtual ground there. Each lift node is the source of a follower whose gate is a diode at a higher current density, so the drop is the difference of two gate-source voltages of the same device type as the folding device. It tracks the saturation voltage of M1 (nfet_01v8) and of M4 (pfet_01v8) over the corners, which a single triode device does not.
+
+Each replica loop is a copy of one half circuit (M1, M2 and A_auxn on the n side) whose loop amplifier compares the replica's X with a target node and drives V_Nrepl. The target is made like the lift, with a second diode at a higher density, so it sits about 100 mV above ``lift_n``, and the body bias of every n boost device follows from it. The p side is the complement. The gates of M12 (A_auxn) and M13 (A_auxp) are taken from the lift nodes through a diode of the same type at a higher density (design review R18). The other cascodes of the auxiliary amplifiers have their gates at ``vcm``.
+
+Common-mode feedback acts on all of M4. Two n-channel sense pairs compare ``outp`` and ``outn`` with ``vcm``, load the outputs with gates only, and return the current of their ``vcm`` halves to a pfet_01v8 diode that M4 mirrors four times. The other halves feed a diode of the same size, so the two sides of each pair work at the same drain voltage. The loop gain holds the output common mode within a few millivolts without an integrator.
+
+The schematic ``xschem/ota/gribo_ota.sch`` holds every matched set as an instance of a primitive's reference cell (pair, mirror, guard ring or isolated well), with the device and size of ``design/ota.sizes.toml``. It is written by ``xschem/ota/draw.py`` and netlisted by ``gribo netlist --block``, which expands each instance into its primitive's reference netlist. The schematic is shown in the following figure.
+
+.. figure:: figures/gribo_ota.svg
+
+   Schematic of ``gribo_ota`` (exported from ``xschem/ota/gribo_ota.sch`` by ``doc/figures/schematic.py``)
+
+3.3 Sizing
+----------
+
+``gribo size ota`` sets every device by its current and its current density at a chosen length, and reads its gm/I_D, V_GS and V_DS,sat from the gm/ID tables at each of the nine points. Devices are drawn in 2 um fingers as the tables were swept, except M3 and its replica, whose 10 um fingers lose less gain at the ends of the swing. It writes ``design/ota.sizes.toml`` and fails when a rule or a binding row is predicted to fail, unless ``signoff/pending`` holds that row open. The sizes are listed in the following table.
+
+.. include:: generated/ota_sizes.rst
+
+M1, M4 and their diodes are 2 um long, and so are the sources of A_auxn and the sinks of A_auxp. Their lower output conductance at X and Y weakens the path by which an auxiliary offset reaches the input (section 3.6). The input pairs are 1 um long, four times the area of the first sizing, so that the offset budget meets ``input_offset``, and M11n and M14p are 64/0.5 um. Together these changes lifted the worst swing of the schematic from 0.77 V (ff 125 C) to 1.06 V (ss 125 C), in two runs of ``signoff run signoff/ota.toml`` on the working tree before and after them.
+
+3.4 Nodes and margins
+---------------------
+
+The node voltages predicted at the nine points are listed in the following table, with the margins that M11n and M14p would have if the gates of M12 and M13 were at ``vcm``.
+
+.. include:: generated/ota_nodes.rst
+
+The first sizing had the gates of M12 and M13 at ``vcm``. An exploratory schematic run of it (M11n and M14p 4/0.5 um), not committed, put M14p 32 to 166 mV into triode at 27 and 125 C, and at -40 C the p replica loop settled with V_Prepl within 0.14 V of ground. With the p-side devices widened, the tables still gave M11n -36 mV of margin at ss 125 C. The gates were therefore moved to the lift nodes (design review R18). With the final sizes the tables give M11n 18 mV at ss 125 C with its gate at ``vcm``, against 108 mV from the lift, and the lift bias stays.
+
+The margins above saturation predicted at the nine points are listed in the following table. M1 and M4 keep at least 150 mV everywhere, as the offset budget needs.
+
+.. include:: generated/ota_margins.rst
+
+3.5 Predicted figures
+---------------------
+
+The gain is the first document's expression for the cascoded body-driven stage (section 2), gm_in times the two boosted cascodes in parallel, each with the gain of its auxiliary amplifier, gmb of the boost device times the amplifier's cascoded output resistance. The unity-gain frequency is gm_in into 1 pF. The non-dominant pole is the cascode's source at X, where the drains of M1 and the p input device are taken as half their gate capacitance, since the tables hold no junction capacitance. The swing is the differential output at which the output conductance, read from the tables' gds against V_DS of M2 and M3, has cost 1 dB of gain. The predictions at the nine points are listed in the following table.
+
+.. include:: generated/ota_predicted.rst
+
+The predicted gain of 104 to 108 dB stands beside the first document's 56 dB and its 18 dB over plain cascoding, which gate nothing. The predicted swing is 2.5 to 3.8 times under the schematic's (section 4.2), so the swing row is judged by the bench alone (design review P9).
+
+3.6 Current and offset
+----------------------
+
+The current drawn from ``vdd`` is tallied by group in the following table. The reference current counts, because the bench feeds it from ``vdd``.
+
+.. include:: generated/ota_tally.rst
+
+The offset budget adds the threshold mismatch of each matched set, referred to the input at tt and 27 C, as root sum of squares. Each pair's sigma comes from ``gribo.matching``, which reads the matching constant and geometry factor of each device kind from the kit's model files. Its second route is a fixed-seed mismatch run of 200 pairs of one size of each kind in ``tests/test_matching.py``, which holds the measured sigma within 15 % of the prediction. An auxiliary amplifier's offset moves its folding node by 1/(gmbs/gm) times its value, and the node moves the folding current through the output conductance of M1 and the p input device (M4 and the n input device on the p side). The terms are listed in the following table, each as 3 sigma.
+
+.. include:: generated/ota_offset.rst
+
+The two auxiliary terms together stay under 0.5 mV, and the total under the 5 mV of ``input_offset``. That row is judged by the ``offset`` bench, which is not built yet.
+
+4 Operating point on the schematic
+==================================
+
+4.1 Operating point
+-------------------
+
+The ``op`` bench is a command bench (``python3 -m gribo.opbench``). It runs one operating point of the cell in the bench ``benches/op.sp`` with the inputs at ``vcm``, reads every node voltage and every device's V_DS and V_DS,sat, and prints the figures of the following table. It finds the boost devices by the net on their body and refuses a netlist whose device count differs from the schematic's 87.
+
++--------------------+-------------------------------------------------------------------------------+
+| Figure             | Meaning                                                                       |
++====================+===============================================================================+
+| ``idd_ua``         | current from the ``vdd`` source, the reference current included               |
++--------------------+-------------------------------------------------------------------------------+
+| ``vocm_error_mv``  | output common mode minus ``vcm``                                              |
++--------------------+-------------------------------------------------------------------------------+
+| ``vbs_forward_mv`` | largest forward bias of any body against either diffusion, from node voltages |
++--------------------+-------------------------------------------------------------------------------+
+| ``boost_n_vbs_mv`` | body minus source of each n boost device (bodies ``xp`` and ``xn``)           |
++--------------------+-------------------------------------------------------------------------------+
+| ``boost_p_vsb_mv`` | source minus body of each p boost device (bodies ``yp`` and ``yn``)           |
++--------------------+-------------------------------------------------------------------------------+
+| ``headroom_mv``    | smallest V_DS minus V_DS,sat of any device that is not diode-connected        |
++--------------------+-------------------------------------------------------------------------------+
+
+The figures at the nine points are listed in the following table.
+
+.. include:: generated/ota_op.rst
+
+4.2 Output swing
+----------------
+
+The ``swing`` bench holds the differential output at each target with an ideal servo that is closed at DC only, and reads the incremental gain at the pins by one AC point at 10 mHz, from zero outward each way in 10 mV steps. The swing is the range within 1 dB of the gain at zero. The figures at the nine points are listed in the following table.
+
+.. include:: generated/ota_swing.rst
+
+4.3 Hand check
+--------------
+
+The sizing's predictions at tt and 27 C are set against the schematic in the following table.
+
+.. include:: generated/ota_hand.rst
+
+The supply current, X and the n body bias agree. Y and the p body bias miss, because the small p-channel diodes of the lift and target generators are single fingers of 0.8 to 2.6 um, whose threshold the tables at 2 um fingers do not hold (OTA datasheet, section 1.6). The swing misses by more, because the tables' M3 at 2 um fingers has about twice the gds/gm curvature of the drawn 10 um fingers near saturation. Both are findings of the design review (P9). ``tests/test_otasize.py`` keeps the two voltage checks as listed misses.

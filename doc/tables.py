@@ -5,13 +5,15 @@
 # and mirror run logs of 'signoff run signoff/primitives.toml', the schematic
 # runs of tests/test_tub_bench.py and tests/test_mirror_bench.py, and the
 # extracted netlists and groups files that tests/test_wiring.py reads, the
-# checker's figures of every built cell, and the gm/ID tables and second
-# routes of 'make gmid'. Run it from the project's root after 'make test' on a
-# clean tree: python3 doc/tables.py
+# checker's figures of every built cell, the gm/ID tables and second routes
+# of 'make gmid', the summary of 'gribo size ota --json' and the op and swing
+# runs of 'signoff run signoff/ota.toml'. Run it from the project's root after
+# 'make test' on a clean tree: python3 doc/tables.py
 
 import argparse
 import csv
 import json
+import math
 import re
 import subprocess
 import sys
@@ -21,7 +23,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "src"))
 
-from gribo import check, gmbstudy, wiring  # noqa: E402
+from gribo import check, gmbstudy, opbench, wiring  # noqa: E402
 from gribo.rst import grid_table  # noqa: E402
 from gribo.gmid import TableError as GmidError, Tables  # noqa: E402
 
@@ -362,6 +364,375 @@ def log_point(path, names):
 
 
 # ----------------------------------------------------------------------------
+# OTA sizing and schematic runs
+# ----------------------------------------------------------------------------
+
+# Instances whose gm/I_D at tt 27 C the sizes table gives, with the sizing's device
+OTA_GMID_DEVICES = {
+    "xm1":     "M1",
+    "xm4":     "M4",
+    "xm2p":    "M2",
+    "xm3p":    "M3",
+    "xan11_p": "M11n",
+    "xap14_p": "M14p",
+    "xan12_p": "M12",
+    "xap13_p": "M13",
+    "xin_n":   "n input",
+    "xin_p":   "p input",
+}
+
+OTA_MARGIN_DEVICES = ("M1", "M4", "M11n", "M14p", "M12", "M13", "n lift source", "p lift source")
+
+# Columns of the sizing's point tables: title, key, scale, digits
+OTA_NODE_COLUMNS = (
+    ("X (V)",                           "x",           1,    3),
+    ("Y (V)",                           "y",           1,    3),
+    ("``lift_n`` (V)",                  "lift_n",      1,    3),
+    ("``lift_p`` (V)",                  "lift_p",      1,    3),
+    ("Body bias, n (mV)",               "body_n",      1000, 0),
+    ("Body bias, p (mV)",               "body_p",      1000, 0),
+    ("M11n margin, gate at vcm (mV)",   "M11n at vcm", 1000, 0),
+    ("M14p margin, gate at vcm (mV)",   "M14p at vcm", 1000, 0),
+)
+OTA_FIGURE_COLUMNS = (
+    ("Gain (dB)",                       "gain_db",     1,    1),
+    ("Unity-gain frequency (MHz)",      "ugf_mhz",     1,    1),
+    ("Non-dominant pole (MHz)",         "pole_mhz",    1,    0),
+    ("Gain loss at 0.25 V a side (dB)", "loss_db",     1,    2),
+    ("Swing, peak to peak (V)",         "swing_v",     1,    2),
+)
+
+# Figures of each bench's log with the lines printed at a point, and their digits
+OTA_OP_FIGURES    = (("idd_ua", 1), ("vocm_error_mv", 1), ("vbs_forward_mv", 1),
+                     ("boost_n_vbs_mv", 2), ("boost_p_vsb_mv", 2), ("headroom_mv", 1))
+OTA_SWING_FIGURES = (("vod_pp_v", 1), ("vod_low_v", 1), ("vod_high_v", 1), ("gain0_db", 1))
+OTA_DIGITS        = {"idd_ua": 1, "vocm_error_mv": 2, "vbs_forward_mv": 1, "boost_n_vbs_mv": 1,
+                     "boost_p_vsb_mv": 1, "headroom_mv": 1, "vod_pp_v": 3, "vod_low_v": 3,
+                     "vod_high_v": 3, "gain0_db": 1}
+OTA_BOOST_SIDES   = {"boost_n_vbs_mv": "n", "boost_p_vsb_mv": "p"}
+
+# Run folders of the 1.8 V points, which signoff names without a vdd
+OTA_RUN_FOLDER = "{corner}_cload_1p_temp_{temperature}"
+OTA_OP_LOG     = "command.log"
+OTA_SWING_LOG  = "run.log"
+OTA_BENCH      = "xdut"
+OTA_X_NODES    = ("xp", "xn")
+OTA_Y_NODES    = ("yp", "yn")
+BOOST_ORDER    = re.compile(r"opbench: ([np]) boost devices in order: (.*)")
+
+# Hand check at tt 27 C
+HAND_POINT         = ("tt", "27")
+HAND_CURRENT_LIMIT = 0.10
+HAND_VOLTAGE_LIMIT = 0.030
+HAND_SWING_LIMIT   = 0.15
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def check_numbers(path, where, figures, names=()):
+    """Refuse a part of the sizing summary that is not a table of numbers, but for the
+    text fields in names."""
+    if not isinstance(figures, dict) or not figures:
+        raise TableError(f"{path}: {where} is not a table of figures")
+    for key, value in figures.items():
+        if key in names:
+            if not isinstance(value, str) or not value:
+                raise TableError(f"{path}: {where} {key} = {value!r} is not a name")
+        elif not is_number(value):
+            raise TableError(f"{path}: {where} {key} = {value!r} is not a number")
+
+
+def read_size_summary(path):
+    """The summary of gribo size ota --json, every figure of it checked to be a number."""
+    try:
+        summary = json.loads(read_text(path))
+    except json.JSONDecodeError as error:
+        raise TableError(f"{path} is garbled: {error}") from None
+    if not isinstance(summary, dict):
+        raise TableError(f"{path} is garbled: not a JSON object")
+    for key in ("points", "tally", "offset", "sizes"):
+        if key not in summary:
+            raise TableError(f"{path} has no {key}")
+    if not isinstance(summary["points"], dict):
+        raise TableError(f"{path}: points is not a table of points")
+
+    # Nine points
+    for corner, temperature in POINTS:
+        where = f"{corner} {temperature} C"
+        point = summary["points"].get(f"{corner} {temperature}")
+        if not isinstance(point, dict):
+            raise TableError(f"{path}: no point {where}")
+        check_numbers(path, f"{where} nodes", point.get("nodes"))
+        check_numbers(path, f"{where} figures", point.get("figures"))
+        devices = point.get("devices")
+        if not isinstance(devices, dict) or not devices:
+            raise TableError(f"{path}: {where} devices is not a table of devices")
+        for name, device in devices.items():
+            check_numbers(path, f"{where} {name}", device, names=("name",))
+
+    # Tally, offset and sizes
+    check_numbers(path, "tally", summary["tally"])
+    check_numbers(path, "offset", summary["offset"])
+    sizes = summary["sizes"]
+    if not isinstance(sizes, list) or not sizes:
+        raise TableError(f"{path}: sizes is not a list of devices")
+    for entry in sizes:
+        if not isinstance(entry, dict) or not isinstance(entry.get("name"), str):
+            raise TableError(f"{path}: a size has no name: {entry!r}")
+        fields = {key: entry.get(key) for key in ("role", "primitive", "device", "w", "l", "nf", "current")}
+        check_numbers(path, f"size of {entry['name']}", fields, names=("role", "primitive", "device"))
+    return summary
+
+
+def sizing_value(summary, point, part, key, field=None):
+    """One figure of the sizing at point: a node, a predicted figure or a device's field."""
+    corner, temperature = point
+    entries = summary["points"][f"{corner} {temperature}"][part]
+    if key not in entries:
+        raise TableError(f"the sizing has no {key} at {corner} {temperature} C")
+    value = entries[key]
+    if field is not None:
+        if field not in value:
+            raise TableError(f"the sizing has no {field} of {key} at {corner} {temperature} C")
+        value = value[field]
+    return value
+
+
+def ota_run_folder(folder, point):
+    corner, temperature = point
+    return Path(folder) / OTA_RUN_FOLDER.format(corner=corner, temperature=temperature)
+
+
+def read_ota_runs(folder, log_name, figures):
+    """Figures of one bench's 1.8 V runs by point, each a list in print order."""
+    table = {}
+    for point in POINTS:
+        log = ota_run_folder(folder, point) / log_name
+        if not log.is_file():
+            raise TableError(f"{folder}: no run log at {point[0]} {point[1]} C "
+                             f"({log.parent.name}/{log_name})")
+        table[point] = {figure: read_log_figures(log, figure, count) for figure, count in figures}
+    return table
+
+
+def read_boost_order(folder):
+    """{side: boost devices} in the order that the op bench prints their figures, the
+    same at every point."""
+    order, first = None, None
+    for point in POINTS:
+        log = ota_run_folder(folder, point) / OTA_OP_LOG
+        found = {}
+        for line_number, line in enumerate(read_text(log).splitlines(), 1):
+            match = BOOST_ORDER.fullmatch(line.strip())
+            if not match:
+                continue
+            names = [name.strip() for name in match[2].split(",")]
+            if match[1] in found or not all(re.fullmatch(r"[\w.]+", name) for name in names):
+                raise TableError(f"{log}:{line_number}: line can't be read: {line.strip()}")
+            found[match[1]] = names
+        for side in ("n", "p"):
+            if side not in found:
+                raise TableError(f"{log}: no order of the {side} boost devices")
+        if order is None:
+            order, first = found, point
+        elif found != order:
+            raise TableError(f"{log}: the boost devices are printed in another order than at "
+                             f"{first[0]} {first[1]} C")
+    return order
+
+
+def read_ota_nodes(folder, point):
+    """Voltages of the X and Y nodes of the op run at point, from the raw file it keeps."""
+    raw = ota_run_folder(folder, point) / opbench.RAW_NAME
+    if not raw.is_file():
+        raise TableError(f"{raw} is missing")
+    try:
+        vectors = opbench.read_raw(raw)
+    except opbench.BenchError as error:
+        raise TableError(str(error)) from None
+    volts = {}
+    for net in OTA_X_NODES + OTA_Y_NODES:
+        node = f"{OTA_BENCH}.{net}"
+        if node not in vectors:
+            raise TableError(f"{raw}: no voltage of node {node}")
+        volts[net] = vectors[node]
+    return volts
+
+
+def ota_sizes_table(summary):
+    typical = summary["points"]["tt 27"]["devices"]
+    header = ["Instance", "Role", "Primitive", "Device", "W (um)", "L (um)", "Fingers", "Current (uA)",
+              "gm/I_D at tt 27 C (1/V)"]
+    rows, found = [], set()
+    for entry in summary["sizes"]:
+        title = PRIMITIVE_TITLES.get(entry["primitive"])
+        if title is None:
+            raise TableError(f"{entry['name']}: primitive {entry['primitive']!r} is not one of the library's")
+        gm_id = ""
+        if entry["name"] in OTA_GMID_DEVICES:
+            device = OTA_GMID_DEVICES[entry["name"]]
+            named = sizing_value(summary, HAND_POINT, "devices", device, "name")
+            if named != entry["name"]:
+                raise TableError(f"the sizing's {device} at tt 27 C is {named}, not {entry['name']}")
+            if entry["current"] <= 0:
+                raise TableError(f"{entry['name']}: current {entry['current']} uA can't give gm/I_D")
+            gm_id = f"{typical[device]['gm'] / (entry['current'] * 1e-6):.1f}"
+            found.add(entry["name"])
+        rows.append([f"``{entry['name']}``", entry["role"], title, entry["device"], f"{entry['w']:g}",
+                     f"{entry['l']:g}", f"{entry['nf']:g}", f"{entry['current']:g}", gm_id])
+    if missing := [name for name in OTA_GMID_DEVICES if name not in found]:
+        raise TableError(f"the sizes list has no {missing[0]} ({OTA_GMID_DEVICES[missing[0]]})")
+    return grid_table(header, rows)
+
+
+def ota_margins_table(summary):
+    header = ["Corner", "Temperature"] + [f"{device} (mV)" for device in OTA_MARGIN_DEVICES]
+    rows = [[corner, f"{temperature} C"]
+            + [number(1000 * sizing_value(summary, (corner, temperature), "devices", device, "margin"), 0)
+               for device in OTA_MARGIN_DEVICES]
+            for corner, temperature in POINTS]
+    return grid_table(header, rows)
+
+
+def sizing_point_table(summary, part, columns):
+    header = ["Corner", "Temperature"] + [title for title, _, _, _ in columns]
+    rows = [[corner, f"{temperature} C"]
+            + [number(scale * sizing_value(summary, (corner, temperature), part, key), digits)
+               for _, key, scale, digits in columns]
+            for corner, temperature in POINTS]
+    return grid_table(header, rows)
+
+
+def ota_nodes_table(summary):
+    return sizing_point_table(summary, "nodes", OTA_NODE_COLUMNS)
+
+
+def ota_predicted_table(summary):
+    return sizing_point_table(summary, "figures", OTA_FIGURE_COLUMNS)
+
+
+def ota_tally_table(summary):
+    tally = summary["tally"]
+    rows = [[group, f"{value:.1f}"] for group, value in tally.items()]
+    rows.append(["total", f"{sum(tally.values()):.1f}"])
+    return grid_table(["Group", "Current (uA)"], rows)
+
+
+def ota_offset_table(summary):
+    offset = summary["offset"]
+    if negative := [term for term, value in offset.items() if value < 0]:
+        raise TableError(f"offset term {negative[0]} is negative: {offset[negative[0]]}")
+    rows = [[term, f"{1e3 * value:.2f}"] for term, value in offset.items()]
+    total = 1e3 * math.sqrt(sum(value ** 2 for value in offset.values()))
+    rows.append(["total, root sum of squares", f"{total:.2f}"])
+    return grid_table(["Term", "3 sigma (mV)"], rows)
+
+
+def ota_bench_table(runs, figures, order=None):
+    """One line a figure, one column a point; a boost figure has a line for each device
+    in the bench's order."""
+    lines = []
+    for figure, count in figures:
+        side = OTA_BOOST_SIDES.get(figure)
+        if side is None:
+            lines.append((f"``{figure}``", figure, 0))
+            continue
+        names = order[side]
+        if len(names) != count:
+            raise TableError(f"{len(names)} {side} boost devices in the op bench's order, not {count}")
+        lines += [(f"``{figure}``, ``{name.split('.')[0]}``", figure, k) for k, name in enumerate(names)]
+    for corner, temperature in POINTS:
+        if (corner, temperature) not in runs:
+            raise TableError(f"no bench figures at {corner} {temperature} C")
+    rows = [[title] + [number(runs[point][figure][k], OTA_DIGITS[figure]) for point in POINTS]
+            for title, figure, k in lines]
+    return grid_table(["Figure"] + point_header(), rows)
+
+
+def signed(value, digits):
+    text = number(value, digits)
+    return text if text.startswith("-") or float(text) == 0 else "+" + text
+
+
+def hand_row(title, predicted, simulated, kind, scale, digits):
+    """One line of the hand check: a voltage is judged in mV, a current or swing relative
+    to the prediction."""
+    if kind == "voltage":
+        difference = simulated - predicted
+        within = abs(difference) <= HAND_VOLTAGE_LIMIT
+        judged = [f"{signed(1e3 * difference, 1)} mV", f"{1e3 * HAND_VOLTAGE_LIMIT:.0f} mV"]
+    else:
+        limit = {"current": HAND_CURRENT_LIMIT, "swing": HAND_SWING_LIMIT}[kind]
+        if predicted <= 0:
+            raise TableError(f"{title}: the prediction {predicted} can't be compared by ratio")
+        difference = (simulated - predicted) / predicted
+        within = abs(difference) <= limit
+        judged = [f"{signed(100 * difference, 1)} %", f"{100 * limit:.0f} %"]
+    return ([title, number(scale * predicted, digits), number(scale * simulated, digits)] + judged
+            + ["within" if within else "outside"])
+
+
+def ota_hand_table(summary, op_point, swing_point, volts, order):
+    """The sizing at tt 27 C against the op and swing benches and the op run's nodes."""
+    nodes = summary["points"]["tt 27"]["nodes"]
+    for key in ("x", "y", "body_n", "body_p"):
+        if key not in nodes:
+            raise TableError(f"the sizing has no {key} at tt 27 C")
+    swing = sizing_value(summary, HAND_POINT, "figures", "swing_v")
+
+    rows = [hand_row("Supply current (uA)", sum(summary["tally"].values()), op_point["idd_ua"][0],
+                     "current", 1, 1)]
+    for title, key, nets in (("X", "x", OTA_X_NODES), ("Y", "y", OTA_Y_NODES)):
+        for net in nets:
+            if net not in volts:
+                raise TableError(f"no voltage of node {net} from the op run")
+            rows.append(hand_row(f"{title} at ``{net}`` (V)", nodes[key], volts[net], "voltage", 1, 3))
+    for key, figure, side in (("body_n", "boost_n_vbs_mv", "n"), ("body_p", "boost_p_vsb_mv", "p")):
+        names, values = order[side], op_point[figure]
+        if len(names) != len(values):
+            raise TableError(f"{len(values)} lines of {figure} for {len(names)} {side} boost devices")
+        for name, value in zip(names, values):
+            rows.append(hand_row(f"Body bias of ``{name.split('.')[0]}`` (mV)", nodes[key], value / 1000,
+                                 "voltage", 1000, 1))
+    rows.append(hand_row("Swing, peak to peak (V)", swing, swing_point["vod_pp_v"][0], "swing", 1, 3))
+    return grid_table(["Quantity", "Predicted", "Simulated", "Difference", "Limit", "Result"], rows)
+
+
+def ota_block_tables(root, run):
+    """OTA datasheet tables from the sizing summary and the op and swing runs of signoff."""
+    summary = read_size_summary(root / "build" / "size" / "ota.json")
+    build = root / "build" / "signoff" / "ota"
+    report = read_report(build / "report.json")
+    if report["name"] != "ota":
+        raise TableError(f"{build / 'report.json'} is the report of {report['name']}, not of ota")
+    op_runs = read_ota_runs(build / "spec" / "op", OTA_OP_LOG, OTA_OP_FIGURES)
+    swing_runs = read_ota_runs(build / "spec" / "swing", OTA_SWING_LOG, OTA_SWING_FIGURES)
+    order = read_boost_order(build / "spec" / "op")
+    volts = read_ota_nodes(build / "spec" / "op", HAND_POINT)
+
+    tables = {
+        "ota_sizes":     ota_sizes_table(summary),
+        "ota_margins":   ota_margins_table(summary),
+        "ota_nodes":     ota_nodes_table(summary),
+        "ota_predicted": ota_predicted_table(summary),
+        "ota_tally":     ota_tally_table(summary),
+        "ota_offset":    ota_offset_table(summary),
+        "ota_op":        ota_bench_table(op_runs, OTA_OP_FIGURES, order),
+        "ota_swing":     ota_bench_table(swing_runs, OTA_SWING_FIGURES),
+        "ota_hand":      ota_hand_table(summary, op_runs[HAND_POINT], swing_runs[HAND_POINT], volts, order),
+    }
+    sizing = f"gribo size ota in make test at commit {run}"
+    bench = f"signoff {report['version']}, signoff run signoff/ota.toml in make test at commit {run}"
+    sources = {name: sizing for name in tables}
+    sources["ota_op"] = sources["ota_swing"] = bench
+    sources["ota_hand"] = (f"gribo size ota and signoff {report['version']}, signoff run signoff/ota.toml "
+                           f"at tt and 27 C in make test at commit {run}")
+    return tables, sources
+
+
+# ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------
 
@@ -484,6 +855,9 @@ def write_tables(root, out, run):
                          f"--schematic at tt and 27 C in make test (tests/test_tub_bench.py) "
                          f"at commit {run}")
     ota_tables, ota_sources = gmid_tables(root, op_log, run)
+    tables.update(ota_tables)
+    sources.update(ota_sources)
+    ota_tables, ota_sources = ota_block_tables(root, run)
     tables.update(ota_tables)
     sources.update(ota_sources)
 

@@ -402,3 +402,404 @@ def test_routes_table_refused(tmp_path, content, says):
 def test_routes_table_missing_is_refused(tmp_path):
     with pytest.raises(tables.TableError):
         tables.routes_table(tmp_path / "routes.json")
+
+
+# ----------------------------------------------------------------------------
+# OTA sizing tables
+# ----------------------------------------------------------------------------
+
+OTA_CASES = ROOT / "tests" / "cases"
+
+
+@pytest.fixture
+def summary():
+    return tables.read_size_summary(OTA_CASES / "ota_tables_size_good.json")
+
+
+def row_of(text, first):
+    return next(row for row in rows_of(text) if row[0] == first)
+
+
+def test_sizes_table_gives_gm_id_of_the_named_devices_only(summary):
+    text = tables.ota_sizes_table(summary)
+    rows = rows_of(text)
+    assert rows[0][-1] == "gm/I_D at tt 27 C (1/V)"
+    assert len(rows) == 13
+    assert row_of(text, "``xm1``") == ["``xm1``", "M1, n folding sinks", "pair", "nfet_01v8", "80", "2",
+                                       "40", "40", "20.0"]
+    assert row_of(text, "``xan11_p``")[2:] == ["isolated well", "nfet_01v8_lvt", "64", "0.5", "32", "6", "25.0"]
+    assert row_of(text, "``xm3p``")[-1] == "12.0"
+    assert row_of(text, "``xm2n``")[-1] == ""
+    assert row_of(text, "``xln_s``")[-1] == ""
+
+
+def test_sizes_table_refuses_a_device_of_another_instance(summary):
+    summary["points"]["tt 27"]["devices"]["M2"]["name"] = "xm2n"
+    with pytest.raises(tables.TableError, match="the sizing's M2 at tt 27 C is xm2n, not xm2p"):
+        tables.ota_sizes_table(summary)
+
+
+def test_sizes_table_needs_every_named_instance(summary):
+    summary["sizes"] = [entry for entry in summary["sizes"] if entry["name"] != "xin_p"]
+    with pytest.raises(tables.TableError, match=r"the sizes list has no xin_p \(p input\)"):
+        tables.ota_sizes_table(summary)
+
+
+def test_sizes_table_refuses_an_unknown_primitive(summary):
+    summary["sizes"][0]["primitive"] = "resistor"
+    with pytest.raises(tables.TableError, match="primitive 'resistor' is not one of the library's"):
+        tables.ota_sizes_table(summary)
+
+
+@pytest.mark.parametrize("case, says", [
+    ("ota_tables_size_no_point.json", "no point ss 125 C"),
+    ("ota_tables_size_garbled.json",  "ff 27 C M4 margin = '0.1z7' is not a number"),
+    ("ota_tables_size_broken.json",   "is garbled"),
+    ("ota_tables_size_missing.json",  "is missing"),
+])
+def test_size_summary_refused(case, says):
+    with pytest.raises(tables.TableError, match=says):
+        tables.read_size_summary(OTA_CASES / case)
+
+
+@pytest.mark.parametrize("part, key, value", [
+    ("nodes",   "x",       None),
+    ("figures", "gain_db", float("nan")),
+    ("figures", "ugf_mhz", True),
+])
+def test_size_summary_refuses_a_value_that_is_not_a_number(tmp_path, part, key, value):
+    summary = json.loads((OTA_CASES / "ota_tables_size_good.json").read_text())
+    summary["points"]["ss -40"][part][key] = value
+    (tmp_path / "ota.json").write_text(json.dumps(summary))
+    with pytest.raises(tables.TableError, match=f"ss -40 C {part} {key} = .* is not a number"):
+        tables.read_size_summary(tmp_path / "ota.json")
+
+
+def test_margins_table_in_millivolts_at_every_point(summary):
+    rows = rows_of(tables.ota_margins_table(summary))
+    assert rows[0] == ["Corner", "Temperature", "M1 (mV)", "M4 (mV)", "M11n (mV)", "M14p (mV)", "M12 (mV)",
+                       "M13 (mV)", "n lift source (mV)", "p lift source (mV)"]
+    assert len(rows) == 10
+    assert rows[2] == ["tt", "27 C", "101", "121", "181", "201", "221", "241", "301", "321"]
+    assert rows[9] == ["ff", "125 C", "108", "128", "188", "208", "228", "248", "308", "328"]
+
+
+def test_margins_table_needs_every_device(summary):
+    del summary["points"]["tt -40"]["devices"]["M13"]
+    with pytest.raises(tables.TableError, match="the sizing has no M13 at tt -40 C"):
+        tables.ota_margins_table(summary)
+
+
+def test_nodes_table_gives_volts_and_millivolts(summary):
+    rows = rows_of(tables.ota_nodes_table(summary))
+    assert rows[2] == ["tt", "27 C", "0.235", "1.475", "0.163", "1.647", "72", "172", "51", "130"]
+    assert rows[9][:3] == ["ff", "125 C", "0.270"]
+
+
+def test_predicted_table_rounds_each_figure(summary):
+    rows = rows_of(tables.ota_predicted_table(summary))
+    assert rows[0][2:] == ["Gain (dB)", "Unity-gain frequency (MHz)", "Non-dominant pole (MHz)",
+                           "Gain loss at 0.25 V a side (dB)", "Swing, peak to peak (V)"]
+    assert rows[9] == ["ff", "125 C", "108.0", "98.0", "128", "-1.58", "0.48"]
+
+
+def test_predicted_table_needs_every_figure(summary):
+    del summary["points"]["ss 27"]["figures"]["pole_mhz"]
+    with pytest.raises(tables.TableError, match="the sizing has no pole_mhz at ss 27 C"):
+        tables.ota_predicted_table(summary)
+
+
+def test_tally_and_offset_totals(summary):
+    assert rows_of(tables.ota_tally_table(summary))[-1] == ["total", "130.0"]
+    rows = rows_of(tables.ota_offset_table(summary))
+    assert rows[1:] == [["n input pair", "3.00"], ["p input pair", "4.00"],
+                        ["total, root sum of squares", "5.00"]]
+
+
+def test_offset_table_refuses_a_negative_term(summary):
+    summary["offset"]["p input pair"] = -0.004
+    with pytest.raises(tables.TableError, match="offset term p input pair is negative"):
+        tables.ota_offset_table(summary)
+
+
+# ----------------------------------------------------------------------------
+# OTA op and swing runs
+# ----------------------------------------------------------------------------
+
+def ota_runs(tmp_path, bench, log_name, point=None, case=None):
+    """1.8 V point folders as signoff leaves them, tt 27 C from its own case, the log of
+    point taken from case instead or left out where case is None; a 1.2 V folder of
+    garbled figures beside them must not be read."""
+    for corner, temperature in tables.POINTS:
+        name = f"{corner}_cload_1p_temp_{temperature}"
+        source = f"ota_tables_{bench}_{'tt_27' if name == 'tt_cload_1p_temp_27' else 'good'}.txt"
+        if name == point:
+            if case is None:
+                continue
+            source = case
+        folder = tmp_path / bench / name
+        folder.mkdir(parents=True)
+        shutil.copy(OTA_CASES / source, folder / log_name)
+        decoy = tmp_path / bench / f"{name}_vdd_1.2"
+        decoy.mkdir()
+        shutil.copy(OTA_CASES / f"ota_tables_{bench}_garbled.txt", decoy / log_name)
+    return tmp_path / bench
+
+
+@pytest.fixture
+def op_runs(tmp_path):
+    runs = ota_runs(tmp_path, "op", "command.log")
+    shutil.copy(OTA_CASES / "ota_tables_raw_good.txt", runs / "tt_cload_1p_temp_27" / "opbench.raw")
+    return runs
+
+
+@pytest.fixture
+def swing_runs(tmp_path):
+    return ota_runs(tmp_path, "swing", "run.log")
+
+
+def test_op_runs_read_at_the_nine_1v8_points(op_runs):
+    runs = tables.read_ota_runs(op_runs, "command.log", tables.OTA_OP_FIGURES)
+    assert len(runs) == 9
+    assert runs[("tt", "27")]["idd_ua"] == [300.586]
+    assert runs[("tt", "27")]["boost_n_vbs_mv"] == [80.0, 84.189]
+    assert runs[("ss", "125")]["boost_p_vsb_mv"] == [120.0, 121.0]
+
+
+def test_op_table_has_a_line_for_each_boost_device(op_runs):
+    runs = tables.read_ota_runs(op_runs, "command.log", tables.OTA_OP_FIGURES)
+    text = tables.ota_bench_table(runs, tables.OTA_OP_FIGURES, tables.read_boost_order(op_runs))
+    rows = rows_of(text)
+    assert rows[0] == ["Figure"] + POINTS
+    assert [row[0] for row in rows[1:]] == [
+        "``idd_ua``", "``vocm_error_mv``", "``vbs_forward_mv``", "``boost_n_vbs_mv``, ``xan11_p``",
+        "``boost_n_vbs_mv``, ``xan11_n``", "``boost_p_vsb_mv``, ``xap14_p``",
+        "``boost_p_vsb_mv``, ``xap14_n``", "``headroom_mv``"]
+    assert rows[1][1:4] == ["290.5", "300.6", "290.5"]
+    assert rows[2][1] == "-2.50"
+    assert rows[5][1:4] == ["81.0", "84.2", "81.0"]
+
+
+@pytest.mark.parametrize("case, says", [
+    (None,                        r"no run log at ss 125 C \(ss_cload_1p_temp_125/command.log\)"),
+    ("ota_tables_op_garbled.txt", "idd_ua = 29O.5 is not a number"),
+    ("ota_tables_op_short.txt",   "1 lines 'boost_p_vsb_mv = number', not 2"),
+])
+def test_op_runs_refused(tmp_path, case, says):
+    runs = ota_runs(tmp_path, "op", "command.log", "ss_cload_1p_temp_125", case)
+    with pytest.raises(tables.TableError, match=says):
+        tables.read_ota_runs(runs, "command.log", tables.OTA_OP_FIGURES)
+
+
+def test_boost_order_read_from_every_point(op_runs):
+    assert tables.read_boost_order(op_runs) == {"n": ["xan11_p.xm1", "xan11_n.xm1"],
+                                                "p": ["xap14_p.xm1", "xap14_n.xm1"]}
+
+
+@pytest.mark.parametrize("case, says", [
+    ("ota_tables_op_order.txt",    "printed in another order than at tt -40 C"),
+    ("ota_tables_op_no_order.txt", "no order of the n boost devices"),
+    (None,                         "ff_cload_1p_temp_-40/command.log is missing"),
+])
+def test_boost_order_refused(tmp_path, case, says):
+    runs = ota_runs(tmp_path, "op", "command.log", "ff_cload_1p_temp_-40", case)
+    with pytest.raises(tables.TableError, match=says):
+        tables.read_boost_order(runs)
+
+
+def test_op_table_refuses_an_order_of_another_count(op_runs):
+    runs = tables.read_ota_runs(op_runs, "command.log", tables.OTA_OP_FIGURES)
+    order = {"n": ["xan11_p.xm1"], "p": ["xap14_p.xm1", "xap14_n.xm1"]}
+    with pytest.raises(tables.TableError, match="1 n boost devices in the op bench's order, not 2"):
+        tables.ota_bench_table(runs, tables.OTA_OP_FIGURES, order)
+
+
+def test_swing_table_at_every_point(swing_runs):
+    runs = tables.read_ota_runs(swing_runs, "run.log", tables.OTA_SWING_FIGURES)
+    rows = rows_of(tables.ota_bench_table(runs, tables.OTA_SWING_FIGURES))
+    assert [row[0] for row in rows] == ["Figure", "``vod_pp_v``", "``vod_low_v``", "``vod_high_v``",
+                                        "``gain0_db``"]
+    assert rows[1][1:4] == ["1.200", "1.243", "1.200"]
+    assert rows[2][2] == "-0.621"
+    assert rows[4][2] == "107.1"
+
+
+@pytest.mark.parametrize("case, says", [
+    (None,                           "no run log at tt -40 C"),
+    ("ota_tables_swing_garbled.txt", "vod_pp_v = 1.24.274 is not a number"),
+])
+def test_swing_runs_refused(tmp_path, case, says):
+    runs = ota_runs(tmp_path, "swing", "run.log", "tt_cload_1p_temp_-40", case)
+    with pytest.raises(tables.TableError, match=says):
+        tables.read_ota_runs(runs, "run.log", tables.OTA_SWING_FIGURES)
+
+
+def test_bench_table_needs_every_point(swing_runs):
+    runs = tables.read_ota_runs(swing_runs, "run.log", tables.OTA_SWING_FIGURES)
+    del runs[("ff", "27")]
+    with pytest.raises(tables.TableError, match="no bench figures at ff 27 C"):
+        tables.ota_bench_table(runs, tables.OTA_SWING_FIGURES)
+
+
+def test_nodes_read_from_the_raw_file(op_runs):
+    assert tables.read_ota_nodes(op_runs, ("tt", "27")) == {"xp": 0.2931, "xn": 0.2925,
+                                                            "yp": 1.4962, "yn": 1.4967}
+
+
+@pytest.mark.parametrize("case, says", [
+    ("ota_tables_raw_no_yp.txt",   "no voltage of node xdut.yp"),
+    ("ota_tables_raw_garbled.txt", "value '2.9x31e-01' of xdut.xp is not a number"),
+    (None,                         "opbench.raw is missing"),
+])
+def test_nodes_refused(op_runs, case, says):
+    raw = op_runs / "tt_cload_1p_temp_27" / "opbench.raw"
+    raw.unlink()
+    if case is not None:
+        shutil.copy(OTA_CASES / case, raw)
+    with pytest.raises(tables.TableError, match=says):
+        tables.read_ota_nodes(op_runs, ("tt", "27"))
+
+
+# ----------------------------------------------------------------------------
+# OTA hand check
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("kind, predicted, simulated, difference, result", [
+    ("current", 100.0, 109.9,  "+9.9 %",   "within"),
+    ("current", 100.0, 110.1,  "+10.1 %",  "outside"),
+    ("current", 100.0, 90.1,   "-9.9 %",   "within"),
+    ("current", 100.0, 89.9,   "-10.1 %",  "outside"),
+    ("voltage", 0.300, 0.3299, "+29.9 mV", "within"),
+    ("voltage", 0.300, 0.3301, "+30.1 mV", "outside"),
+    ("voltage", 0.300, 0.2701, "-29.9 mV", "within"),
+    ("voltage", 0.300, 0.2699, "-30.1 mV", "outside"),
+    ("swing",   1.000, 1.149,  "+14.9 %",  "within"),
+    ("swing",   1.000, 1.151,  "+15.1 %",  "outside"),
+    ("swing",   1.000, 0.851,  "-14.9 %",  "within"),
+    ("swing",   1.000, 0.849,  "-15.1 %",  "outside"),
+])
+def test_hand_row_judges_each_limit(kind, predicted, simulated, difference, result):
+    row = tables.hand_row("quantity", predicted, simulated, kind, 1, 4)
+    assert row[3] == difference and row[5] == result
+    assert row[4] == {"current": "10 %", "voltage": "30 mV", "swing": "15 %"}[kind]
+
+
+@pytest.mark.parametrize("kind", ["current", "swing"])
+def test_hand_row_refuses_a_prediction_of_zero(kind):
+    with pytest.raises(tables.TableError, match="can't be compared by ratio"):
+        tables.hand_row("quantity", 0.0, 1.0, kind, 1, 3)
+
+
+def test_hand_table_sets_the_sizing_against_the_benches(summary, op_runs, swing_runs):
+    op = tables.read_ota_runs(op_runs, "command.log", tables.OTA_OP_FIGURES)
+    swing = tables.read_ota_runs(swing_runs, "run.log", tables.OTA_SWING_FIGURES)
+    volts = tables.read_ota_nodes(op_runs, ("tt", "27"))
+    rows = rows_of(tables.ota_hand_table(summary, op[("tt", "27")], swing[("tt", "27")], volts,
+                                         tables.read_boost_order(op_runs)))
+    assert rows[0] == ["Quantity", "Predicted", "Simulated", "Difference", "Limit", "Result"]
+    assert rows[1] == ["Supply current (uA)", "130.0", "300.6", "+131.2 %", "10 %", "outside"]
+    assert rows[2] == ["X at ``xp`` (V)", "0.235", "0.293", "+58.1 mV", "30 mV", "outside"]
+    assert [row[0] for row in rows[3:]] == [
+        "X at ``xn`` (V)", "Y at ``yp`` (V)", "Y at ``yn`` (V)", "Body bias of ``xan11_p`` (mV)",
+        "Body bias of ``xan11_n`` (mV)", "Body bias of ``xap14_p`` (mV)", "Body bias of ``xap14_n`` (mV)",
+        "Swing, peak to peak (V)"]
+    assert rows[4] == ["Y at ``yp`` (V)", "1.475", "1.496", "+21.2 mV", "30 mV", "within"]
+    assert rows[7] == ["Body bias of ``xan11_n`` (mV)", "72.0", "84.2", "+12.2 mV", "30 mV", "within"]
+    assert rows[10] == ["Swing, peak to peak (V)", "0.410", "1.243", "+203.1 %", "15 %", "outside"]
+
+
+def test_hand_table_needs_a_line_for_each_boost_device(summary, op_runs, swing_runs):
+    op = tables.read_ota_runs(op_runs, "command.log", tables.OTA_OP_FIGURES)
+    swing = tables.read_ota_runs(swing_runs, "run.log", tables.OTA_SWING_FIGURES)
+    volts = tables.read_ota_nodes(op_runs, ("tt", "27"))
+    order = {"n": ["xan11_p.xm1", "xan11_n.xm1", "xan11_r.xm1"], "p": ["xap14_p.xm1", "xap14_n.xm1"]}
+    with pytest.raises(tables.TableError, match="2 lines of boost_n_vbs_mv for 3 n boost devices"):
+        tables.ota_hand_table(summary, op[("tt", "27")], swing[("tt", "27")], volts, order)
+
+
+def ota_root(tmp_path, report="ota_tables_report.json"):
+    runs = tmp_path / "build" / "signoff" / "ota"
+    (runs / "spec").mkdir(parents=True)
+    (tmp_path / "build" / "size").mkdir(parents=True)
+    shutil.copy(OTA_CASES / "ota_tables_size_good.json", tmp_path / "build" / "size" / "ota.json")
+    shutil.copy(OTA_CASES / report, runs / "report.json")
+    op = ota_runs(runs / "spec", "op", "command.log")
+    shutil.copy(OTA_CASES / "ota_tables_raw_good.txt", op / "tt_cload_1p_temp_27" / "opbench.raw")
+    ota_runs(runs / "spec", "swing", "run.log")
+    return tmp_path
+
+
+def test_block_tables_name_their_runs(tmp_path):
+    written, sources = tables.ota_block_tables(ota_root(tmp_path), "abc1234")
+    assert sorted(written) == ["ota_hand", "ota_margins", "ota_nodes", "ota_offset", "ota_op",
+                               "ota_predicted", "ota_sizes", "ota_swing", "ota_tally"]
+    assert sources["ota_sizes"] == "gribo size ota in make test at commit abc1234"
+    assert sources["ota_op"] == "signoff 1.6c, signoff run signoff/ota.toml in make test at commit abc1234"
+    assert sources["ota_hand"].startswith("gribo size ota and signoff 1.6c")
+
+
+def test_block_tables_refuse_the_report_of_another_configuration(tmp_path):
+    with pytest.raises(tables.TableError, match="is the report of primitives, not of ota"):
+        tables.ota_block_tables(ota_root(tmp_path, "ota_tables_report_primitives.json"), "abc1234")
+
+
+# ----------------------------------------------------------------------------
+# Schematic figure
+# ----------------------------------------------------------------------------
+
+figure_spec = importlib.util.spec_from_file_location("schematic", ROOT / "doc" / "figures" / "schematic.py")
+schematic = importlib.util.module_from_spec(figure_spec)
+figure_spec.loader.exec_module(schematic)
+
+SCH = """v {xschem version=3.4.7 file_version=1.2}
+C {primitives/guard.sym} 340 60 0 0 {name=xb_n W=10 L=1 nf=5 mult=1 device=nfet_01v8}
+C {lab_pin.sym} 460 20 0 1 {name=lab1 sig_type=std_logic lab=ibias}
+C {primitives/pair_pfet.sym} 340 260 0 0 {name=xin_p W=64 L=1 nf=32 mult=1 device=pfet_01v8_lvt}
+"""
+
+SVG = ('<svg xmlns="http://www.w3.org/2000/svg" width="10" height="10">'
+       '<text transform="translate(1, 1)">{first}</text><text>{second}</text></svg>')
+
+
+def test_instance_names_are_the_primitive_cells():
+    assert schematic.instance_names(SCH) == ["xb_n", "xin_p"]
+    with pytest.raises(schematic.FigureError, match="no instance of a primitive cell"):
+        schematic.instance_names(SCH.splitlines()[0])
+
+
+@pytest.mark.parametrize("text, says", [
+    (SVG.format(first="xb_n", second="xin_p"),                 None),
+    (SVG.format(first="xb_n", second="---MISSING SYMBOL---"),  "drew a missing symbol"),
+    (SVG.format(first="xb_n", second="xin_n"),                 "instance xin_p is not drawn"),
+    (SVG.format(first="xb_n", second="xin_p")[:-3],            "garbled SVG"),
+    ("<html><body>xb_n xin_p</body></html>",                   "html document, not SVG"),
+])
+def test_figure_checked(text, says):
+    if says is None:
+        schematic.check_svg(text, ["xb_n", "xin_p"])
+    else:
+        with pytest.raises(schematic.FigureError, match=says):
+            schematic.check_svg(text, ["xb_n", "xin_p"])
+
+
+@pytest.mark.parametrize("program, says", [
+    ("false",             "xschem failed with exit code 1"),
+    ("true",              "xschem wrote nothing"),
+    ("gribo-no-xschem",   "gribo-no-xschem is not on the PATH"),
+])
+def test_export_fails_without_a_figure(tmp_path, program, says):
+    (tmp_path / "cell.sch").write_text(SCH)
+    with pytest.raises(schematic.FigureError, match=says):
+        schematic.export(tmp_path / "cell.sch", tmp_path / "cell.svg", xschem=program)
+    assert not (tmp_path / "cell.svg").exists()
+
+
+def test_export_needs_the_schematic(tmp_path):
+    with pytest.raises(schematic.FigureError, match="cell.sch is missing"):
+        schematic.export(tmp_path / "cell.sch", tmp_path / "cell.svg")
+
+
+def test_export_draws_the_ota(tmp_path):
+    size = schematic.export(schematic.SCHEMATIC, tmp_path / "gribo_ota.svg")
+    assert 0 < size <= schematic.MAX_BYTES
+    assert size == (tmp_path / "gribo_ota.svg").stat().st_size

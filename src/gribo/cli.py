@@ -14,6 +14,7 @@ COMMANDS = {
     "gmid":       "gribo.gmidsweep",
     "gmid-check": "gribo.gmidcheck",
     "gmb-study":  "gribo.gmbstudy",
+    "size":       "gribo.otasize",
 }
 
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# netlist.py : reference LVS netlists of the primitives, one per size
+# netlist.py : reference LVS netlists of the primitives and blocks
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -10,7 +10,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .sizes import DEVICES, KEYS, SizesError, number_text, read_sizes
+from .schematic import SchematicError, read_symbol
+from .sizes import DEVICES, KEYS, NAME, SizesError, cell_size, number_text, read_sizes
 
 # ----------------------------------------------------------------------------
 # Kit, devices and cells
@@ -60,7 +61,7 @@ def schematic_for(cell, size, folder):
 # xschem
 # ----------------------------------------------------------------------------
 
-def run_xschem(schematic, folder):
+def run_xschem(schematic, folder, library=None):
     """Netlist one schematic in batch, with the top level as a subcircuit and the kit's LVS format."""
     program = shutil.which("xschem")
     if program is None:
@@ -86,9 +87,13 @@ def run_xschem(schematic, folder):
     # xschem keeps its state in $HOME/.xschem, so every run gets an empty home of its own
     environment = {key: value for key, value in os.environ.items() if key != "DISPLAY"}
     environment |= {"HOME": str(home), "PDK_ROOT": pdk_root, "PDK": KIT}
+    # a block names the primitives' symbols below library (primitives/pair.sym)
+    setup = "set undo_type memory; set lvs_netlist 1"
+    if library is not None:
+        setup += f"; append XSCHEM_LIBRARY_PATH {{:{Path(library).resolve()}}}"
     command = [program, "-x", "-q", "-n", "-s",
                "--rcfile", str(rcfile),
-               "--tcl", "set undo_type memory; set lvs_netlist 1",
+               "--tcl", setup,
                "-o", str(output),
                str(schematic.resolve())]
     try:
@@ -217,6 +222,240 @@ def cell_netlist(text, cell, size, source):
 
 
 # ----------------------------------------------------------------------------
+# Blocks of primitive instances
+# ----------------------------------------------------------------------------
+
+# Kit capacitors that a block may hold beside the MOS devices
+KIT_PASSIVES = ("cap_mim_m3_1", "cap_mim_m3_2")
+
+# Primitive and channel type of each reference schematic
+PRIMITIVE_OF = {stem: key for key, (stem, _) in SCHEMATICS.items()}
+
+INSTANCE_KEYS = ("W", "L", "nf", "mult", "device")
+SYMBOL_PATH   = re.compile(r"\*\*\s*sym_path:\s*(\S+)")
+
+
+def block_sections(text, block):
+    """Lines of the block's own subcircuit, and each subcircuit xschem wrote after it by name."""
+    escaped = re.escape(block)
+    if not re.search(rf"^[ \t]*\.subckt[ \t]+{escaped}\b", text, re.M | re.I):
+        if re.search(rf"^[ \t]*\*+[ \t]*\.subckt[ \t]+{escaped}\b", text, re.M | re.I):
+            raise NetlistError(f"the netlist of {block} has no subcircuit card, only a commented one "
+                               f"(xschem netlisted the top level as a plain deck)")
+        raise NetlistError(f"the netlist of {block} has no subcircuit card {block}")
+
+    top, chunks, current, symbol, outside = None, {}, None, None, []
+    for line in (line.strip() for line in joined_lines(text)):
+        word = line.split()[0].lower() if line else ""
+        if "IS MISSING" in line.upper():
+            raise NetlistError(f"the block {block} uses a symbol that xschem could not find: {line}")
+        if match := SYMBOL_PATH.match(line):
+            symbol = match.group(1)
+
+        if word == ".subckt":
+            if current is not None:
+                raise NetlistError(f"a subcircuit opens inside another in the netlist of {block}: {line}")
+            name = line.split()[1] if len(line.split()) > 1 else ""
+            if top is None:
+                if name != block:
+                    raise NetlistError(f"the netlist of {block} begins with the subcircuit {name}, "
+                                       f"not with {block}")
+                top = current = [line]
+            else:
+                if name in chunks or name == block:
+                    raise NetlistError(f"the netlist of {block} defines the subcircuit {name} twice")
+                current = [line]
+                chunks[name] = (symbol, current)
+            symbol = None
+        elif word == ".ends":
+            if current is None:
+                raise NetlistError(f"the netlist of {block} closes a subcircuit it never opened")
+            current.append(line)
+            current = None
+        elif current is not None:
+            current.append(line)
+        elif line and not line.startswith("*") and word != ".end":
+            outside.append(line)
+
+    if current is not None:
+        raise NetlistError(f"a subcircuit of the netlist of {block} is never closed by .ends")
+    if outside:
+        raise NetlistError(f"the netlist of {block} holds a line outside every subcircuit: {outside[0]}")
+    return top, {name: (symbol, "\n".join(lines) + "\n") for name, (symbol, lines) in chunks.items()}
+
+
+def block_parameters(lines, block):
+    """Values of the .param cards of the block, each of which must be a number."""
+    values = {}
+    for line in lines:
+        words = line.split()
+        if not words or words[0].lower() != ".param":
+            continue
+        body = re.sub(r"\s*=\s*", "=", line.split(None, 1)[1]) if len(words) > 1 else ""
+        pairs = [word.partition("=") for word in body.split()]
+        if not pairs or any(not key or not equals for key, equals, _ in pairs):
+            raise NetlistError(f"the block {block} holds a .param card that can't be read: {line}")
+        for key, _, value in pairs:
+            value = value.strip("{}'\"")
+            if not NUMBER.fullmatch(value):
+                raise NetlistError(f"the block {block} holds a .param card that can't be resolved "
+                                   f"to a number: {line}")
+            values[key] = value
+    return values
+
+
+def call_words(line, block):
+    """(name, nets, subcircuit, {key: value}) of one subcircuit call of the block."""
+    words = line.split()
+    first = next((index for index, word in enumerate(words) if "=" in word), len(words))
+    if first < 3:
+        raise NetlistError(f"the block {block} holds a call that names no subcircuit: {line}")
+    parameters = {}
+    for word in words[first:]:
+        key, equals, value = word.partition("=")
+        if not equals or not key or not value:
+            raise NetlistError(f"the block {block} has a parameter that can't be read: {word} in {line}")
+        parameters[key] = value
+    return words[0], words[1:first - 1], words[first - 1], parameters
+
+
+def resolved(value, parameters):
+    bare = value.strip("{}'\"")
+    return parameters.get(bare, value)
+
+
+def kit_device_line(line, block, parameters):
+    name, nets, model, values = call_words(line, block)
+    texts = []
+    for key, value in values.items():
+        value = resolved(value, parameters)
+        if not NUMBER.fullmatch(value):
+            raise NetlistError(f"the kit device {name} of {block} has a parameter that is not a number: "
+                               f"{key}={value}")
+        texts.append(f"{key}={value}")
+    return " ".join([name, *nets, model, *texts])
+
+
+def instance_size(name, stem, values, block, parameters):
+    """The size of one primitive instance from its attributes."""
+    primitive, polarity = PRIMITIVE_OF[stem]
+    wanted = INSTANCE_KEYS + (("ratio",) if "ratio" in KEYS[primitive] else ())
+    if missing := [key for key in wanted if key not in values]:
+        raise NetlistError(f"the instance {name} of {stem} in {block} lacks the attribute {', '.join(missing)}")
+    if stray := [key for key in values if key not in wanted]:
+        raise NetlistError(f"the instance {name} of {stem} in {block} has the attribute "
+                           f"{', '.join(stray)}, which {stem} does not take")
+
+    def number(key):
+        value = resolved(values[key], parameters)
+        if re.fullmatch(r"\d+", value):
+            return int(value)
+        if NUMBER.fullmatch(value):
+            return float(value)
+        raise NetlistError(f"the instance {name} of {stem} in {block} has {key}={value}, not a number")
+
+    if number("mult") != 1:
+        raise NetlistError(f"the instance {name} of {stem} in {block} has mult={values['mult']}, "
+                           f"and a primitive is drawn once (mult=1)")
+    entry = {"primitive": primitive, "device": values["device"], "w": number("W"), "l": number("L"),
+             "nf": number("nf"), "rows": 1, "kind": polarity}
+    if "ratio" in wanted:
+        entry["ratio"] = number("ratio")
+    try:
+        size = cell_size(block, name, {key: value for key, value in entry.items()
+                                       if key == "primitive" or key in KEYS[primitive]})
+    except SizesError as error:
+        raise NetlistError(str(error)) from None
+    if size.polarity != polarity:
+        raise NetlistError(f"the instance {name} of {stem} ({polarity}-channel) in {block} has the "
+                           f"{size.polarity}-channel device {size.device}")
+    return size
+
+
+def block_netlist(text, block, ports, primitives, source):
+    """The block's netlist: one subcircuit per primitive instance, then the block calling them."""
+    top, chunks = block_sections(text, block)
+    card, body = top[0], top[1:-1]
+    _, found = subcircuit_card(card + "\n.ends\n")
+    if found != list(ports):
+        raise NetlistError(f"the subcircuit {block} has the ports {' '.join(found)}, "
+                           f"not {' '.join(ports)} of its symbol")
+    parameters = block_parameters(body, block)
+    primitives = Path(primitives).resolve()
+
+    cells, calls, seen = [], [], set()
+    for line in body:
+        word = line.split()[0].lower() if line else ""
+        if not line or line.startswith("*") or word == ".param":
+            continue
+        if word[0] != "x":
+            raise NetlistError(f"the block {block} holds a line that is no call of a primitive "
+                               f"or a kit device, and no ideal element may stay in it: {line}")
+        instance, nets, subcircuit, values = call_words(line, block)
+        if instance.lower() in seen:
+            raise NetlistError(f"the block {block} holds the instance {instance} twice")
+        seen.add(instance.lower())
+
+        # kit device, passed through
+        if subcircuit.lower().startswith(MODEL_PREFIX):
+            device = subcircuit.lower()[len(MODEL_PREFIX):]
+            if device not in DEVICES and device not in KIT_PASSIVES:
+                raise NetlistError(f"the block {block} calls the kit cell {subcircuit}, which is neither "
+                                   f"a core MOS device nor a MIM capacitor: {line}")
+            calls.append(kit_device_line(line, block, parameters))
+            continue
+
+        # primitive instance
+        if subcircuit not in PRIMITIVE_OF:
+            raise NetlistError(f"the block {block} calls the subcircuit {subcircuit}, which is neither "
+                               f"a primitive nor a kit device: {line}")
+        symbol, reference = chunks.get(subcircuit, (None, None))
+        if reference is None:
+            raise NetlistError(f"xschem wrote no subcircuit {subcircuit} for the instance {instance} of {block}")
+        if symbol is None or Path(symbol).resolve().parent != primitives:
+            raise NetlistError(f"the instance {instance} of {block} uses the symbol {symbol}, "
+                               f"not the primitive's own in {primitives}")
+        if not NAME.fullmatch(instance):
+            raise NetlistError(f"the instance {instance} of {block} can't name a subcircuit")
+        size = instance_size(instance, subcircuit, values, block, parameters)
+        cell = f"{block}_{instance}"
+        wanted = reference_of(cell, size)[1]
+        if len(nets) != len(wanted):
+            raise NetlistError(f"the instance {instance} of {block} has {len(nets)} nets, "
+                               f"and {subcircuit} has {len(wanted)} ports")
+        cells.append(cell_netlist(reference, cell, size, f"{subcircuit}.sch"))
+        calls.append(" ".join([instance, *nets, cell]))
+
+    if not cells:
+        raise NetlistError(f"the block {block} holds no primitive instance")
+    header = f"* {block} : block from {source}, one subcircuit per primitive instance\n"
+    return "\n".join([header, *cells, "\n".join([f".subckt {block} {' '.join(found)}", *calls, ".ends", ""])])
+
+
+def build_block(schematic, out, primitives):
+    """Write out/BLOCK.spice for a block schematic of primitive instances and return its path."""
+    schematic = Path(schematic)
+    block = schematic.stem
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / f"{block}.spice"
+    path.unlink(missing_ok=True)
+
+    symbol = schematic.with_suffix(".sym")
+    if not symbol.is_file():
+        raise NetlistError(f"the block's symbol {symbol} is missing, and it sets the port order")
+    try:
+        ports = list(read_symbol(symbol).pins)
+    except SchematicError as error:
+        raise NetlistError(str(error)) from None
+
+    primitives = Path(primitives)
+    text = run_xschem(schematic, out / "xschem" / block, library=primitives.resolve().parent)
+    path.write_text(block_netlist(text, block, ports, primitives, schematic.name))
+    return path
+
+
+# ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
 
@@ -246,19 +485,26 @@ def build(sizes, out, schematics, cells=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="gribo netlist", description="Reference LVS netlists of the primitives.")
+    parser = argparse.ArgumentParser(prog="gribo netlist", description="Reference LVS netlists of the primitives and of blocks made of them.")
     parser.add_argument("--sizes",      default="layout/sizes.toml", type=Path, help="sizes of every cell")
     parser.add_argument("--out",        default="build/netlist",     type=Path, help="folder for CELL.spice")
     parser.add_argument("--schematics", default="xschem/primitives", type=Path, help="folder of the reference schematics")
+    parser.add_argument("--block",      type=Path,                              help="block schematic of primitive instances")
     parser.add_argument("cells",        nargs="*", metavar="CELL",              help="cells to netlist (all by default)")
     try:
         options = parser.parse_args(argv)
     except SystemExit as stop:
         return stop.code if isinstance(stop.code, int) else 2
+    if options.block and options.cells:
+        print("gribo netlist: --block netlists one block and takes no cell", file=sys.stderr)
+        return 2
 
     try:
-        written = build(options.sizes, options.out, options.schematics, options.cells)
-    except (NetlistError, SizesError) as error:
+        if options.block:
+            written = [build_block(options.block, options.out, options.schematics)]
+        else:
+            written = build(options.sizes, options.out, options.schematics, options.cells)
+    except (NetlistError, SizesError, SchematicError) as error:
         print(f"gribo netlist: {error}", file=sys.stderr)
         return 1
     for path in written:

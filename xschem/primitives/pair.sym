@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname W=@W L=@L nf=@nf mult=@mult"
-template="name=x1 W=4 L=0.5 nf=4 mult=1"
+format="@name @pinlist @symname W=@W L=@L nf=@nf mult=@mult device=@device"
+template="name=x1 W=4 L=0.5 nf=4 mult=1 device=nfet_01v8_lvt"
 }
 V {}
 S {}
