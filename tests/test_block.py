@@ -12,8 +12,9 @@ import pytest
 from gribo import netlist
 from gribo.blocksizes import Difference, compare, instance_sizes
 from gribo.netlist import NetlistError
-from gribo.schematic import (Instance, Port, SchematicError, default_library, read_symbol,
-                             schematic_text)
+from gribo.schematic import (CAPTION_DROP, CAPTION_ROOM, GRID, LABEL_ROOM, LABEL_SYMBOL, PORT_SYMBOLS,
+                             ROW_ROOM, STACK_GAP, Group, Instance, Port, SchematicError, default_library,
+                             find_symbol, read_symbol, schematic_text)
 from gribo.sizes import SizesError
 
 ROOT       = Path(__file__).resolve().parents[1]
@@ -28,6 +29,15 @@ CASE_PORTS      = ["vdd", "vss", "inp", "inn", "out", "ibias"]
 
 PORTS = [Port("vdd"), Port("vss"), Port("inp", "in"), Port("inn", "in"), Port("out", "out"),
          Port("ibias", "in")]
+
+# Font size of a text of size 1, in sheet units, as measured on xschem's SVG export (a caption
+# of size 0.3 is drawn at 15.6), and a character width rounded up from it
+TEXT_HEIGHT = 52
+CHARACTER   = 0.7 * TEXT_HEIGHT
+
+# Room the primitives' own name and size texts take above and below their box
+NAME_ROOM  = 20
+VALUE_ROOM = 20
 
 
 def small_block():
@@ -55,7 +65,22 @@ def resistor_block():
                                      {"P": "vdd", "M": "out"})]
 
 
-CASE_BLOCKS = {"block_small.sch": small_block, "block_resistor.sch": resistor_block}
+def captioned_block():
+    """The small block with a caption on every instance."""
+    captions = {"xpair": "input pair", "xload": "p load mirror", "xtail": "n tail mirror, ratio 2",
+                "C1": "output load"}
+    return [Instance(instance.name, instance.symbol, instance.attributes, instance.pins, captions[instance.name])
+            for instance in small_block()]
+
+
+GROUPS = [Group("Input stage", ("xpair", "xload")), Group("Tail", ("xtail",)), Group("Output", ("C1",))]
+
+# Case file: (instances, keyword arguments of the writer)
+CASE_BLOCKS = {
+    "block_small.sch":    (small_block,      {}),
+    "block_resistor.sch": (resistor_block,   {}),
+    "block_grouped.sch":  (captioned_block,  {"groups": GROUPS, "stacks": 2}),
+}
 
 
 def netlist_block(schematic, out):
@@ -97,9 +122,68 @@ def case_netlist(name, ports=CASE_PORTS):
 # Writer
 # ----------------------------------------------------------------------------
 
+def case_text(case):
+    block, options = CASE_BLOCKS[case]
+    return schematic_text(block(), PORTS, GENERATOR, LIBRARY, **options)
+
+
+def text_box(words, x, y, size):
+    return (x, y, x + len(words) * CHARACTER * size, y + TEXT_HEIGHT * size)
+
+
+def union(first, second):
+    return (min(first[0], second[0]), min(first[1], second[1]), max(first[2], second[2]),
+            max(first[3], second[3]))
+
+
+def extents(text, library=LIBRARY):
+    """({instance: box}, {text: box}) of a sheet, an instance's box holding its labels and caption."""
+    instances, texts, last = {}, {}, None
+    for line in text.splitlines():
+        if placed := re.match(r"C \{(\S+)\} (\S+) (\S+) 0 0 \{name=(\w+)", line):
+            symbol, name = placed.group(1), placed.group(4)
+            last = None
+            if symbol == LABEL_SYMBOL or symbol in PORT_SYMBOLS.values():
+                continue
+            x, y = float(placed.group(2)), float(placed.group(3))
+            box = read_symbol(find_symbol(symbol, library)).box
+            instances[name] = (x + box[0] - LABEL_ROOM, y + box[1] - NAME_ROOM,
+                               x + box[2] + LABEL_ROOM, y + box[3] + VALUE_ROOM)
+            last = name
+        elif written := re.match(r"T \{([^}]*)\} (\S+) (\S+) 0 0 (\S+) \S+ ", line):
+            box = text_box(written.group(1), float(written.group(2)), float(written.group(3)),
+                           float(written.group(4)))
+            if last:
+                instances[last] = union(instances[last], box)
+            else:
+                texts[written.group(1)] = box
+            last = None
+    return instances, texts
+
+
+def overlapping(boxes):
+    """Pairs of names whose boxes overlap, touching not counted."""
+    names = list(boxes)
+    return [(first, second) for index, first in enumerate(names) for second in names[index + 1:]
+            if boxes[first][0] < boxes[second][2] and boxes[second][0] < boxes[first][2]
+            and boxes[first][1] < boxes[second][3] and boxes[second][1] < boxes[first][3]]
+
+
+def group_boxes(text, groups):
+    """{title: box} of every group, its title and instances together."""
+    instances, texts = extents(text)
+    found = {}
+    for title, names in groups:
+        box = texts[title]
+        for name in names:
+            box = union(box, instances[name])
+        found[title] = box
+    return found
+
+
 @pytest.mark.parametrize("case", sorted(CASE_BLOCKS))
 def test_case_schematics_are_the_writers_output(case):
-    assert schematic_text(CASE_BLOCKS[case](), PORTS, GENERATOR, LIBRARY) == (CASES / case).read_text()
+    assert case_text(case) == (CASES / case).read_text()
 
 
 def test_header_names_the_generator():
@@ -161,6 +245,154 @@ def test_attribute_with_spaces_is_quoted():
 def test_writer_refuses(instances, ports, message):
     with pytest.raises(SchematicError, match=re.escape(message)):
         schematic_text(instances, ports, GENERATOR, LIBRARY)
+
+
+# ----------------------------------------------------------------------------
+# Captions and groups
+# ----------------------------------------------------------------------------
+
+def placed_at(text, name):
+    found = re.search(rf"^C \{{(\S+)\}} (\S+) (\S+) 0 0 \{{name={name} ", text, re.M)
+    return read_symbol(find_symbol(found.group(1), LIBRARY)), float(found.group(2)), float(found.group(3))
+
+
+def test_caption_is_written_under_its_instance():
+    text = schematic_text(captioned_block(), PORTS, GENERATOR, LIBRARY)
+    symbol, x, y = placed_at(text, "xtail")
+    lines = text.splitlines()
+    after = lines[lines.index(next(line for line in lines if "{name=xtail " in line)) + 1]
+    left = -(-(x + symbol.box[0]) // GRID) * GRID
+    below = -(-(y + symbol.box[3] + CAPTION_DROP) // GRID) * GRID
+    assert after == f"T {{n tail mirror, ratio 2}} {left:g} {below:g} 0 0 0.3 0.3 {{}}"
+    assert len(re.findall(r"^T ", text, re.M)) == 1 + 4
+
+
+@pytest.mark.parametrize("caption", ["", None])
+def test_no_caption_writes_no_text(caption):
+    block = [Instance(instance.name, instance.symbol, instance.attributes, instance.pins, caption)
+             for instance in small_block()]
+    text = schematic_text(block, PORTS, GENERATOR, LIBRARY)
+    assert re.findall(r"^T \{(.*?)\}", text, re.M) == [
+        "Generated by tests/test_block.py. Edit that script, not this file."]
+
+
+def test_one_caption_writes_one_text():
+    block = small_block()
+    block[1] = Instance(block[1].name, block[1].symbol, block[1].attributes, block[1].pins, "p load mirror")
+    text = schematic_text(block, PORTS, GENERATOR, LIBRARY)
+    assert re.findall(r"^T \{(.*?)\}", text, re.M)[1:] == ["p load mirror"]
+
+
+def test_captions_make_room_between_rows():
+    plain = schematic_text(small_block(), PORTS, GENERATOR, LIBRARY)
+    captioned = schematic_text(captioned_block(), PORTS, GENERATOR, LIBRARY)
+    rows = [placed_at(text, "xtail")[2] - placed_at(text, "xpair")[2] for text in (plain, captioned)]
+    assert rows[1] - rows[0] == CAPTION_ROOM
+
+
+def test_groups_are_titled_in_their_order():
+    text = case_text("block_grouped.sch")
+    assert re.findall(r"^T \{(.*?)\}", text, re.M)[1:4] == ["Input stage", "Tail", "Output"]
+
+
+def test_groups_keep_the_order_of_the_instances():
+    text = schematic_text(captioned_block(), PORTS, GENERATOR, LIBRARY, list(reversed(GROUPS)))
+    assert list(extents(text)[0]) == ["xpair", "xload", "xtail", "C1"]
+
+
+@pytest.mark.parametrize("options", [{}, {"stacks": 1}, {"stacks": 2}, {"stacks": 3}, {"columns": 1}])
+def test_grouped_instances_do_not_overlap(options):
+    text = schematic_text(captioned_block(), PORTS, GENERATOR, LIBRARY, GROUPS, **options)
+    instances, texts = extents(text)
+    assert len(instances) == 4
+    assert overlapping(instances | texts) == []
+    assert overlapping(group_boxes(text, [(group.title, group.names) for group in GROUPS])) == []
+
+
+def test_overlap_is_found_when_an_instance_is_moved_onto_another():
+    text = case_text("block_grouped.sch")
+    _, x, y = placed_at(text, "xpair")
+    moved = re.sub(r"^(C \{\S+\}) \S+ \S+ (0 0 \{name=xtail )", rf"\g<1> {x + GRID:g} {y:g} \g<2>",
+                   text, flags=re.M)
+    assert ("xpair", "xtail") in overlapping(extents(moved)[0])
+
+
+def test_stacks_stand_side_by_side():
+    text = schematic_text(captioned_block()[:3], PORTS, GENERATOR, LIBRARY, GROUPS[:2], columns=2, stacks=2)
+    _, texts = extents(text)
+    pitch = placed_at(text, "xload")[1] - placed_at(text, "xpair")[1]
+    assert texts["Input stage"][:2] == (LABEL_ROOM, 0)
+    assert texts["Tail"][:2] == (LABEL_ROOM + 2 * pitch + STACK_GAP, 0)
+
+
+# pitch of a row from its tallest symbol, with the tall symbol first and last
+TUB = Instance("xtub", "primitives/tub_n.sym", GUARD_SIZE,
+               {"d": "a", "g": "b", "s": "c", "body": "vss", "tub": "vdd", "sub": "vss"})
+
+
+@pytest.mark.parametrize("names", [("xtub", "xg", "xh"), ("xg", "xh", "xtub")])
+def test_row_pitch_is_set_by_the_tallest_symbol_in_either_order(names):
+    block = [TUB, guard(GUARD_PINS, name="xg"), guard(GUARD_PINS, name="xh")]
+    text = schematic_text(block, [], GENERATOR, LIBRARY, [Group("Stage", names)], columns=1)
+    tops = [placed_at(text, name)[2] + placed_at(text, name)[0].box[1] for name in names]
+    tub = read_symbol(PRIMITIVES / "tub_n.sym").box
+    pitch = -(-(tub[3] - tub[1] + ROW_ROOM) // GRID) * GRID
+    assert [round(second - first) for first, second in zip(tops, tops[1:])] == [pitch, pitch]
+
+
+@pytest.mark.parametrize("sizes", [(2, 1, 1, 1), (1, 1, 1, 2)])
+def test_columns_are_set_by_the_largest_group_in_either_order(sizes):
+    block = [guard(GUARD_PINS, name=f"xg{index}") for index in range(sum(sizes))]
+    groups, start = [], 0
+    for index, size in enumerate(sizes):
+        groups.append(Group(f"Group {index}", tuple(f"xg{number}" for number in range(start, start + size))))
+        start += size
+    text = schematic_text(block, [], GENERATOR, LIBRARY, groups)
+    assert len({placed_at(text, f"xg{index}")[1] for index in range(sum(sizes))}) == 2
+
+
+def test_stacks_as_many_as_groups_are_drawn():
+    text = schematic_text(captioned_block(), PORTS, GENERATOR, LIBRARY, GROUPS, stacks=len(GROUPS))
+    titles = [extents(text)[1][group.title] for group in GROUPS]
+    assert [box[1] for box in titles] == [0, 0, 0]
+    assert titles[0][0] < titles[1][0] < titles[2][0]
+
+
+@pytest.mark.parametrize("groups, options, message", [
+    (GROUPS[:2],                              {},                "the instance C1 is in no group"),
+    ([],                                      {},                "the instance xpair, xload, xtail, C1 is in no"),
+    ([*GROUPS, Group("Spare", ("xspare",))],  {},                "the group 'Spare' names 'xspare', which is not"),
+    ([*GROUPS, Group("Again", ("xtail",))],   {},                "the instance xtail is in the group 'Tail' and again"),
+    ([Group("Input stage", ("xpair", "xpair", "xload")), *GROUPS[1:]],
+                                              {},                "the instance xpair is in the group 'Input stage'"),
+    ([*GROUPS, Group("Empty", ())],           {},                "the group 'Empty' holds no list of instances"),
+    ([*GROUPS[:2], Group("Output", "C1")],    {},                "the group 'Output' holds no list of instances"),
+    ([*GROUPS, Group("Tail", ("C1",))],       {},                "the group title 'Tail' is given twice"),
+    ([*GROUPS[:2], Group("Out {n}", ("C1",))], {},               "the group title 'Out {n}' can't be written"),
+    ([*GROUPS[:2], Group(" ", ("C1",))],      {},                "the group title ' ' can't be written"),
+    (GROUPS,                                  {"stacks": 4},     "the stack count 4 is more than the 3 groups"),
+    (GROUPS,                                  {"stacks": 0},     "the stack count 0 is not a positive"),
+    (GROUPS,                                  {"columns": 0},    "the column count 0 is not a positive"),
+    (GROUPS,                                  {"columns": 1.5},  "the column count 1.5 is not a positive"),
+    (GROUPS,                                  {"columns": True}, "the column count True is not a positive"),
+    (None,                                    {"stacks": 2},     "the stack count 2 needs groups"),
+])
+def test_bad_groups_are_refused(groups, options, message):
+    with pytest.raises(SchematicError, match=re.escape(message)):
+        schematic_text(captioned_block(), PORTS, GENERATOR, LIBRARY, groups, **options)
+
+
+@pytest.mark.parametrize("caption, message", [
+    ("n {tail}",     "the caption of xg 'n {tail}' can't be written"),
+    ("two\nlines",   "the caption of xg 'two\\nlines' can't be written"),
+    ("back\\slash",  "the caption of xg 'back\\\\slash' can't be written"),
+    ("   ",          "the caption of xg '   ' can't be written"),
+    (2,              "the caption of xg 2 can't be written"),
+])
+def test_bad_caption_is_refused(caption, message):
+    with pytest.raises(SchematicError, match=re.escape(message)):
+        schematic_text([Instance("xg", "primitives/guard.sym", GUARD_SIZE, GUARD_PINS, caption)], [],
+                       GENERATOR, LIBRARY)
 
 
 def test_unknown_symbol_names_the_folders_searched():
@@ -229,6 +461,14 @@ def test_block_netlist_is_a_library(small):
     assert ".param" not in text.lower()
     assert not re.search(r"=\s*[{']?(W|L|nf|mult|ratio|device)\b", text)
     assert not re.search(r"^[^*]*\b(pair|mirror|mirror_pfet)\b", text, re.M)
+
+
+def test_groups_and_captions_leave_the_netlist_alone(small, tmp_path):
+    _, path = small
+    shutil.copy(CASES / "block_small.sym", tmp_path / "block_small.sym")
+    shutil.copy(CASES / "block_grouped.sch", tmp_path / "block_small.sch")
+    assert netlist_block(tmp_path / "block_small.sch", tmp_path / "out") == 0
+    assert (tmp_path / "out" / "block_small.spice").read_text() == path.read_text()
 
 
 def test_resistor_fails_the_block(tmp_path, capsys):
@@ -385,6 +625,6 @@ def test_bad_sizes_file_fails(small, case, message):
 
 if __name__ == "__main__":
     # python tests/test_block.py writes the block schematics of tests/cases again
-    for case, block in CASE_BLOCKS.items():
-        (CASES / case).write_text(schematic_text(block(), PORTS, GENERATOR, LIBRARY))
+    for case in CASE_BLOCKS:
+        (CASES / case).write_text(case_text(case))
         print(CASES / case, file=sys.stderr)

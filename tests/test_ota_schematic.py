@@ -2,6 +2,7 @@
 # test_ota_schematic.py : the OTA schematic, its netlist and its sizes
 # ----------------------------------------------------------------------------
 
+import importlib.util
 import os
 import re
 import subprocess
@@ -14,7 +15,9 @@ import pytest
 from gribo import netlist, ota
 from gribo.blocksizes import Difference, compare
 from gribo.opbench import merged_count
+from gribo.schematic import SchematicError
 from gribo.spicenet import Netlist
+from test_block import extents, group_boxes, overlapping
 
 ROOT       = Path(__file__).resolve().parents[1]
 DRAW       = ROOT / "xschem" / "ota" / "draw.py"
@@ -35,6 +38,14 @@ def draw(out, sizes=SIZES):
     environment = os.environ | {"PYTHONPATH": str(ROOT / "src")}
     return subprocess.run([sys.executable, str(DRAW), "--sizes", str(sizes), "--out", str(out)],
                           cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def draw_module():
+    """draw.py loaded in this process, to call its functions."""
+    spec = importlib.util.spec_from_file_location("ota_draw", DRAW)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def edited(tmp_path, instance, key, value):
@@ -83,6 +94,51 @@ def test_draw_writes_the_committed_schematic(tmp_path):
 def test_schematic_places_every_device_in_order():
     placed = re.findall(r"^C \{primitives/(\w+)\.sym\} \S+ \S+ 0 0 \{name=(\w+) ", SCHEMATIC.read_text(), re.M)
     assert placed == [(device.symbol, device.name) for device in ota.DEVICES]
+
+
+def test_every_device_has_its_role_under_it():
+    lines = SCHEMATIC.read_text().splitlines()
+    for device in ota.DEVICES:
+        index = next(number for number, line in enumerate(lines) if f"{{name={device.name} " in line)
+        assert re.match(rf"T \{{{re.escape(device.role)}\}} ", lines[index + 1]), device.name
+
+
+def test_groups_hold_the_devices_in_their_order():
+    found = draw_module().groups(device.name for device in ota.DEVICES)
+    assert len(found) == 12
+    assert [name for group in found for name in group.names] == [device.name for device in ota.DEVICES]
+    assert [group.names for group in found[4:7]] == [
+        tuple(f"{stage}_{side}" for stage in ("xan11", "xan12", "xan13", "xan14", "xap14", "xap13", "xap12", "xap11"))
+        for side in "pnr"]
+
+
+def test_committed_sheet_has_no_overlap():
+    instances, texts = extents(SCHEMATIC.read_text())
+    assert list(instances) == [device.name for device in ota.DEVICES]
+    assert overlapping(instances | texts) == []
+    found = draw_module().groups(device.name for device in ota.DEVICES)
+    assert overlapping(group_boxes(SCHEMATIC.read_text(), [(group.title, group.names) for group in found])) == []
+
+
+def test_device_in_no_group_fails(tmp_path, monkeypatch, capsys):
+    spare = ota.single("xspare", "nfet_01v8", 1.0, 2, 1.0, "a", "b", "vss", "vss", "spare")
+    monkeypatch.setattr(ota, "DEVICES", (*ota.DEVICES, spare))
+    sizes = tmp_path / "ota.sizes.toml"
+    sizes.write_text(SIZES.read_text() + '\n[xspare]\nprimitive = "guard_ring"\ndevice = "nfet_01v8"\n'
+                     'w = 2\nl = 1\nnf = 1\n')
+    assert draw_module().main(["--sizes", str(sizes), "--out", str(tmp_path / "gribo_ota.sch")]) == 1
+    assert "the instance xspare falls in no group of the sheet" in capsys.readouterr().err
+    assert not (tmp_path / "gribo_ota.sch").exists()
+
+
+@pytest.mark.parametrize("table, message", [
+    ((("Bias", r"xb_\w+"), ("Diodes", r"xb_n")),  "the instance xb_n falls in the groups Bias and Diodes"),
+    ((("Diodes", r"xb_n"), ("Bias", r"xb_\w+")),  "the instance xb_n falls in the groups Diodes and Bias"),
+    ((("Bias", r"xb_\w+"), ("Gate bias", r"xq\w*")), "the group 'Gate bias' holds no instance"),
+])
+def test_bad_group_table_fails(table, message):
+    with pytest.raises(SchematicError, match=re.escape(message)):
+        draw_module().groups(["xb_n", "xb_p"], table)
 
 
 def test_missing_entry_fails(tmp_path):
@@ -153,6 +209,10 @@ def test_netlist_holds_the_sizes_file_and_nothing_else(block):
 def test_one_changed_width_is_the_one_difference(block, tmp_path, instance, value, netlisted, sized):
     assert compare(block, edited(tmp_path, instance, "w", value)) == [
         Difference(instance, "w", netlisted, sized)]
+
+
+def test_netlist_calls_the_devices_in_order(block):
+    assert [words[0] for words in top_cell(block)] == [device.name for device in ota.DEVICES]
 
 
 def test_bench_nets_are_in_the_top_cell(block):

@@ -30,6 +30,14 @@ PORT_PITCH   = 40
 HEADER_ROOM  = 120
 TEXT_SIZE    = 0.4
 
+CAPTION_SIZE = 0.3
+CAPTION_DROP = 30
+CAPTION_ROOM = 40
+TITLE_SIZE   = 0.6
+TITLE_ROOM   = 80
+GROUP_GAP    = 120
+STACK_GAP    = 240
+
 NET       = re.compile(r"[A-Za-z_]\w*")
 KEY       = re.compile(r"[A-Za-z_]\w*")
 ATTRIBUTE = re.compile(r'(\w+)=("(?:\\.|[^"\\])*"|\S*)')
@@ -44,12 +52,21 @@ class SchematicError(ValueError):
 
 @dataclass(frozen=True)
 class Instance:
-    """One symbol placed in the block, with its attributes and a net for every pin."""
+    """One symbol placed in the block, with its attributes, a net for every pin and a caption."""
 
     name:       str
     symbol:     str
     attributes: dict = field(default_factory=dict)
     pins:       dict = field(default_factory=dict)
+    caption:    str  = ""
+
+
+@dataclass(frozen=True)
+class Group:
+    """Instances placed together in their own rows under a title."""
+
+    title: str
+    names: tuple
 
 
 @dataclass(frozen=True)
@@ -208,6 +225,12 @@ def value_text(key, value, where):
     return f'"{text}"' if re.search(r"\s", text) else text
 
 
+def free_text(text, what):
+    if not isinstance(text, str) or not text.strip() or any(character in text for character in '{}\\\n'):
+        raise SchematicError(f"the {what} {text!r} can't be written as a text")
+    return text
+
+
 def coordinate(value):
     return number_text(float(value))
 
@@ -241,6 +264,8 @@ def checked(instances, ports, library):
         seen.add(instance.name.lower())
         if "name" in instance.attributes:
             raise SchematicError(f"{where}: the name is given twice, once as an attribute")
+        if instance.caption not in ("", None):
+            free_text(instance.caption, f"caption of {instance.name}")
         for key in instance.attributes:
             if not KEY.fullmatch(str(key)):
                 raise SchematicError(f"{where}: the attribute name {key!r} can't be written")
@@ -265,7 +290,84 @@ def checked(instances, ports, library):
     return symbols
 
 
-def schematic_text(instances, ports, generator, library=None):
+def grouped(groups, instances):
+    """[(title, [instance])] of the groups, after every instance is found in exactly one."""
+    by_name = {instance.name: instance for instance in instances}
+    found, titles, owner = [], set(), {}
+    for group in groups:
+        title = free_text(group.title, "group title")
+        if title in titles:
+            raise SchematicError(f"the group title {title!r} is given twice")
+        titles.add(title)
+        if isinstance(group.names, str) or not group.names:
+            raise SchematicError(f"the group {title!r} holds no list of instances")
+        names = list(group.names)
+        for name in names:
+            if name not in by_name:
+                raise SchematicError(f"the group {title!r} names {name!r}, which is not an instance of the block")
+            if name in owner:
+                raise SchematicError(f"the instance {name} is in the group {owner[name]!r} "
+                                     f"and again in the group {title!r}")
+            owner[name] = title
+        found.append((title, [by_name[name] for name in names]))
+    if loose := [instance.name for instance in instances if instance.name not in owner]:
+        raise SchematicError(f"the instance {', '.join(loose)} is in no group")
+    return found
+
+
+def placements(blocks, symbols, columns, stacks):
+    """Points of the instances and of the titles, the blocks stacked down the sheet side by side."""
+    width = max(symbol.box[2] - symbol.box[0] for symbol in symbols.values())
+    pitch_x = snapped(width + 2 * LABEL_ROOM)
+
+    # row pitch of each block from its own largest symbol
+    pitches, heights = [], []
+    for title, members in blocks:
+        height = max(symbols[instance.symbol].box[3] - symbols[instance.symbol].box[1] for instance in members)
+        room = CAPTION_ROOM if any(instance.caption for instance in members) else 0
+        pitches.append(snapped(height + ROW_ROOM + room))
+        heights.append((TITLE_ROOM if title else 0) + math.ceil(len(members) / columns) * pitches[-1] + GROUP_GAP)
+
+    # blocks split in order into stacks of about equal height
+    total, reached, stack_of = sum(heights), 0, []
+    for height in heights:
+        stack_of.append(min(stacks - 1, int(stacks * (reached + height / 2) / total)))
+        reached += height
+
+    points, titles = {}, []
+    left, top, last = LABEL_ROOM - columns * pitch_x - STACK_GAP, 0, None
+    for (title, members), pitch_y, height, stack in zip(blocks, pitches, heights, stack_of):
+        if stack != last:
+            left, top, last = left + columns * pitch_x + STACK_GAP, 0, stack
+        if title:
+            titles.append((title, left, top))
+        rows_top = top + (TITLE_ROOM if title else 0)
+        for index, instance in enumerate(members):
+            symbol = symbols[instance.symbol]
+            row, column = divmod(index, columns)
+            points[instance.name] = (snapped(left + column * pitch_x - symbol.box[0]),
+                                     snapped(rows_top + row * pitch_y - symbol.box[1]))
+        top += height
+    return points, titles
+
+
+def layout(count, blocks, columns, stacks, grouped_sheet):
+    """Columns and stacks of the sheet, after both are checked."""
+    if columns is None:
+        columns = math.ceil(math.sqrt(count))
+        if grouped_sheet:
+            columns = min(columns, max(len(members) for _, members in blocks))
+    for value, what in ((columns, "column count"), (stacks, "stack count")):
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise SchematicError(f"the {what} {value!r} is not a positive whole number")
+    if stacks > 1 and not grouped_sheet:
+        raise SchematicError(f"the stack count {stacks} needs groups, and the sheet has none")
+    if stacks > len(blocks):
+        raise SchematicError(f"the stack count {stacks} is more than the {len(blocks)} groups")
+    return columns, stacks
+
+
+def schematic_text(instances, ports, generator, library=None, groups=None, columns=None, stacks=1):
     """The xschem schematic of the instances, each pin joined to its net by a label."""
     instances, ports = list(instances), list(ports)
     if not instances:
@@ -273,29 +375,31 @@ def schematic_text(instances, ports, generator, library=None):
     if not generator or any(character in generator for character in '{}\\\n'):
         raise SchematicError(f"the generator {generator!r} can't be named in the header")
     symbols = checked(instances, ports, default_library() if library is None else library)
-
-    # grid pitch from the largest symbol
-    width = max(symbol.box[2] - symbol.box[0] for symbol in symbols.values())
-    height = max(symbol.box[3] - symbol.box[1] for symbol in symbols.values())
-    pitch_x, pitch_y = snapped(width + 2 * LABEL_ROOM), snapped(height + ROW_ROOM)
-    columns = math.ceil(math.sqrt(len(instances)))
+    blocks = [("", instances)] if groups is None else grouped(list(groups), instances)
+    columns, stacks = layout(len(instances), blocks, columns, stacks, groups is not None)
+    points, titles = placements(blocks, symbols, columns, stacks)
 
     lines = [VERSION, "G {}", "K {}", "V {}", "S {}", "E {}",
              f"T {{Generated by {generator}. Edit that script, not this file.}} "
              f"0 {-HEADER_ROOM} 0 0 {TEXT_SIZE} {TEXT_SIZE} {{}}"]
 
-    # instances and their pin labels
+    # group titles
+    for title, x, y in titles:
+        lines.append(f"T {{{title}}} {x} {y} 0 0 {TITLE_SIZE} {TITLE_SIZE} {{}}")
+
+    # instances, their captions and pin labels
     labels = 0
-    for index, instance in enumerate(instances):
+    for instance in instances:
         symbol = symbols[instance.symbol]
-        row, column = divmod(index, columns)
-        x = snapped(LABEL_ROOM + column * pitch_x - symbol.box[0])
-        y = snapped(row * pitch_y - symbol.box[1])
+        x, y = points[instance.name]
         where = f"instance {instance.name} ({instance.symbol})"
         attributes = " ".join([f"name={instance.name}",
                                *(f"{key}={value_text(key, value, where)}"
                                  for key, value in instance.attributes.items())])
         lines.append(f"C {{{instance.symbol}}} {x} {y} 0 0 {{{attributes}}}")
+        if instance.caption:
+            lines.append(f"T {{{instance.caption}}} {snapped(x + symbol.box[0])} "
+                         f"{snapped(y + symbol.box[3] + CAPTION_DROP)} 0 0 {CAPTION_SIZE} {CAPTION_SIZE} {{}}")
         for pin, (pin_x, pin_y) in symbol.pins.items():
             labels += 1
             flip = 0 if pin_x < symbol.centre_x else 1
@@ -309,9 +413,9 @@ def schematic_text(instances, ports, generator, library=None):
     return "\n".join(lines) + "\n"
 
 
-def write_schematic(path, instances, ports, generator, library=None):
+def write_schematic(path, instances, ports, generator, library=None, groups=None, columns=None, stacks=1):
     """Write the schematic to path and return the path."""
-    text = schematic_text(instances, ports, generator, library)
+    text = schematic_text(instances, ports, generator, library, groups, columns, stacks)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

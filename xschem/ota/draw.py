@@ -3,12 +3,13 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
 from gribo import ota
-from gribo.schematic import (PIN_LAYER, Instance, Port, SchematicError, attributes_of, default_library,
-                             read_symbol, records, write_schematic)
+from gribo.schematic import (PIN_LAYER, Group, Instance, Port, SchematicError, attributes_of,
+                             default_library, read_symbol, records, write_schematic)
 from gribo.sizes import KEYS, SizesError, read_sizes
 
 ROOT      = Path(__file__).resolve().parents[2]
@@ -16,6 +17,24 @@ SIZES     = ROOT / "design" / "ota.sizes.toml"
 SYMBOL    = ROOT / "xschem" / "ota" / "gribo_ota.sym"
 OUT       = ROOT / "xschem" / "ota" / "gribo_ota.sch"
 GENERATOR = "xschem/ota/draw.py"
+COLUMNS   = 4
+STACKS    = 2
+
+# Groups of the sheet, in the order of gribo.ota.DEVICES
+GROUPS = (
+    ("Bias",                                   r"xb_\w+"),
+    ("Input pairs and tails",                  r"xin_[np]|xtail_[np]"),
+    ("Folded cascode (M1 to M4)",              r"xm[1-4][pn]?"),
+    ("Common-mode feedback",                   r"xcm_\w+"),
+    ("Auxiliary amplifiers of side p",         r"xa[np]1[1-4]_p"),
+    ("Auxiliary amplifiers of side n",         r"xa[np]1[1-4]_n"),
+    ("Auxiliary amplifiers of the replica",    r"xa[np]1[1-4]_r"),
+    ("n replica loop",                         r"xrn[12]|xln_(pair|tail|load)"),
+    ("p replica loop",                         r"xrp[34]|xlp_(pair|tail|load)"),
+    ("n lift and replica target",              r"x[lr]n_(asrc|a|b|s)"),
+    ("p lift and replica target",              r"x[lr]p_(asnk|a|b|s)"),
+    ("Cascode gate bias of A_auxn and A_auxp", r"xqn|xqn_src|xqp|xqp_snk"),
+)
 
 
 def ports(symbol):
@@ -53,8 +72,24 @@ def instances(sizes):
         if "ratio" in KEYS[size.primitive]:
             attributes["ratio"] = size.ratio
         attributes |= {"mult": size.mult, "device": size.device}
-        placed.append(Instance(device.name, f"primitives/{device.symbol}.sym", attributes, dict(device.pins)))
+        placed.append(Instance(device.name, f"primitives/{device.symbol}.sym", attributes, dict(device.pins),
+                               device.role))
     return placed
+
+
+def groups(names, table=GROUPS):
+    """The groups of the sheet, each instance name in exactly one of them."""
+    members = {title: [] for title, _ in table}
+    for name in names:
+        found = [title for title, pattern in table if re.fullmatch(pattern, name)]
+        if not found:
+            raise SchematicError(f"the instance {name} falls in no group of the sheet")
+        if len(found) > 1:
+            raise SchematicError(f"the instance {name} falls in the groups {' and '.join(found)}")
+        members[found[0]].append(name)
+    if empty := [title for title, listed in members.items() if not listed]:
+        raise SchematicError(f"the group {empty[0]!r} holds no instance")
+    return [Group(title, tuple(listed)) for title, listed in members.items()]
 
 
 def main(argv=None):
@@ -64,8 +99,9 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     try:
-        path = write_schematic(options.out, instances(options.sizes), ports(SYMBOL), GENERATOR,
-                               default_library(ROOT / "xschem"))
+        placed = instances(options.sizes)
+        path = write_schematic(options.out, placed, ports(SYMBOL), GENERATOR, default_library(ROOT / "xschem"),
+                               groups(instance.name for instance in placed), COLUMNS, STACKS)
     except (SchematicError, SizesError) as error:
         print(f"draw.py: {error}", file=sys.stderr)
         return 1
