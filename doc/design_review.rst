@@ -29,13 +29,13 @@ The findings of the first review are listed in the following table.
      - With its gate at 0.9 V, M13 needs its source near 2.0 V. A pfet_01v8 9/0.5 at 0.8 V source-gate conducts 59 nA at tt and 0.8 nA at ss -40 C, so the boost is absent and the gain row fails.
      - high
      - M12 in nfet_01v8_lvt, M13 and the p input pair in pfet_01v8_lvt. Every primitive accepts pfet_01v8_lvt, and ``IsolatedWell`` holds it in its own n-well.
-     - Covered for the primitives. pfet_01v8_lvt is a library device with its own 0.35 um length limit (``tests/test_devices.py``). ``pair_pfet_medium`` is drawn in it and passes DRC, LVS, extraction and ``pair_systematic_offset``, and ``tub_p_small``, ``tub_p_medium`` and ``tub_p_large`` hold it in its own n-well and pass DRC, LVS, extraction and ``tub_body_transconductance``, all in ``make test``. Covered for the OTA's operating point: M12 and M2 are nfet_01v8_lvt and M13, M3 and the p input pair pfet_01v8_lvt (``src/gribo/ota.py``), and the ``op`` bench prints ``headroom_mv`` at all nine points (OTA datasheet, section 4.1, from ``signoff run signoff/ota.toml`` in ``make test`` at commit COMMIT). The gain row waits for the ``ac`` bench (``ota:spec:dc_gain``).
+     - Covered for the primitives. pfet_01v8_lvt is a library device with its own 0.35 um length limit (``tests/test_devices.py``). ``pair_pfet_medium`` is drawn in it and passes DRC, LVS, extraction and ``pair_systematic_offset``, and ``tub_p_small``, ``tub_p_medium`` and ``tub_p_large`` hold it in its own n-well and pass DRC, LVS, extraction and ``tub_body_transconductance``, all in ``make test``. Covered for the OTA's operating point: M12 and M2 are nfet_01v8_lvt and M13, M3 and the p input pair pfet_01v8_lvt (``src/gribo/ota.py``), and the ``op`` bench prints ``headroom_mv`` at all nine points (OTA datasheet, section 4.1, from ``signoff run signoff/ota.toml`` in ``make test`` at commit 652e7e7). The gain row waits for the ``ac`` bench (``ota:spec:dc_gain``).
    * - R2
      - The auxiliary offset leaks into the input offset.
      - An auxiliary offset of about 5 mV sigma appears as about 22 mV at node X (gmbs/gm of 0.23). With M1 at 100 mV drain-source, its output conductance turns this into about 8 mV of input 3 sigma at 27 C, over the limit of ``input_offset``.
      - high
      - The offset budget counts the auxiliary path and holds its term under 0.5 mV. M1 and M4 are kept 150 mV above saturation.
-     - The budget part is covered. ``gribo size ota`` prints every offset term at tt 27 C, with each pair's sigma from the kit's matching constants and geometry factors (``gribo.matching``, second route in ``tests/test_matching.py``), and fails when both auxiliary terms together exceed 0.5 mV of input-referred 3 sigma. They are 0.39 and 0.30 mV (0.49 mV together) and the total is 4.5 mV (OTA datasheet, section 3.6, from ``gribo size ota`` in ``make test`` at commit COMMIT). M1 and M4 keep at least 157 and 205 mV above saturation at the nine points. The first sizing, with 1 um M1 and M4, 4/0.5 um boost devices and 0.5 um input pairs, had 3.1 mV of auxiliary term and 9.5 mV in all. The ``input_offset`` row over 40 samples waits for the ``offset`` bench (``ota:spec:input_offset``).
+     - The budget part is covered. ``gribo size ota`` prints every offset term at tt 27 C, with each pair's sigma from the kit's matching constants and geometry factors (``gribo.matching``, second route in ``tests/test_matching.py``), and fails when both auxiliary terms together exceed 0.5 mV of input-referred 3 sigma. They are 0.39 and 0.30 mV (0.49 mV together) and the total is 4.5 mV (OTA datasheet, section 3.6, from ``gribo size ota`` in ``make test`` at commit 652e7e7). M1 and M4 keep at least 157 and 205 mV above saturation at the nine points. The first sizing, with 1 um M1 and M4, 4/0.5 um boost devices and 0.5 um input pairs, had 3.1 mV of auxiliary term and 9.5 mV in all. The ``input_offset`` row over 40 samples waits for the ``offset`` bench (``ota:spec:input_offset``).
    * - R3
      - The quarter-width boost fault may not fail the gain row.
      - If the replicas are cut as well, the boost gmbs falls from 24.4 to 15.5 uS (about 4 dB), and a design with more gain margin still meets the gain row.
@@ -71,7 +71,7 @@ The findings of the first review are listed in the following table.
      - A script that parses no devices prints 0. Swapped source and drain read -100 mV for a +100 mV boost bias, and a pfet sign error hides 350 mV.
      - high
      - Both diffusion terminals are judged, and the boost devices are found by their body net. The script fails on no devices or a wrong count.
-     - Covered on the schematic. ``gribo.opbench`` judges both diffusion terminals from node voltages, finds the boost devices by their body nets, and fails on no device, a device count other than the schematic's 87, a missing value or a garbled netlist. ``tests/test_opbench.py`` holds an nfet body 350 mV above its source, a pfet source 350 mV above its well, both with source and drain swapped, a reverse-biased case, the hierarchical and flat forms of one netlist, and one comparison with ngspice's own ``@m...[vbs]``, within 1.2 uV. ``junction_forward_bias`` is met at the nine points, 93 to 142 mV (``signoff run signoff/ota.toml`` in ``make test`` at commit COMMIT). After extraction it waits for the layout (``ota:spec:junction_forward_bias``).
+     - Covered on the schematic. ``gribo.opbench`` judges both diffusion terminals from node voltages, finds the boost devices by their body nets, and fails on no device, a device count other than the schematic's 87, a missing value or a garbled netlist. ``tests/test_opbench.py`` holds an nfet body 350 mV above its source, a pfet source 350 mV above its well, both with source and drain swapped, a reverse-biased case, the hierarchical and flat forms of one netlist, and one comparison with ngspice's own ``@m...[vbs]``, within 1.2 uV. ``junction_forward_bias`` is met at the nine points, 93 to 142 mV (``signoff run signoff/ota.toml`` in ``make test`` at commit 652e7e7). After extraction it waits for the layout (``ota:spec:junction_forward_bias``).
    * - R9
      - Rail-to-rail input is never exercised.
      - Every row runs at vcm, and ``icmr`` and ``settle`` had no row, so signoff never runs them and a dead p pair passes.
@@ -123,7 +123,7 @@ The three cases of the second review are listed in the following table. Section 
      - M1 is in triode at 100 mV drain-source at 27 C and 125 C, and with its margin node X forward-biases M11n past the junction limit (section 2.2).
      - high
      - The boost sources are lifted by a replica-tracked MOS drop, and the gates of M12 and M13 move with it (section 2.2).
-     - The case is confirmed by the run of section 2.2. The fix is covered on the schematic. The lift drops are differences of two gate-source voltages that track the saturation voltage of M1 and M4 (OTA datasheet, section 3.2). ``gribo size ota`` prints V_DS, V_DS,sat and body bias of M1, M4, M11n, M14p, M12 and M13 at the nine points and fails when M1 or M4 comes within 150 mV of saturation (``tests/test_otasize.py``). The ``op`` bench's ``headroom_mv`` and ``vbs_forward_mv`` are printed at nine points (OTA datasheet, section 4.1, from ``signoff run signoff/ota.toml`` in ``make test`` at commit COMMIT).
+     - The case is confirmed by the run of section 2.2. The fix is covered on the schematic. The lift drops are differences of two gate-source voltages that track the saturation voltage of M1 and M4 (OTA datasheet, section 3.2). ``gribo size ota`` prints V_DS, V_DS,sat and body bias of M1, M4, M11n, M14p, M12 and M13 at the nine points and fails when M1 or M4 comes within 150 mV of saturation (``tests/test_otasize.py``). The ``op`` bench's ``headroom_mv`` and ``vbs_forward_mv`` are printed at nine points (OTA datasheet, section 4.1, from ``signoff run signoff/ota.toml`` in ``make test`` at commit 652e7e7).
    * - R15
      - The input-range bench passes a dead zone inside the range.
      - A gain of 62 dB at 0.3 V, 50 dB at 1.0 V and 62 dB at 1.5 V prints 0.3 V and 1.5 V, and both rows pass.
@@ -151,19 +151,19 @@ The findings on the lifted boost sources of R14 are listed in the following tabl
      - With the replica cascode gate held at analog ground, X and Y are the same with and without the lift. At ff 125 C M14p is 373 mV forward, and at ss -40 C M4 has 13 mV of margin and M14p is in triode.
      - high
      - The replica loop compares the replica's X with the lift node plus 100 mV and sets V_Nrepl (V_Prepl).
-     - Covered on the schematic. Each replica loop compares the replica's X (Y) with a target node made like the lift, about 100 mV away from it. ``boost_n_vbs_mv`` reads 60 to 115 mV and ``boost_p_vsb_mv`` 93 to 142 mV at the nine points, inside both stretch rows, and ``junction_forward_bias`` is met (``signoff run signoff/ota.toml`` in ``make test`` at commit COMMIT). After extraction it waits for the layout (``ota:spec:junction_forward_bias``).
+     - Covered on the schematic. Each replica loop compares the replica's X (Y) with a target node made like the lift, about 100 mV away from it. ``boost_n_vbs_mv`` reads 60 to 115 mV and ``boost_p_vsb_mv`` 93 to 142 mV at the nine points, inside both stretch rows, and ``junction_forward_bias`` is met (``signoff run signoff/ota.toml`` in ``make test`` at commit 652e7e7). After extraction it waits for the layout (``ota:spec:junction_forward_bias``).
    * - R17
      - The top of the swing is cut at ff 125 C.
      - Y at 1.28 V and M3's V_DS,sat of 0.18 V put M3 in triode above 1.09 V, with 5.6 dB of gain lost at 1.0 Vpp.
      - high
      - Y is held at vdd minus the lift minus 100 mV by the loop of R16.
-     - Covered on the schematic: Y sits 93 to 142 mV under ``lift_p``, and ``output_swing`` is met at the nine points, 1.06 to 1.41 V (``signoff run signoff/ota.toml`` in ``make test`` at commit COMMIT). After extraction it waits for the layout (``ota:spec:output_swing``).
+     - Covered on the schematic: Y sits 93 to 142 mV under ``lift_p``, and ``output_swing`` is met at the nine points, 1.06 to 1.41 V (``signoff run signoff/ota.toml`` in ``make test`` at commit 652e7e7). After extraction it waits for the layout (``ota:spec:output_swing``).
    * - R18
      - The lift drifts with temperature, and a fixed gate shift of M12 does not follow it.
      - A triode drop goes from 90 mV (ff -40 C) to 242 mV (ss 125 C), and M11n's margin falls to -91 mV at ss 125 C.
      - high
      - The gates of M12 and M13 are taken from the lift node plus a replica V_GS, and the margins are checked at all nine points.
-     - Covered on the schematic. The first sizing had the gates of M12 and M13 at ``vcm``. An exploratory schematic run of it, not committed, put M14p 32 to 166 mV into triode at 27 and 125 C, and at -40 C the p replica loop settled with V_Prepl within 0.14 V of ground. With the p-side devices widened the tables still gave M11n -36 mV of margin at ss 125 C. The gates were moved to the lift nodes through a diode of the same type at a higher density. ``gribo size ota`` prints the margins both ways at the nine points: from the lift M11n keeps 79 to 109 mV and M14p 67 to 78 mV, and with the final sizes at ``vcm`` M11n would keep only 18 mV at ss 125 C (OTA datasheet, section 3.4, from ``gribo size ota`` in ``make test`` at commit COMMIT). The ``op`` bench's ``headroom_mv`` is printed at nine points.
+     - Covered on the schematic. The first sizing had the gates of M12 and M13 at ``vcm``. An exploratory schematic run of it, not committed, put M14p 32 to 166 mV into triode at 27 and 125 C, and at -40 C the p replica loop settled with V_Prepl within 0.14 V of ground. With the p-side devices widened the tables still gave M11n -36 mV of margin at ss 125 C. The gates were moved to the lift nodes through a diode of the same type at a higher density. ``gribo size ota`` prints the margins both ways at the nine points: from the lift M11n keeps 79 to 109 mV and M14p 67 to 78 mV, and with the final sizes at ``vcm`` M11n would keep only 18 mV at ss 125 C (OTA datasheet, section 3.4, from ``gribo size ota`` in ``make test`` at commit 652e7e7). The ``op`` bench's ``headroom_mv`` is printed at nine points.
    * - R19
      - A drop for each boost device degenerates it.
      - A (gm + gmbs) R_drop of 1.9 to 5.5 costs 4.5 to 7.8 dB of boost.
@@ -175,7 +175,7 @@ The findings on the lifted boost sources of R14 are listed in the following tabl
      - X near 250 mV against 157 mV of V_DS,sat leaves 93 mV.
      - medium
      - X is set to at least about 310 mV when hot, and the low end of the swing is checked again.
-     - Covered on the schematic. X is predicted at 0.23 to 0.34 V at the nine points, with M1 at least 157 mV above saturation (OTA datasheet, section 3.4, from ``gribo size ota`` in ``make test`` at commit COMMIT), and ``output_swing`` is met at the nine points (``signoff run signoff/ota.toml`` in ``make test`` at commit COMMIT). After extraction it waits for the layout (``ota:spec:output_swing``).
+     - Covered on the schematic. X is predicted at 0.23 to 0.34 V at the nine points, with M1 at least 157 mV above saturation (OTA datasheet, section 3.4, from ``gribo size ota`` in ``make test`` at commit 652e7e7), and ``output_swing`` is met at the nine points (``signoff run signoff/ota.toml`` in ``make test`` at commit 652e7e7). After extraction it waits for the layout (``ota:spec:output_swing``).
    * - R21
      - One loop goes unprobed.
      - Each replica holds a boost loop nested in its own loop, so there are ten loops, not eight.
@@ -227,13 +227,13 @@ A fourth round read the OTA work items (gm/ID tables, sizing and schematic, AC a
      - With its gate at 1.5 V and its body at vss, an nfet_01v8_lvt is reverse-biased by 0.76 to 0.88 V, and a pfet_01v8_lvt with its gate at 0.3 V by 0.66 to 1.04 V. The grid stopped at -600 mV, and at +200 mV forward, short of the 300 mV limit of ``junction_forward_bias``.
      - low
      - The grid covers -1.2 V to +300 mV of body bias, with 50 mV steps between -100 and +300 mV.
-     - The gm/ID sweep runs body bias from -1.2 V to +300 mV, and ``gribo gmid-check`` finds the threshold falling and gmbs/gm rising with forward bias over that whole axis for the four devices (``make gmid`` in ``make test`` at commit 09d133d, OTA datasheet, sections 2.1 and 2.3). ``gribo size ota`` reads both input pairs at the ends of the input range inside the table at the nine points, with the n pair's body 0.76 to 0.88 V reverse-biased at 1.5 V and the p pair's 0.65 to 1.03 V at 0.3 V, and fails with the axis named where a query leaves it (``gribo size ota`` in ``make test`` at commit COMMIT).
+     - The gm/ID sweep runs body bias from -1.2 V to +300 mV, and ``gribo gmid-check`` finds the threshold falling and gmbs/gm rising with forward bias over that whole axis for the four devices (``make gmid`` in ``make test`` at commit 09d133d, OTA datasheet, sections 2.1 and 2.3). ``gribo size ota`` reads both input pairs at the ends of the input range inside the table at the nine points, with the n pair's body 0.76 to 0.88 V reverse-biased at 1.5 V and the p pair's 0.65 to 1.03 V at 0.3 V, and fails with the axis named where a query leaves it (``gribo size ota`` in ``make test`` at commit 652e7e7).
    * - R27
      - The swing row, not gain or phase margin, binds when hot.
      - The study of the whole OTA, biased entirely on chip (102 transistors, 8 MIM capacitors), met every other binding row at nine points (110 to 117 dB, 76 to 108 MHz, 69 to 71 degrees, 228 to 239 uA), but its swing at 1 dB gain loss was 0.50 to 1.21 Vpp, below 1.0 Vpp at seven points. The gain is lost because gds/gm of each cascode curves with its drain voltage, by 1.8 to 2.7 per V squared about 0.6 V from its folding node at 125 C, while 1 dB of loss at 0.25 V a side allows about 1.95. Neither equal output conductance on both sides (0.45 Vpp) nor longer cascodes (0.50 Vpp) helped. Wider cascodes at low saturation voltage, with X and Y further apart, gave 0.80 Vpp. The study reached 1.07 to 1.33 Vpp only once the output common mode was held within a few tens of mV of the centre of the cascodes' headroom at every point. Its on-chip common-mode feedback let it spread over 80 mV at 125 C, which by itself cost 0.2 to 0.3 Vpp.
      - high
      - The sizing budgets the swing before anything else. The cascodes are given a low saturation voltage, X and Y are spread as far as the margins of M1, M4 and the lift sources permit, and the output common mode is placed at the centre of the headroom. The common-mode loop keeps it within about 20 mV (an integrating stage, or the whole folding source under feedback). How much of the 150 mV margin of M1 and M4 (R2, R20) is given up for swing is decided in the sizing code, and any margin below it is accepted only if the auxiliary offset term of the budget stays under 0.5 mV.
-     - Covered on the schematic. The swing was budgeted first: M3 in 10 um fingers, X and Y held by the replica targets as far apart as the 150 mV margins of M1 and M4 allow, the output common mode within 6.4 mV of ``vcm``, and M1, M4 and the input pairs lengthened. ``output_swing`` is met at the nine points, 1.06 V at ss 125 C to 1.41 V at ff -40 C (``signoff run signoff/ota.toml`` in ``make test`` at commit COMMIT). The first sizing reached 0.77 V at ff 125 C. ``gribo size ota`` prints the gain loss at 0.25 V each side at the nine points, but its swing prediction misses the bench by more than 15 % (P9). After extraction the row waits for the layout (``ota:spec:output_swing``).
+     - Covered on the schematic. The swing was budgeted first: M3 in 10 um fingers, X and Y held by the replica targets as far apart as the 150 mV margins of M1 and M4 allow, the output common mode within 6.4 mV of ``vcm``, and M1, M4 and the input pairs lengthened. ``output_swing`` is met at the nine points, 1.06 V at ss 125 C to 1.41 V at ff -40 C (``signoff run signoff/ota.toml`` in ``make test`` at commit 652e7e7). The first sizing reached 0.77 V at ff 125 C. ``gribo size ota`` prints the gain loss at 0.25 V each side at the nine points, but its swing prediction misses the bench by more than 15 % (P9). After extraction the row waits for the layout (``ota:spec:output_swing``).
    * - R28
      - A nested boost loop shows no loop gain while its replica loop is closed.
      - In the same study the boost loops nested inside the two replica loops showed about -70 dB of low-frequency loop gain while the replica loop was closed, and fail the 20 dB check of R22.
@@ -245,7 +245,7 @@ A fourth round read the OTA work items (gm/ID tables, sizing and schematic, AC a
      - In the same study a degenerated sense, used for 0.4 V of linear range, cut the gain of the common-mode loop, and the output common mode ranged from 0.85 to 0.96 V across the nine points.
      - high
      - The common-mode loop is given enough gain by one of the two means of R27. The project row ``output_cm_error`` limits the error to at most 20 mV at nine points.
-     - Covered on the schematic. Two gate-loaded sense pairs return their ``vcm`` halves to a diode that all of M4 mirrors, and a second diode balances their drains. ``output_cm_error`` (``op.vocm_error_mv``, at most 20 mV) is met at the nine points, -6.4 to -0.7 mV (``signoff run signoff/ota.toml`` in ``make test`` at commit COMMIT). After extraction it waits for the layout (``ota:spec:output_cm_error``).
+     - Covered on the schematic. Two gate-loaded sense pairs return their ``vcm`` halves to a diode that all of M4 mirrors, and a second diode balances their drains. ``output_cm_error`` (``op.vocm_error_mv``, at most 20 mV) is met at the nine points, -6.4 to -0.7 mV (``signoff run signoff/ota.toml`` in ``make test`` at commit 652e7e7). After extraction it waits for the layout (``ota:spec:output_cm_error``).
 
 1.5 Findings of the project's own runs
 --------------------------------------
@@ -412,18 +412,20 @@ Rule for the ``icmr`` bench: the sweep starts at vcm and steps outwards each way
 
 The wall time of ``.ci/run`` at each landing is recorded in the following table.
 
-+---------------------------------------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------------------+---------+
-| Landing                                     | Content                                                                                                                                          | Wall time                                            | Cores   |
-+=============================================+==================================================================================================================================================+======================================================+=========+
-| release 0.1, common-centroid pair           | pair cells through DRC, LVS, extraction and the pair row, unit tests                                                                             | 55 s (8 cores), 63 s (2 cores by ``taskset -c 0,1``) | 8 and 2 |
-+---------------------------------------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------------------+---------+
-| release 0.1, guard rings and isolated wells | 15 cells through DRC, LVS, extraction, the pair and tub rows and three faults; 16 off-table sizes; unit tests (commit 0a55135)                   | 137 s (2 cores by ``taskset -c 0,1``)                | 2       |
-+---------------------------------------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------------------+---------+
-| release 0.1, mirrors                        | 23 cells through DRC, LVS, extraction, the four rows and three faults; 24 off-table sizes; wiring balance; unit and bench tests (commit cdc1ce5) | 182 s (2 cores by ``taskset -c 0,1``)                | 2       |
-+---------------------------------------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------------------+---------+
-| release 0.1, checker                        | as for the mirrors, with ``gribo check`` on 23 cells and 24 off-table sizes and five faults (commit 07e7411)                                     | 217 s (2 cores by ``taskset -c 0,1``)                | 2       |
-+---------------------------------------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------------------+---------+
-| release 0.1, repairs                        | 24 cells, the cascode bench at three outputs, margins at nine points, 27 off-table sizes, make check by table (commit a4040e3)                   | 212 s (2 cores by ``taskset -c 0,1``)                | 2       |
-+---------------------------------------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------------------+---------+
-| release 0.2, gm/ID tables                   | as for the repairs, with the gm/ID sweep of 36 runs (126 s), its second routes and the gmb/gm study's tests (commit 09d133d)                     | 344 s (2 cores by ``taskset -c 0,1``)                | 2       |
-+---------------------------------------------+--------------------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------------------+---------+
++---------------------------------------------+-----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------------------+---------+
+| Landing                                     | Content                                                                                                                                                                                                         | Wall time                                            | Cores   |
++=============================================+=================================================================================================================================================================================================================+======================================================+=========+
+| release 0.1, common-centroid pair           | pair cells through DRC, LVS, extraction and the pair row, unit tests                                                                                                                                            | 55 s (8 cores), 63 s (2 cores by ``taskset -c 0,1``) | 8 and 2 |
++---------------------------------------------+-----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------------------+---------+
+| release 0.1, guard rings and isolated wells | 15 cells through DRC, LVS, extraction, the pair and tub rows and three faults; 16 off-table sizes; unit tests (commit 0a55135)                                                                                  | 137 s (2 cores by ``taskset -c 0,1``)                | 2       |
++---------------------------------------------+-----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------------------+---------+
+| release 0.1, mirrors                        | 23 cells through DRC, LVS, extraction, the four rows and three faults; 24 off-table sizes; wiring balance; unit and bench tests (commit cdc1ce5)                                                                | 182 s (2 cores by ``taskset -c 0,1``)                | 2       |
++---------------------------------------------+-----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------------------+---------+
+| release 0.1, checker                        | as for the mirrors, with ``gribo check`` on 23 cells and 24 off-table sizes and five faults (commit 07e7411)                                                                                                    | 217 s (2 cores by ``taskset -c 0,1``)                | 2       |
++---------------------------------------------+-----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------------------+---------+
+| release 0.1, repairs                        | 24 cells, the cascode bench at three outputs, margins at nine points, 27 off-table sizes, make check by table (commit a4040e3)                                                                                  | 212 s (2 cores by ``taskset -c 0,1``)                | 2       |
++---------------------------------------------+-----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------------------+---------+
+| release 0.2, gm/ID tables                   | as for the repairs, with the gm/ID sweep of 36 runs (126 s), its second routes and the gmb/gm study's tests (commit 09d133d)                                                                                    | 344 s (2 cores by ``taskset -c 0,1``)                | 2       |
++---------------------------------------------+-----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------------------+---------+
+| release 0.2, OTA sizing and schematic       | as for the gm/ID tables, with ``gribo size ota``, the OTA's block netlist, the ``op`` and ``swing`` benches at nine points and at 1.2 V (the OTA's spec check 383 s) and the OTA's build tests (commit 652e7e7) | 799 s (2 cores by ``taskset -c 0,1``)                | 2       |
++---------------------------------------------+-----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------------------+---------+
