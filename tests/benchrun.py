@@ -10,6 +10,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from gribo.opbench import FAULT, NUMBER, SPICEINIT
+
 # ----------------------------------------------------------------------------
 # Bench, cells and kit
 # ----------------------------------------------------------------------------
@@ -25,13 +27,7 @@ FIGURE  = "offset_uv"
 CELLS = ("pair_small", "pair_medium", "pair_large", "pair_pfet_medium", "pair_short",
          "pair_pfet_std")
 
-SPICEINIT = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1")
-
-VALUE       = re.compile(r"\s*=\s*(\S+)\s*")
-NUMBER      = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
-FAULT       = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|no simulations run|"
-                         r"timestep too small|unable to open|undefined parameter|no such vector|"
-                         r"could not find a valid modelname|too (few|many) parameters", re.I | re.M)
+VALUE = re.compile(r"\s*=\s*(\S+)\s*")
 
 
 class BenchError(Exception):

@@ -342,18 +342,18 @@ def test_log_error_is_found():
 
 
 def test_raw_file_is_read():
-    vectors = opbench.read_raw(CASES / "op_raw_good.raw")
+    vectors = opbench.read_raw(CASES / "op_raw_good.txt")
     assert vectors == {"vdd": 1.8, "@m.xdut.xm1.xm1a.msky130_fd_pr__nfet_01v8[vds]": 1.204476924335908e-01,
                        "idd_ua": 5.728526622139629e+01, "i(vvdd)": -5.728526622139629e-05,
                        "xdut.xp": 1.209440502597907e-01}
 
 
 @pytest.mark.parametrize("case, message", [
-    ("op_raw_short.raw", "4 values for 5 variables"),
-    ("op_raw_count.raw", "5 variables, not 6"),
-    ("op_raw_garbled.raw", "value '5.72852.6622139629e\\+01' of idd_ua is not a number"),
-    ("op_raw_nan.raw", "is not finite"),
-    ("op_raw_missing.raw", "No such file"),
+    ("op_raw_short.txt", "4 values for 5 variables"),
+    ("op_raw_count.txt", "5 variables, not 6"),
+    ("op_raw_garbled.txt", "value '5.72852.6622139629e\\+01' of idd_ua is not a number"),
+    ("op_raw_nan.txt", "is not finite"),
+    ("op_raw_missing.txt", "No such file"),
 ])
 def test_bad_raw_file_fails(case, message):
     with pytest.raises(BenchError, match=message):
@@ -361,7 +361,7 @@ def test_bad_raw_file_fails(case, message):
 
 
 def test_missing_vector_fails():
-    vectors = opbench.read_raw(CASES / "op_raw_good.raw")
+    vectors = opbench.read_raw(CASES / "op_raw_good.txt")
     netlist = Netlist.read(CASES / "op_standin.spice")
     devices = netlist.flatten("gribo_ota")
     instance = Netlist.read(ROOT / "benches" / "op.sp", deck=True).instances("gribo_ota")[0]
