@@ -50,7 +50,9 @@ Einn     inn    vcm    vid  0  -0.5
 * The OTA's dominant pole can lie near 100 Hz, so the gain is read at 10 mHz.
 * The centre is read again at 1 mHz, and a change of more than 0.01 dB voids
 * the run, because then the pole is too close for the reading to be the DC
-* gain. A way that reaches vdd without losing 1 dB voids the run as well.
+* gain. A way that reaches vdd without losing 1 dB voids the run as well, and
+* so does a point that the servo reaches only with an input beyond the rails,
+* where an OTA with little gain would read a swing it can't deliver.
 * Stored values sit in the constant plot, which the analysis plots can see.
 
 .control
@@ -83,6 +85,10 @@ let edge_index  = 0
 * Centre
 alter vset dc = 0
 op
+if (v(inp) < v(vss)) or (v(inp) > v(vdd)) or (v(inn) < v(vss)) or (v(inn) > v(vdd))
+  echo "Error: swing drives an input beyond the rails at zero differential output"
+  quit 1
+end
 let rail = v(vdd) - v(vss)
 let centre_vod = v(outp) - v(outn)
 destroy all
@@ -125,6 +131,10 @@ foreach way 1 -1
 
     alter vset dc = $&target
     op
+    if (v(inp) < v(vss)) or (v(inp) > v(vdd)) or (v(inn) < v(vss)) or (v(inn) > v(vdd))
+      echo "Error: swing drives an input beyond the rails at a target of $&target V"
+      quit 1
+    end
     let point_vod = v(outp) - v(outn)
     destroy all
     ac lin 1 $&read_hz $&read_hz

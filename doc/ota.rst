@@ -276,7 +276,7 @@ The figures at the nine points are listed in the following table.
 4.2 Output swing
 ----------------
 
-The ``swing`` bench holds the differential output at each target with an ideal servo that is closed at DC only, and reads the incremental gain at the pins by one AC point at 10 mHz, from zero outward each way in 10 mV steps. The swing is the range within 1 dB of the gain at zero. The figures at the nine points are listed in the following table.
+The ``swing`` bench holds the differential output at each target with an ideal servo that is closed at DC only, and reads the incremental gain at the pins by one AC point at 10 mHz, from zero outward each way in 10 mV steps. The swing is the range within 1 dB of the gain at zero. A point that the servo reaches only with an input beyond the rails voids the run, because an OTA with little gain would otherwise read a swing that it can't deliver. The figures at the nine points are listed in the following table.
 
 .. include:: generated/ota_swing.rst
 

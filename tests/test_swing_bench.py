@@ -204,6 +204,25 @@ def test_no_loss_within_vdd_fails(vs_high, vs_low, side):
                  f"no 1 dB gain loss between 0 and {side}1.8 V")
 
 
+# With vs = 2 the 1 dB edge lies at vid = 2 atanh(EDGE)/gain, so the inputs
+# sit 0.3425/gain from vcm there, inside the rails of 1.8 V for a gain of
+# 0.3806 or more. One step past the edge moves them by about 1 %.
+@pytest.mark.parametrize("gain, holds", [(0.45, True), (0.33, False)])
+def test_input_beyond_the_rails_voids_the_run(gain, holds):
+    name = f"low_gain_{gain:g}"
+    cells_text = standin(gain=gain)
+    if holds:
+        figures, _ = run_swing(name, cells_text)
+        assert figures["vod_pp_v"] == pytest.approx(4 * EDGE, abs=STEP)
+    else:
+        assert_fails(name, cells_text, "drives an input beyond the rails at a target")
+
+
+def test_input_beyond_the_rails_at_zero_voids_the_run():
+    assert_fails("offset_beyond_rails", standin(gain=1e5), "beyond the rails at zero",
+                 edits=[("Vvcm     vcm    0      {vdd/2}", "Vvcm     vcm    0      {vdd + 0.1}")])
+
+
 def test_unreadable_centre_gain_fails():
     assert_fails("no_gain", standin(gain=0), "can't read the gain at zero")
 
