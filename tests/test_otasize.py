@@ -275,3 +275,65 @@ def test_auxiliary_offset_just_under_and_just_over_its_limit(tmp_path, monkeypat
     assert any(text.startswith("auxiliary_offset") for text in evaluate(tmp_path).misses)
     monkeypatch.setattr(otasize, "AUX_OFFSET", auxiliary + 1e-6)
     assert not any(text.startswith("auxiliary_offset") for text in evaluate(tmp_path).misses)
+
+
+# ----------------------------------------------------------------------------
+# Swing prediction on stub tables
+# ----------------------------------------------------------------------------
+# Stub tables give every device gm/I_D of 10 /V and a gm/gds set by the test,
+# so the swing's end is known without the gm/ID tables.
+
+class StubTable:
+    def __init__(self, gm_gds, refuse_above=None):
+        self.gm_gds, self.refuse_above = gm_gds, refuse_above
+
+    def at_id_w(self, length, vds, body, id_w):
+        if self.refuse_above is not None and vds > self.refuse_above:
+            raise otasize.TableError(f"V_DS of {vds} V is outside the table")
+        return {"vgs": 0.5, "gm_id": 10.0, "gm_gds": self.gm_gds(vds), "gmbs_gm": 0.2,
+                "ft": 1e9, "vdsat": 0.1}
+
+
+class StubTables:
+    def __init__(self, table):
+        self.stub = table
+
+    def table(self, device, corner, temperature):
+        return self.stub
+
+
+def stub_point(name, gm=1e-4, gds=1e-6):
+    return otasize.Point(name, 0.5, 0.5, 0.1, gm, gds, 0.2 * gm, 1e-13, 0.0)
+
+
+STUB_POINTS = {name: stub_point(name) for name in (
+    "M1", "M4", "M2", "M3", "n input", "p input", "M11n", "M12", "M13 of A_auxn", "M14 of A_auxn",
+    "M14p", "M13", "M12 of A_auxp", "M11 of A_auxp")}
+STUB_NODES = {"x": 0.3, "y": 1.5}
+
+
+def test_predicted_swing_ends_at_one_db():
+    tables = StubTables(StubTable(lambda vds: 200 * vds))
+    swing = otasize.predicted_swing(tables, "tt", 27, STUB_NODES, STUB_POINTS)
+    inside = otasize.loss_db(tables, "tt", 27, STUB_NODES, STUB_POINTS, swing)
+    past = otasize.loss_db(tables, "tt", 27, STUB_NODES, STUB_POINTS, swing + 0.02)
+    assert 0 < swing < 1.2
+    assert -inside < otasize.LOSS_DB <= -past
+
+
+def test_predicted_swing_ends_where_a_cascode_reaches_triode():
+    tables = StubTables(StubTable(lambda vds: 100.0))
+    swing = otasize.predicted_swing(tables, "tt", 27, STUB_NODES, STUB_POINTS)
+    assert swing == pytest.approx(2 * (STUB_NODES["y"] - otasize.VCM - 0.05), abs=0.021)
+
+
+def test_predicted_swing_outside_the_tables_fails():
+    tables = StubTables(StubTable(lambda vds: 100.0, refuse_above=0.9))
+    with pytest.raises(SizingError, match="outside the table"):
+        otasize.predicted_swing(tables, "tt", 27, STUB_NODES, STUB_POINTS)
+
+
+def test_predicted_swing_without_loss_within_the_rails_fails():
+    tables = StubTables(StubTable(lambda vds: 100.0))
+    with pytest.raises(SizingError, match="within the rails"):
+        otasize.predicted_swing(tables, "tt", 27, {"x": -3.0, "y": 5.0}, STUB_POINTS)

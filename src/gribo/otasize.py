@@ -40,6 +40,10 @@ class SizingError(Exception):
     """A specification that the sizing can't meet, or an input it can't read."""
 
 
+class TriodeError(SizingError):
+    """A device pushed under the tables' least V_DS."""
+
+
 # ----------------------------------------------------------------------------
 # Device operating points from the tables
 # ----------------------------------------------------------------------------
@@ -69,9 +73,9 @@ def bias(tables, corner, temperature, name, vds, body=0.0, current=None):
     table = tables.table(entry.device, corner, temperature)
     where = f"{name} at {corner} {temperature} C"
     if vds < 0.05:
-        raise SizingError(f"{where}: V_DS of {vds * 1e3:.0f} mV is under the table's 50 mV, so it is in triode")
+        raise TriodeError(f"{where}: V_DS of {vds * 1e3:.0f} mV is under the table's 50 mV, so it is in triode")
     try:
-        values = table.at_id_w(entry.l, min(vds, 1.8), body, current / entry.w)
+        values = table.at_id_w(entry.l, vds, body, current / entry.w)
     except TableError as error:
         raise SizingError(f"{where}: {error}") from None
     gm = values["gm_id"] * current * 1e-6
@@ -229,16 +233,19 @@ def loss_db(tables, corner, temperature, nodes, points, swing):
 
 
 def predicted_swing(tables, corner, temperature, nodes, points, step=0.01):
-    """Differential swing, peak to peak, at 1 dB of gain loss."""
+    """Differential swing, peak to peak, at 1 dB of gain loss, or where a cascode
+    reaches triode first. Any other query outside the tables fails."""
     swing = 0.0
     while True:
         trial = swing + 2 * step
         try:
             loss = loss_db(tables, corner, temperature, nodes, points, trial)
-        except SizingError:
+        except TriodeError:
             return swing
-        if -loss >= LOSS_DB or trial > 2 * VDD:
+        if -loss >= LOSS_DB:
             return swing
+        if trial >= 2 * VDD:
+            raise SizingError(f"no {LOSS_DB:g} dB of gain loss within the rails at {corner} {temperature} C")
         swing = trial
 
 
@@ -376,7 +383,7 @@ def evaluate(tables, rows, pending):
     _, typical, _ = results[("tt", 27)]
     offset = offset_terms(typical)
 
-    def check(row, figure, text):
+    def check(row, text):
         (known if row in pending else misses).append(f"{row}: {text}")
 
     where = lambda point: f"{point[0]} {point[1]} C"
@@ -386,25 +393,24 @@ def evaluate(tables, rows, pending):
                 misses.append(f"margin of {name}: {points[name].margin * 1e3:.0f} mV above saturation at "
                               f"{where(point)}, under {MARGIN_M1 * 1e3:.0f} mV")
         if figures["gain_db"] < bound(rows, "dc_gain", "min"):
-            check("dc_gain", figures["gain_db"], f"{figures['gain_db']:.1f} dB predicted at {where(point)}")
+            check("dc_gain", f"{figures['gain_db']:.1f} dB predicted at {where(point)}")
         if figures["ugf_mhz"] < bound(rows, "unity_gain_frequency", "min"):
-            check("unity_gain_frequency", figures["ugf_mhz"], f"{figures['ugf_mhz']:.1f} MHz at {where(point)}")
+            check("unity_gain_frequency", f"{figures['ugf_mhz']:.1f} MHz at {where(point)}")
         if figures["swing_v"] < bound(rows, "output_swing", "min"):
-            check("output_swing", figures["swing_v"], f"{figures['swing_v']:.2f} V predicted at {where(point)}")
+            check("output_swing", f"{figures['swing_v']:.2f} V predicted at {where(point)}")
         forward = max(nodes["body_n"], nodes["body_p"]) * 1e3
         if forward > bound(rows, "junction_forward_bias", "max"):
-            check("junction_forward_bias", forward, f"{forward:.0f} mV at {where(point)}")
+            check("junction_forward_bias", f"{forward:.0f} mV at {where(point)}")
 
     total = sum(tally.values())
     if total > bound(rows, "supply_current", "max"):
-        check("supply_current", total, f"{total:.0f} uA in the tally")
+        check("supply_current", f"{total:.0f} uA in the tally")
     three_sigma = SIGMAS * math.sqrt(sum(value ** 2 for value in offset.values()))
     if three_sigma > bound(rows, "input_offset", "max") * 1e-3:
-        check("input_offset", three_sigma, f"{three_sigma * 1e3:.2f} mV 3 sigma at tt 27 C")
+        check("input_offset", f"{three_sigma * 1e3:.2f} mV 3 sigma at tt 27 C")
     auxiliary = SIGMAS * math.hypot(offset["A_auxn"], offset["A_auxp"])
     if auxiliary > AUX_OFFSET:
-        check("auxiliary_offset", auxiliary,
-              f"{auxiliary * 1e3:.2f} mV 3 sigma at tt 27 C, over {AUX_OFFSET * 1e3:.1f} mV")
+        check("auxiliary_offset", f"{auxiliary * 1e3:.2f} mV 3 sigma at tt 27 C, over {AUX_OFFSET * 1e3:.1f} mV")
     return Result(results, tally, offset, misses, known)
 
 
