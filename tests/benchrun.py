@@ -121,6 +121,17 @@ def without_subcircuit(text, cell):
     return pattern.sub("", text)
 
 
+def with_defaults(path, **values):
+    """The stand-in netlist at path with its parameters' defaults replaced by values, each
+    default found exactly once on a continuation line."""
+    text = Path(path).read_text()
+    for name, value in values.items():
+        text, count = re.subn(rf"(?m)^(\+.*\b{name}=)\S+", rf"\g<1>{value:.12g}", text)
+        if count != 1:
+            raise BenchError(f"the stand-in has {count} defaults of {name}, not 1")
+    return text
+
+
 # ----------------------------------------------------------------------------
 # Shift check
 # ----------------------------------------------------------------------------
@@ -199,30 +210,44 @@ def deck_text(cells_text, corner="tt", vdd=1.8, temp=27):
                       ""])
 
 
-def run_bench(name, cells_text, **corner):
-    """Run the bench once in its own folder and return ({cell: offset in uV}, log text)."""
+def run_deck(folder, deck_name, text, seconds=600):
+    """Run text as deck_name, single-threaded, in folder made afresh, and return the log,
+    which is also left in folder as run.log. A run that exits non-zero, reports a fault or
+    outlasts seconds fails."""
     program = shutil.which("ngspice")
     if program is None:
         raise BenchError("ngspice is not on PATH")
 
-    folder = RUNS / name
+    folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    deck = folder / "pair.sp"
-    deck.write_text(deck_text(cells_text, **corner))
+    (folder / deck_name).write_text(text)
 
     # ngspice reads .spiceinit from the working folder
     environment = os.environ | {"OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(folder)}
-    done = subprocess.run([program, "-b", deck.name], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+    log = folder / "run.log"
+    try:
+        done = subprocess.run([program, "-b", deck_name], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace",
+                              timeout=seconds)
+    except subprocess.TimeoutExpired as expired:
+        output = expired.stdout or ""
+        log.write_text(output if isinstance(output, str) else output.decode(errors="replace"))
+        raise BenchError(f"ngspice ran longer than {seconds} s; see {log}") from None
     text = done.stdout
-    (folder / "run.log").write_text(text)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode}; see {folder / 'run.log'}")
-    if faults := log_faults(text):
-        raise BenchError(f"ngspice reported {faults[0]!r}; see {folder / 'run.log'}")
+    log.write_text(text)
+    faults = log_faults(text)
+    if done.returncode != 0 or faults:
+        first = faults[0] if faults else "no error line"
+        raise BenchError(f"ngspice exited with {done.returncode} and reported {first!r}; see {log}")
+    return text
+
+
+def run_bench(name, cells_text, **corner):
+    """Run the bench once in its own folder and return ({cell: offset in uV}, log text)."""
+    text = run_deck(RUNS / name, "pair.sp", deck_text(cells_text, **corner))
     return parse_offsets(text), text
 
 
@@ -234,9 +259,10 @@ def run_log(folder, bench):
     return logs[0]
 
 
-def signoff_sim(config, bench, name, corners, temps, defines=(), missed_row=False):
-    """Run one bench of config on the schematics by signoff sim into build/tests/name.
-    With missed_row, a run whose figures miss a row (exit status 1) is read all the same."""
+def signoff_sim(config, bench, name, corners, temps, defines=(), missed_row=False, at=()):
+    """Run one bench of config on the schematics by signoff sim into build/tests/name, at
+    each NAME=VALUES of at as well. With missed_row, a run whose figures miss a row (exit
+    status 1) is read all the same."""
     program = shutil.which("signoff")
     if program is None:
         raise BenchError("signoff is not on PATH")
@@ -246,6 +272,8 @@ def signoff_sim(config, bench, name, corners, temps, defines=(), missed_row=Fals
                "--at", f"temp={','.join(str(temp) for temp in temps)}", "--out", str(folder)]
     for define in defines:
         command += ["-D", define]
+    for setting in at:
+        command += ["--at", setting]
     environment = os.environ | {"OMP_NUM_THREADS": "1"}
     done = subprocess.run(command, cwd=ROOT, env=environment, stdin=subprocess.DEVNULL,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
@@ -262,9 +290,9 @@ def clean_log(log):
     return text
 
 
-def run_signoff_sim(config, bench, name, corner="tt", temp=27, defines=(), missed_row=False):
+def run_signoff_sim(config, bench, name, corner="tt", temp=27, defines=(), missed_row=False, at=()):
     """Run one bench of config at one point and return its one run log."""
-    folder = signoff_sim(config, bench, name, [corner], [temp], defines, missed_row)
+    folder = signoff_sim(config, bench, name, [corner], [temp], defines, missed_row, at)
     return clean_log(run_log(folder, bench))
 
 

@@ -3,10 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
-import os
 import re
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
@@ -58,12 +55,7 @@ def defaults(text=None):
 
 def standin(**values):
     """The stand-in with its parameters' defaults replaced by values."""
-    text = STANDIN.read_text()
-    for name, value in values.items():
-        text, count = re.subn(rf"(?m)^(\+.*\b{name}=)\S+", rf"\g<1>{value:.12g}", text)
-        if count != 1:
-            raise BenchError(f"the stand-in has {count} defaults of {name}, not 1")
-    return text
+    return benchrun.with_defaults(STANDIN, **values)
 
 
 # ----------------------------------------------------------------------------
@@ -145,31 +137,7 @@ def parse_crossings(text):
 
 def run_loop(name, cells_text):
     """Run the bench once in its own folder and return (figures, crossings, log text)."""
-    program = shutil.which("ngspice")
-    if program is None:
-        raise BenchError("ngspice is not on PATH")
-
-    folder = RUNS / name
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text("\n".join(benchrun.SPICEINIT) + "\n")
-    (folder / "loop.sp").write_text(deck_text(cells_text))
-
-    environment = os.environ | {"OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(folder)}
-    try:
-        done = subprocess.run([program, "-b", "loop.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace",
-                              timeout=SECONDS)
-    except subprocess.TimeoutExpired as expired:
-        (folder / "run.log").write_text(expired.stdout or "")
-        raise BenchError(f"ngspice ran longer than {SECONDS} s; see {folder / 'run.log'}") from None
-    text = done.stdout
-    (folder / "run.log").write_text(text)
-    faults = benchrun.log_faults(text)
-    if done.returncode != 0 or faults:
-        first = faults[0] if faults else "no error line"
-        raise BenchError(f"ngspice exited with {done.returncode} and reported {first!r}; see {folder / 'run.log'}")
+    text = benchrun.run_deck(RUNS / name, "loop.sp", deck_text(cells_text), SECONDS)
     figures = {figure: benchrun.parse_figures(text, figure, ("gribo_ota",))["gribo_ota"] for figure in FIGURES}
     return figures, parse_crossings(text), text
 

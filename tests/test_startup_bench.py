@@ -2,10 +2,7 @@
 # test_startup_bench.py : startup bench on behavioral stand-ins of the OTA
 # ----------------------------------------------------------------------------
 
-import os
 import re
-import shutil
-import subprocess
 import tomllib
 
 import pytest
@@ -24,6 +21,7 @@ CASES   = ROOT / "tests" / "cases"
 STANDIN = CASES / "startup_standin.spice"
 CONFIG  = ROOT / "signoff" / "ota.toml"
 CLOAD   = 1e-12
+SECONDS = 120
 
 FIGURES = ("kick_still_mv", "ramp_still_mv", "down_still_mv", "kick_mv", "err_mv", "down_mv")
 STILL   = {"kick": "kick_still_mv", "ramp": "ramp_still_mv", "down": "down_still_mv"}
@@ -66,12 +64,7 @@ def row_limit(name, config=CONFIG):
 
 def standin(**values):
     """The stand-in with its parameters' defaults replaced by values."""
-    text = STANDIN.read_text()
-    for name, value in values.items():
-        text, count = re.subn(rf"(?m)^(\+.*\b{name}=)\S+", rf"\g<1>{value:.12g}", text)
-        if count != 1:
-            raise BenchError(f"the stand-in has {count} defaults of {name}, not 1")
-    return text
+    return benchrun.with_defaults(STANDIN, **values)
 
 
 def displaced(copy, net, millivolts):
@@ -128,27 +121,7 @@ def deck_text(cells_text):
 
 def run_startup(name, cells_text):
     """Run the bench once in its own folder and return {figure: value}."""
-    program = shutil.which("ngspice")
-    if program is None:
-        raise BenchError("ngspice is not on PATH")
-
-    folder = RUNS / name
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text("\n".join(benchrun.SPICEINIT) + "\n")
-    (folder / "startup.sp").write_text(deck_text(cells_text))
-
-    environment = os.environ | {"OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(folder)}
-    done = subprocess.run([program, "-b", "startup.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace",
-                          timeout=120)
-    text = done.stdout
-    (folder / "run.log").write_text(text)
-    faults = benchrun.log_faults(text)
-    if done.returncode != 0 or faults:
-        first = faults[0] if faults else "no error line"
-        raise BenchError(f"ngspice exited with {done.returncode} and reported {first!r}; see {folder / 'run.log'}")
+    text = benchrun.run_deck(RUNS / name, "startup.sp", deck_text(cells_text), SECONDS)
     return {figure: benchrun.parse_figures(text, figure, ("gribo_ota",))["gribo_ota"] for figure in FIGURES}
 
 

@@ -3,10 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
-import os
 import re
-import shutil
-import subprocess
 import tomllib
 
 import pytest
@@ -49,12 +46,7 @@ def swing_limit(limits=LIMITS):
 
 def standin(**values):
     """The stand-in with its parameters' defaults replaced by values."""
-    text = STANDIN.read_text()
-    for name, value in values.items():
-        text, count = re.subn(rf"(?m)^(\+.*\b{name}=)\S+", rf"\g<1>{value:.12g}", text)
-        if count != 1:
-            raise BenchError(f"the stand-in has {count} defaults of {name}, not 1")
-    return text
+    return benchrun.with_defaults(STANDIN, **values)
 
 
 def pole_for_change(change_db):
@@ -82,26 +74,7 @@ def deck_text(cells_text, vdd, edits):
 
 def run_swing(name, cells_text, vdd=1.8, edits=()):
     """Run the bench once in its own folder and return (figures, log text)."""
-    program = shutil.which("ngspice")
-    if program is None:
-        raise BenchError("ngspice is not on PATH")
-
-    folder = RUNS / name
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text("\n".join(benchrun.SPICEINIT) + "\n")
-    (folder / "swing.sp").write_text(deck_text(cells_text, vdd, edits))
-
-    environment = os.environ | {"OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(folder)}
-    done = subprocess.run([program, "-b", "swing.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
-    text = done.stdout
-    (folder / "run.log").write_text(text)
-    faults = benchrun.log_faults(text)
-    if done.returncode != 0 or faults:
-        first = faults[0] if faults else "no error line"
-        raise BenchError(f"ngspice exited with {done.returncode} and reported {first!r}; see {folder / 'run.log'}")
+    text = benchrun.run_deck(RUNS / name, "swing.sp", deck_text(cells_text, vdd, edits))
     figures = {figure: benchrun.parse_figures(text, figure, ("gribo_ota",))["gribo_ota"] for figure in FIGURES}
     return figures, text
 
