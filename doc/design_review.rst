@@ -117,7 +117,7 @@ The three cases of the second review are listed in the following table. Section 
      - A boost loop with right-half-plane poles near 200 MHz at ff -40 C leaves the DC and AC rows intact and ``pm_deg`` above 55. Only the stretch ``settle`` bench runs a transient.
      - high
      - Every boost and replica loop is probed (section 2.1). ``settle`` prints the ringing.
-     - Not covered yet (``gribo:bench:internal_loops``). A planted unstable boost loop on the schematic must fail the ``loop`` bench.
+     - Partly covered. The ``startup`` rows catch an inner loop that oscillates after a kick, a supply ramp or a loss of the reference, and hold at the nine points on the schematic (OTA datasheet, section 4.4). The inner loops' margins are not probed yet (``gribo:bench:internal_loops``), and a planted unstable boost loop must fail the ``loop`` bench.
    * - R14
      - M1 cannot hold both the 100 mV body bias and its saturation margin.
      - M1 is in triode at 100 mV drain-source at 27 C and 125 C, and with its margin node X forward-biases M11n past the junction limit (section 2.2).
@@ -209,13 +209,13 @@ A fourth round read the OTA work items (gm/ID tables, sizing and schematic, AC a
      - A model of a fully differential unity-gain loop, probed in the wire from outp to inn alone, reads a flat -0.18 dB and never crosses, which fails a sound loop. The two boost loops on ``lift_n`` show 70 degrees each when probed one side at a time, while their differential mode has 41 degrees.
      - high
      - Each symmetric pair is probed by two probes, driven first in antiphase and then in phase. This applies to the two feedback wires (differential mode only), to both bodies of M11n and to both bodies of M14p. The common-mode loop is broken in its own path. The ten loops are the main differential loop, the common-mode loop, the n and p boost pairs in their differential and common modes, the two replica loops and the boost loop nested in each replica.
-     - Not covered yet (``gribo:bench:internal_loops``, ``ota:spec:phase_margin``, ``ota:spec:cm_phase_margin``). The ``loop`` bench will print its ten figures at nine points, and its differential phase margin is to be compared with the phase that the ``ac`` bench reads at its unity-gain crossing.
+     - Covered for the main loop on the schematic. The ``loop`` bench probes both feedback wires in antiphase and judges every unity crossing, and ``phase_margin`` holds at the nine points (OTA datasheet, section 4.3). Its margin is held within 1 degree of an open-loop run loaded by a biased copy at tt 27 C (``tests/test_ota_stability.py``). The boost pairs and the common-mode loop are not probed yet (``gribo:bench:internal_loops``, ``ota:spec:cm_phase_margin``).
    * - R24
      - The start-up check comes before compensation, and nothing judges start-up once the loops are compensated.
      - A supply ramp can ring past 10 mV while the boost loops are uncompensated, and the capacitors fitted later are never checked again. The check had no bench, no figure and no row.
      - high
      - The sizing step checks only the operating point. After compensation a ``startup`` bench prints ``err_mv``, and the project row ``startup_error`` holds it to at most 10 mV at nine points.
-     - Not covered yet (``gribo:bench:startup_error``). The ``op`` bench judges the operating point alone. The ``startup`` row at nine points comes with the compensation, first on the schematic and later after extraction.
+     - Covered on the schematic. The ``startup`` bench prints ``err_mv`` at the end of a supply ramp from 0 V, ``kick_mv`` and ``down_mv`` after a kick and a loss of the reference, and the stillness of each. ``startup_error``, ``kick_error``, ``power_down_error`` and the three stillness rows hold at the nine points (OTA datasheet, section 4.4), and after extraction they wait for the layout. At sf -40 C, outside the table, the ramp ends in a limit cycle, a listed miss in ``tests/test_ota_stability.py``.
    * - R25
      - The DC path of the ``ac`` bench pins the input common mode that ``icmr`` sweeps.
      - The DC feedback from output to input forces the input common mode to equal the output common mode. Stepping the source then moves nothing, and a dead p pair passes both input-range rows. A gain taken at 1 Hz, inside the bandwidth of that path, measures only the feedback factor.
@@ -315,13 +315,19 @@ The findings below came from trying the library as a user would and from its own
      - At tt 27 C the tables put Y 51 mV under the schematic and the p body bias 64 mV over it, against 30 mV allowed. The predicted swing is 0.30 to 0.50 V at the nine points against 1.06 to 1.41 V on the schematic, against 15 % allowed. The p-channel diodes of the lift and target generators are single fingers of 0.8 to 2.6 um, and M3 is drawn in 10 um fingers, while the tables hold 2 um fingers only. The tables' M3 shows about twice the rise of gds/gm near saturation that the drawn M3 shows.
      - medium
      - None yet. The swing row is judged by the ``swing`` bench alone, and ``gribo size ota`` lists its predicted swing as a known miss while ``ota:spec:output_swing`` is open. A sweep of the tables at the drawn finger widths is not built.
-     - ``tests/test_otasize.py`` keeps the checks of Y and of the p body bias as listed misses (strict xfail), and holds the current, X and the n body bias within their limits against one operating point of the schematic. The swing comparison is printed in the OTA datasheet, section 4.3.
+     - ``tests/test_otasize.py`` keeps the checks of Y and of the p body bias as listed misses (strict xfail), and holds the current, X and the n body bias within their limits against one operating point of the schematic. The swing comparison is printed in the OTA datasheet, section 4.5.
    * - P10
      - The ``swing`` bench reads a swing where the OTA has no gain.
      - At 1.2 V the gain at zero output is -6.4 to 7.2 dB at four points, and the bench prints 0.02 to 2.30 V there. Each output stays inside the rails, so a differential swing of up to twice the supply is possible, and the figure follows the row's definition. Only the stretch row ``output_swing_1v2`` reads these points, and only ``dc_gain_1v2`` would show that the OTA has no gain there.
      - low
      - None for the definition. The ``ac`` bench of the next step measures ``dc_gain_1v2``. The bench now also voids a point that the servo reaches only with an input beyond the rails, a case that these points do not reach.
      - ``tests/test_swing_bench.py`` holds the rail check: a stand-in with a gain of 0.45 is read and one of 0.33 voids the run, and an input beyond the rails at zero output voids it too. The 1.2 V figures are from ``signoff run signoff/ota.toml`` in ``make test`` at commit 652e7e7.
+   * - P11
+     - The OTA oscillated in feedback at every corner.
+     - The n auxiliary amplifiers' loops crossed above the main loop uncompensated.
+     - high
+     - An nfet_01v8_lvt capacitor, 8/2 um, on each gate of M2.
+     - ``loop`` and ``startup`` rows at nine points.
 
 1.6 Review of release 0.1
 -------------------------

@@ -189,6 +189,8 @@ The ports of ``gribo_ota`` are listed in the following table, in the order of it
 
 The n input pair (nfet_01v8_lvt) folds into the p-side nodes Y and the p input pair (pfet_01v8_lvt) into the n-side nodes X. The n folding sinks M1 and the p folding sources M4 carry 40 uA each, and 20 uA flows in each output branch through the n cascode M2 (nfet_01v8_lvt) and the p cascode M3 (pfet_01v8_lvt). Each cascode is boosted by an auxiliary amplifier after Figure 5 of the first document. In A_auxn the body of M11n is the input at X, its gate is at V_Nrepl, and the cascodes M12 and M13 and the source M14 carry 6 uA to the gate of M2. A_auxp is the complement around M14p, whose body is Y.
 
+The loop of A_auxn closes through M2, whose source is X, and its one high-impedance node is the gate of M2. The gate of M2 on each side, and that of the replica's M2, therefore carries a MOS capacitor to ``vss`` (``xanc_p``, ``xanc_n`` and ``xanc_r``, nfet_01v8_lvt, 8/2 um), which puts the loop's unity-gain crossing below the main loop's. The capacitor's gate sits near 0.9 V, in strong inversion at every corner. A_auxp carries none, because its output already drives the gate of M3 (120/1 um).
+
 The two boost devices of a side share one source node, ``lift_n`` or ``lift_p``, so the differential body signal sees a virtual ground there. Each lift node is the source of a follower whose gate is a diode at a higher current density, so the drop is the difference of two gate-source voltages of the same device type as the folding device. It tracks the saturation voltage of M1 (nfet_01v8) and of M4 (pfet_01v8) over the corners, which a single triode device does not.
 
 Each replica loop is a copy of one half circuit (M1, M2 and A_auxn on the n side) whose loop amplifier compares the replica's X with a target node and drives V_Nrepl. The target is made like the lift, with a second diode at a higher density, so it sits about 100 mV above ``lift_n``, and the body bias of every n boost device follows from it. The p side is the complement. The gates of M12 (A_auxn) and M13 (A_auxp) are taken from the lift nodes through a diode of the same type at a higher density (design review R18). The other cascodes of the auxiliary amplifiers have their gates at ``vcm``.
@@ -204,7 +206,7 @@ The schematic ``xschem/ota/gribo_ota.sch`` holds every matched set as an instanc
 3.3 Sizing
 ----------
 
-``gribo size ota`` sets every device by its current and its current density at a chosen length, and reads its gm/I_D, V_GS and V_DS,sat from the gm/ID tables at each of the nine points. Devices are drawn in 2 um fingers as the tables were swept, except M3 and its replica, whose 10 um fingers lose less gain at the ends of the swing. It writes ``design/ota.sizes.toml`` and fails when a rule or a binding row is predicted to fail, unless ``signoff/pending`` holds that row open. The sizes are listed in the following table.
+``gribo size ota`` sets every device by its current and its current density at a chosen length, and reads its gm/I_D, V_GS and V_DS,sat from the gm/ID tables at each of the nine points. The compensation capacitors carry no current, and their size is set in ``src/gribo/ota.py``. Devices are drawn in 2 um fingers as the tables were swept, except M3 and its replica, whose 10 um fingers lose less gain at the ends of the swing. It writes ``design/ota.sizes.toml`` and fails when a rule or a binding row is predicted to fail, unless ``signoff/pending`` holds that row open. The sizes are listed in the following table.
 
 .. include:: generated/ota_sizes.rst
 
@@ -251,7 +253,7 @@ The two auxiliary terms together stay under 0.5 mV, and the total under the 5 mV
 4.1 Operating point
 -------------------
 
-The ``op`` bench is a command bench (``python3 -m gribo.opbench``). It runs one operating point of the cell in the bench ``benches/op.sp`` with the inputs at ``vcm``, reads every node voltage and every device's V_DS and V_DS,sat, and prints the figures of the following table. It finds the boost devices by the net on their body and refuses a netlist whose device count differs from the schematic's 87.
+The ``op`` bench is a command bench (``python3 -m gribo.opbench``). It runs one operating point of the cell in the bench ``benches/op.sp`` with the inputs at ``vcm``, reads every node voltage and every device's V_DS and V_DS,sat, and prints the figures of the following table. It finds the boost devices by the net on their body and refuses a netlist whose device count differs from the schematic's 90, the MOS capacitors included.
 
 +--------------------+-------------------------------------------------------------------------------+
 | Figure             | Meaning                                                                       |
@@ -266,7 +268,8 @@ The ``op`` bench is a command bench (``python3 -m gribo.opbench``). It runs one 
 +--------------------+-------------------------------------------------------------------------------+
 | ``boost_p_vsb_mv`` | source minus body of each p boost device (bodies ``yp`` and ``yn``)           |
 +--------------------+-------------------------------------------------------------------------------+
-| ``headroom_mv``    | smallest V_DS minus V_DS,sat of any device that is not diode-connected        |
+| ``headroom_mv``    | smallest V_DS minus V_DS,sat of any device that is not diode-connected or a   |
+|                    | MOS capacitor                                                                 |
 +--------------------+-------------------------------------------------------------------------------+
 
 The figures at the nine points are listed in the following table.
@@ -280,7 +283,25 @@ The ``swing`` bench holds the differential output at each target with an ideal s
 
 .. include:: generated/ota_swing.rst
 
-4.3 Hand check
+4.3 Loop gain
+-------------
+
+The ``loop`` bench closes the OTA in unity gain by two wires, with 1 pF on each output, and splits both wires with Tian probes driven in antiphase, once by voltage and once by current. From 1 Hz to 10 GHz it reads the differential loop gain, unwraps its phase from 1 Hz and judges every unity crossing, so a gain that rises through 0 dB again above the first crossing is judged there too. It prints the least phase margin over all crossings (``pm_deg``), the frequency of the first crossing (``ugf_mhz``) and the number of crossings. The bench fails when the loop gain at 1 Hz is not above 0 dB or not within 90 degrees of zero phase, and when it is still above 0 dB at 10 GHz. A peak above 0 dB narrower than one step of the sweep (100 points a decade) is not seen. The figures at the nine points are listed in the following table.
+
+.. include:: generated/ota_loop.rst
+
+The margin has a second route in an open-loop run whose outputs carry the 1 pF loads and the inputs of a second copy of the OTA, biased as the first, as the feedback wires load them (``benches/variants/ota_open_loop.sp``). At tt and 27 C the two must agree within 1 degree and the crossings within 2 % (``tests/test_ota_stability.py``). The boost, replica and common-mode loops inside the cell are not probed yet.
+
+4.4 Kick, supply ramp and loss of the reference
+-----------------------------------------------
+
+The ``startup`` bench runs three unity-gain buffers of the OTA in one transient of 4 us. The first starts at its operating point and takes 2 fC into X, Y and ``outp`` at 100 ns. The supply, analog ground and reference current of the second rise together from 0 V in 1 us. The third loses its reference current from 100 ns to 1.1 us. For each buffer the bench prints the largest peak-to-peak value over the last 500 ns of the differential output, of X on both sides and of the replica's X, and the largest distance of the outputs and of every internal net at the end of the run from the first buffer's operating point. Project rows of ``signoff/ota.toml`` hold the peak-to-peak values to 1 mV, a thousandth of the swing of ``output_swing``, and the distances to 10 mV. The figures at the nine points, in mV, are listed in the following table.
+
+.. include:: generated/ota_startup.rst
+
+At sf and -40 C, a corner outside the specification's table, the second buffer ends its supply ramp in a limit cycle that no kick from the operating point reaches. ``tests/test_ota_stability.py`` keeps that run as a listed miss. The design review traces such a state to replica loops that cross above the boost loops nested in them (R32, R44), which are not compensated yet.
+
+4.5 Hand check
 --------------
 
 The sizing's predictions at tt and 27 C are set against the schematic in the following table.

@@ -406,15 +406,21 @@ OTA_FIGURE_COLUMNS = (
 OTA_OP_FIGURES    = (("idd_ua", 1), ("vocm_error_mv", 1), ("vbs_forward_mv", 1),
                      ("boost_n_vbs_mv", 2), ("boost_p_vsb_mv", 2), ("headroom_mv", 1))
 OTA_SWING_FIGURES = (("vod_pp_v", 1), ("vod_low_v", 1), ("vod_high_v", 1), ("gain0_db", 1))
+OTA_LOOP_FIGURES  = (("pm_deg", 1), ("ugf_mhz", 1), ("crossings", 1))
+OTA_START_FIGURES = (("kick_still_mv", 1), ("ramp_still_mv", 1), ("down_still_mv", 1), ("kick_mv", 1),
+                     ("err_mv", 1), ("down_mv", 1))
 OTA_DIGITS        = {"idd_ua": 1, "vocm_error_mv": 2, "vbs_forward_mv": 1, "boost_n_vbs_mv": 1,
                      "boost_p_vsb_mv": 1, "headroom_mv": 1, "vod_pp_v": 3, "vod_low_v": 3,
-                     "vod_high_v": 3, "gain0_db": 1}
+                     "vod_high_v": 3, "gain0_db": 1, "pm_deg": 1, "ugf_mhz": 1, "crossings": 0,
+                     "kick_still_mv": 4, "ramp_still_mv": 4, "down_still_mv": 4, "kick_mv": 4,
+                     "err_mv": 4, "down_mv": 4}
 OTA_BOOST_SIDES   = {"boost_n_vbs_mv": "n", "boost_p_vsb_mv": "p"}
 
 # Run folders of the 1.8 V points, which signoff names without a vdd
 OTA_RUN_FOLDER = "{corner}_cload_1p_temp_{temperature}"
 OTA_OP_LOG     = "command.log"
 OTA_SWING_LOG  = "run.log"
+OTA_DECK_LOG   = "run.log"
 OTA_BENCH      = "xdut"
 OTA_X_NODES    = ("xp", "xn")
 OTA_Y_NODES    = ("yp", "yn")
@@ -709,6 +715,8 @@ def ota_block_tables(root, run):
         raise TableError(f"{build / 'report.json'} is the report of {report['name']}, not of ota")
     op_runs = read_ota_runs(build / "spec" / "op", OTA_OP_LOG, OTA_OP_FIGURES)
     swing_runs = read_ota_runs(build / "spec" / "swing", OTA_SWING_LOG, OTA_SWING_FIGURES)
+    loop_runs = read_ota_runs(build / "spec" / "loop", OTA_DECK_LOG, OTA_LOOP_FIGURES)
+    start_runs = read_ota_runs(build / "spec" / "startup", OTA_DECK_LOG, OTA_START_FIGURES)
     order = read_boost_order(build / "spec" / "op")
     volts = read_ota_nodes(build / "spec" / "op", HAND_POINT)
 
@@ -721,12 +729,15 @@ def ota_block_tables(root, run):
         "ota_offset":    ota_offset_table(summary),
         "ota_op":        ota_bench_table(op_runs, OTA_OP_FIGURES, order),
         "ota_swing":     ota_bench_table(swing_runs, OTA_SWING_FIGURES),
+        "ota_loop":      ota_bench_table(loop_runs, OTA_LOOP_FIGURES),
+        "ota_startup":   ota_bench_table(start_runs, OTA_START_FIGURES),
         "ota_hand":      ota_hand_table(summary, op_runs[HAND_POINT], swing_runs[HAND_POINT], volts, order),
     }
     sizing = f"gribo size ota in make test at commit {run}"
     bench = f"signoff {report['version']}, signoff run signoff/ota.toml in make test at commit {run}"
     sources = {name: sizing for name in tables}
-    sources["ota_op"] = sources["ota_swing"] = bench
+    for name in ("ota_op", "ota_swing", "ota_loop", "ota_startup"):
+        sources[name] = bench
     sources["ota_hand"] = (f"gribo size ota and signoff {report['version']}, signoff run signoff/ota.toml "
                            f"at tt and 27 C in make test at commit {run}")
     return tables, sources

@@ -169,15 +169,35 @@ def test_headroom_of_missing_or_nan_parameter_fails():
         opbench.headroom(stacked, {"m1": float("nan")}, {"m1": 0.2})
 
 
-def test_diode_and_shorted_devices_left_out():
+def test_diode_dummy_and_capacitor_left_out():
     devices = [device("mdiode", "n", "a", "a", "s", "b"),
                device("mswapped", "n", "s", "a", "a", "b"),
-               device("mdummy", "n", "s", "g", "s", "b"),
+               device("mdummy", "n", "s", "s", "s", "b"),
+               device("mcap", "n", "s", "g", "s", "s"),
                device("mstack", "n", "d", "g", "s", "b")]
     judged, left_out = opbench.stack_devices(devices)
     assert [found.name for found in judged] == ["mstack"]
     assert [(found.name, reason) for found, reason in left_out] == [
-        ("mdiode", "diode-connected"), ("mswapped", "diode-connected"), ("mdummy", "drain and source shorted")]
+        ("mdiode", "diode-connected"), ("mswapped", "diode-connected"), ("mdummy", "diode-connected"),
+        ("mcap", "MOS capacitor")]
+
+
+def test_capacitor_counts_and_dummy_does_not():
+    stack = [device("mstack", "n", "d", "g", "s", "b")]
+    capacitor = [device("mcap", "n", "vss", "gn", "vss", "vss")]
+    dummy = [device("mdummy", "n", "vss", "vss", "vss", "vss")]
+    assert opbench.merged_count(stack) == 1
+    assert opbench.merged_count(stack + capacitor) == 2
+    assert opbench.merged_count(stack + dummy) == 1
+    assert opbench.merged_count(stack + capacitor + dummy) == 2
+
+
+def test_capacitor_is_no_boost_device():
+    devices = [device("mboost", "n", "d", "g", "lift_n", "xp"), device("mcap", "n", "xp", "g", "xp", "xp"),
+               device("mpboost", "p", "a", "g", "lift_p", "yp")]
+    volts = {"d": 0.9, "g": 0.6, "lift_n": 0.2, "xp": 0.3, "a": 1.0, "lift_p": 1.5, "yp": 1.4}
+    n_side, _ = opbench.boost_biases(devices, volts)
+    assert [found.name for found, _ in n_side] == ["mboost"]
 
 
 def test_exemption_leaves_triode_device_out():

@@ -108,7 +108,8 @@ def test_groups_hold_the_devices_in_their_order():
     assert len(found) == 12
     assert [name for group in found for name in group.names] == [device.name for device in ota.DEVICES]
     assert [group.names for group in found[4:7]] == [
-        tuple(f"{stage}_{side}" for stage in ("xan11", "xan12", "xan13", "xan14", "xap14", "xap13", "xap12", "xap11"))
+        tuple(f"{stage}_{side}"
+              for stage in ("xan11", "xan12", "xan13", "xan14", "xanc", "xap14", "xap13", "xap12", "xap11"))
         for side in "pnr"]
 
 
@@ -228,6 +229,14 @@ def test_boost_devices_sit_on_their_bodies(block):
         for body in bodies:
             found = [device for device in devices if device.body == body]
             assert found and all(device.kind == kind for device in found), body
+
+
+def test_gates_of_m2_carry_their_capacitors(block):
+    devices = Netlist.read(block).flatten(ota.CELL)
+    for net in ("gnp", "gnn", "gnr"):
+        found = [device for device in devices
+                 if device.gate == net and device.drain == device.source == device.body == "vss"]
+        assert len(found) == 1, net
 
 
 def test_op_bench_counts_the_netlists_devices(block):

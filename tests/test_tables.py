@@ -634,6 +634,39 @@ def test_swing_runs_refused(tmp_path, case, says):
         tables.read_ota_runs(runs, "run.log", tables.OTA_SWING_FIGURES)
 
 
+def test_loop_table_at_every_point(tmp_path):
+    runs = tables.read_ota_runs(ota_runs(tmp_path, "loop", "run.log"), "run.log", tables.OTA_LOOP_FIGURES)
+    rows = rows_of(tables.ota_bench_table(runs, tables.OTA_LOOP_FIGURES))
+    assert [row[0] for row in rows] == ["Figure", "``pm_deg``", "``ugf_mhz``", "``crossings``"]
+    assert rows[1][1:4] == ["66.1", "65.7", "66.1"]
+    assert rows[2][2] == "66.6"
+    assert rows[3][1:] == ["1"] * 9
+
+
+def test_startup_table_at_every_point(tmp_path):
+    runs = tables.read_ota_runs(ota_runs(tmp_path, "startup", "run.log"), "run.log", tables.OTA_START_FIGURES)
+    rows = rows_of(tables.ota_bench_table(runs, tables.OTA_START_FIGURES))
+    assert [row[0] for row in rows] == ["Figure", "``kick_still_mv``", "``ramp_still_mv``", "``down_still_mv``",
+                                        "``kick_mv``", "``err_mv``", "``down_mv``"]
+    assert rows[3][1:4] == ["0.0005", "0.0002", "0.0005"]
+    assert rows[6][2] == "0.0009"
+    assert rows[1][2] == "0.0000"
+
+
+@pytest.mark.parametrize("bench, figures, says", [
+    ("loop",    tables.OTA_LOOP_FIGURES,  "pm_deg = 65.6.72 is not a number"),
+    ("startup", tables.OTA_START_FIGURES, "ramp_still_mv = five is not a number"),
+])
+def test_loop_and_startup_runs_refused(tmp_path, bench, figures, says):
+    garbled = ota_runs(tmp_path / "garbled", bench, "run.log", "tt_cload_1p_temp_27",
+                       f"ota_tables_{bench}_garbled.txt")
+    with pytest.raises(tables.TableError, match=says):
+        tables.read_ota_runs(garbled, "run.log", figures)
+    missing = ota_runs(tmp_path / "missing", bench, "run.log", "ff_cload_1p_temp_125")
+    with pytest.raises(tables.TableError, match="no run log at ff 125 C"):
+        tables.read_ota_runs(missing, "run.log", figures)
+
+
 def test_bench_table_needs_every_point(swing_runs):
     runs = tables.read_ota_runs(swing_runs, "run.log", tables.OTA_SWING_FIGURES)
     del runs[("ff", "27")]
@@ -725,16 +758,18 @@ def ota_root(tmp_path, report="ota_tables_report.json"):
     shutil.copy(OTA_CASES / report, runs / "report.json")
     op = ota_runs(runs / "spec", "op", "command.log")
     shutil.copy(OTA_CASES / "ota_tables_raw_good.txt", op / "tt_cload_1p_temp_27" / "opbench.raw")
-    ota_runs(runs / "spec", "swing", "run.log")
+    for bench in ("swing", "loop", "startup"):
+        ota_runs(runs / "spec", bench, "run.log")
     return tmp_path
 
 
 def test_block_tables_name_their_runs(tmp_path):
     written, sources = tables.ota_block_tables(ota_root(tmp_path), "abc1234")
-    assert sorted(written) == ["ota_hand", "ota_margins", "ota_nodes", "ota_offset", "ota_op",
-                               "ota_predicted", "ota_sizes", "ota_swing", "ota_tally"]
+    assert sorted(written) == ["ota_hand", "ota_loop", "ota_margins", "ota_nodes", "ota_offset", "ota_op",
+                               "ota_predicted", "ota_sizes", "ota_startup", "ota_swing", "ota_tally"]
     assert sources["ota_sizes"] == "gribo size ota in make test at commit abc1234"
-    assert sources["ota_op"] == "signoff 1.6c, signoff run signoff/ota.toml in make test at commit abc1234"
+    for name in ("ota_op", "ota_swing", "ota_loop", "ota_startup"):
+        assert sources[name] == "signoff 1.6c, signoff run signoff/ota.toml in make test at commit abc1234"
     assert sources["ota_hand"].startswith("gribo size ota and signoff 1.6c")
 
 

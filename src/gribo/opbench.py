@@ -64,6 +64,16 @@ def is_shorted(device):
     return same_net(device.drain, device.source)
 
 
+def is_dummy(device):
+    """Drain, gate and source on one net, as the dummies at the ends of a row are drawn."""
+    return is_shorted(device) and same_net(device.gate, device.drain)
+
+
+def is_capacitor(device):
+    """A MOS capacitor: drain and source on one net and the gate on another."""
+    return is_shorted(device) and not same_net(device.gate, device.drain)
+
+
 def parse_exempt(text):
     """(drain net, source net) of an exemption written D:S."""
     parts = text.lower().split(":")
@@ -74,10 +84,11 @@ def parse_exempt(text):
 
 def merged_count(devices):
     """Devices left once parallel ones are merged and shorted dummies dropped, as LVS counts
-    them; an extraction has one device a finger and dummies that the schematic does not."""
+    them; an extraction has one device a finger and dummies that the schematic does not.
+    A MOS capacitor is counted."""
     keys = set()
     for device in devices:
-        if is_shorted(device):
+        if is_dummy(device):
             continue
         ends = tuple(sorted(base_net(net).replace(".", "_") for net in (device.drain, device.source)))
         keys.add((device.kind, device.model, base_net(device.gate).replace(".", "_"),
@@ -150,7 +161,8 @@ def exempted(device, pair):
 
 def stack_devices(devices, exempt=()):
     """(devices judged for headroom, [(device, reason)] left out). Diode-connected devices,
-    shorted dummies and exempted devices are left out; an exemption that matches no device fails."""
+    shorted dummies, MOS capacitors and exempted devices are left out; an exemption that
+    matches no device fails."""
     judged, left_out = [], []
     used = set()
     for device in devices:
@@ -160,8 +172,8 @@ def stack_devices(devices, exempt=()):
             left_out.append((device, f"exempted {matches[0][0]}:{matches[0][1]}"))
         elif is_diode(device):
             left_out.append((device, "diode-connected"))
-        elif is_shorted(device):
-            left_out.append((device, "drain and source shorted"))
+        elif is_capacitor(device):
+            left_out.append((device, "MOS capacitor"))
         else:
             judged.append(device)
     if unused := [pair for pair in exempt if pair not in used]:

@@ -46,6 +46,7 @@ class Device:
     pins:      tuple
     role:      str = ""
     finger:    float = FINGER  # um
+    width:     float = 0.0     # um, drawn as given where no current sets it
 
     @property
     def kind(self) -> str:
@@ -57,6 +58,8 @@ class Device:
 
     @property
     def w(self) -> float:
+        if self.width:
+            return self.width
         return round(self.current / self.density, 2)
 
     @property
@@ -82,6 +85,12 @@ def mirror(name, device, l, current, density, into, out, source, body, role=""):
     return Device(name, "mirror", device, l, current, density, pins, role)
 
 
+def capacitor(name, device, w, l, node, rail, role=""):
+    """A MOS capacitor: its gate on node, and drain, source and body on rail."""
+    pins = (("d", rail), ("g", node), ("s", rail), ("body", rail))
+    return Device(name, "guard_ring", device, l, 0.0, 0.0, pins, role, width=w)
+
+
 def tub(name, device, l, current, density, d, g, s, body, role=""):
     if KIND[device] == "n":
         pins = (("d", d), ("g", g), ("s", s), ("body", body), ("tub", "vdd"), ("sub", "vss"))
@@ -95,6 +104,10 @@ def tub(name, device, l, current, density, d, g, s, body, role=""):
 # ----------------------------------------------------------------------------
 # Currents are per device at the operating point; densities set each device's
 # inversion level, and the gm/ID tables give its gm/I_D, V_GS and V_DS,sat.
+# The gate of M2 is the only high-impedance node of the loop of A_auxn, so the
+# loop is compensated there by an nfet_01v8_lvt capacitor to vss, which puts
+# its crossing below the main loop's. The capacitor's gate sits near 0.9 V, in
+# strong inversion at every corner.
 # Net names follow the datasheet: x and y are the folding nodes, lift_n and
 # lift_p the shared sources of the boost devices, ref_n and ref_p the replica
 # loops' targets, vnrepl and vprepl the boost devices' gate bias.
@@ -109,6 +122,7 @@ def auxiliary(side, x, y, gn, gp):
         single(f"xan12_{side}", NL, 0.5, 6, 1.5,    gn, "bn12", f"an1_{side}", "vss",      "M12, n cascode of A_auxn"),
         single(f"xan13_{side}", PL, 0.5, 6, 0.75,   gn, "vcm", f"an2_{side}", "vdd",       "M13, p cascode of A_auxn"),
         single(f"xan14_{side}", P,  2.0, 6, 0.25,   f"an2_{side}", "pbiasl", "vdd", "vdd",  "M14, source of A_auxn"),
+        capacitor(f"xanc_{side}", NL, 8.0, 2.0, gn, "vss",                                "compensation of A_auxn"),
         tub(f"xap14_{side}",    PL, 0.5, 6, 0.09375, f"ap1_{side}", "vprepl", "lift_p", y,   "M14p, p boost device"),
         single(f"xap13_{side}", PL, 0.5, 6, 0.1875, gp, "bp13", f"ap1_{side}", "vdd",      "M13, p cascode of A_auxp"),
         single(f"xap12_{side}", NL, 0.5, 6, 1.5,    gp, "vcm", f"ap2_{side}", "vss",       "M12, n cascode of A_auxp"),
