@@ -117,7 +117,7 @@ The three cases of the second review are listed in the following table. Section 
      - A boost loop with right-half-plane poles near 200 MHz at ff -40 C leaves the DC and AC rows intact and ``pm_deg`` above 55. Only the stretch ``settle`` bench runs a transient.
      - high
      - Every boost and replica loop is probed (section 2.1). ``settle`` prints the ringing.
-     - Partly covered. The ``startup`` rows catch an inner loop that oscillates after a kick, a supply ramp or a loss of the reference, and hold at the nine points on the schematic (OTA datasheet, section 4.4). The inner loops' margins are not probed yet (``gribo:bench:internal_loops``), and a planted unstable boost loop must fail the ``loop`` bench.
+     - Partly covered. The ``startup`` rows catch an inner loop that oscillates after a kick, a supply ramp or a loss of the reference, and hold at the nine points on the schematic (OTA datasheet, section 4.4, from ``signoff run signoff/ota.toml`` in ``make test`` at commit 7971777). The inner loops' margins are not probed yet (``gribo:bench:internal_loops``), and a planted unstable boost loop must fail the ``loop`` bench.
    * - R14
      - M1 cannot hold both the 100 mV body bias and its saturation margin.
      - M1 is in triode at 100 mV drain-source at 27 C and 125 C, and with its margin node X forward-biases M11n past the junction limit (section 2.2).
@@ -209,13 +209,13 @@ A fourth round read the OTA work items (gm/ID tables, sizing and schematic, AC a
      - A model of a fully differential unity-gain loop, probed in the wire from outp to inn alone, reads a flat -0.18 dB and never crosses, which fails a sound loop. The two boost loops on ``lift_n`` show 70 degrees each when probed one side at a time, while their differential mode has 41 degrees.
      - high
      - Each symmetric pair is probed by two probes, driven first in antiphase and then in phase. This applies to the two feedback wires (differential mode only), to both bodies of M11n and to both bodies of M14p. The common-mode loop is broken in its own path. The ten loops are the main differential loop, the common-mode loop, the n and p boost pairs in their differential and common modes, the two replica loops and the boost loop nested in each replica.
-     - Covered for the main loop on the schematic. The ``loop`` bench probes both feedback wires in antiphase and judges every unity crossing, and ``phase_margin`` holds at the nine points (OTA datasheet, section 4.3). Its margin is held within 1 degree of an open-loop run loaded by a biased copy at tt 27 C (``tests/test_ota_stability.py``). The boost pairs and the common-mode loop are not probed yet (``gribo:bench:internal_loops``, ``ota:spec:cm_phase_margin``).
+     - Covered for the main loop on the schematic. The ``loop`` bench probes both feedback wires in antiphase and judges every unity crossing, and ``phase_margin`` holds at the nine points, with 63.8 to 67.9 degrees at one crossing (OTA datasheet, section 4.3, from ``signoff run signoff/ota.toml`` in ``make test`` at commit 7971777). Its margin is held within 1 degree of an open-loop run loaded by a biased copy at tt 27 C (``tests/test_ota_stability.py``). The boost pairs and the common-mode loop are not probed yet (``gribo:bench:internal_loops``, ``ota:spec:cm_phase_margin``).
    * - R24
      - The start-up check comes before compensation, and nothing judges start-up once the loops are compensated.
      - A supply ramp can ring past 10 mV while the boost loops are uncompensated, and the capacitors fitted later are never checked again. The check had no bench, no figure and no row.
      - high
      - The sizing step checks only the operating point. After compensation a ``startup`` bench prints ``err_mv``, and the project row ``startup_error`` holds it to at most 10 mV at nine points.
-     - Covered on the schematic. The ``startup`` bench prints ``err_mv`` at the end of a supply ramp from 0 V, ``kick_mv`` and ``down_mv`` after a kick and a loss of the reference, and the stillness of each. ``startup_error``, ``kick_error``, ``power_down_error`` and the three stillness rows hold at the nine points (OTA datasheet, section 4.4), and after extraction they wait for the layout. At sf -40 C, outside the table, the ramp ends in a limit cycle, a listed miss in ``tests/test_ota_stability.py``.
+     - Covered on the schematic. The ``startup`` bench prints ``err_mv`` at the end of a supply ramp from 0 V, ``kick_mv`` and ``down_mv`` after a kick and a loss of the reference, and the stillness of each. ``startup_error``, ``kick_error``, ``power_down_error`` and the three stillness rows hold at the nine points (OTA datasheet, section 4.4, from ``signoff run signoff/ota.toml`` in ``make test`` at commit 7971777), and after extraction they wait for the layout. At sf -40 C, outside the table, the ramp ends in a limit cycle, a listed miss in ``tests/test_ota_stability.py``.
    * - R25
      - The DC path of the ``ac`` bench pins the input common mode that ``icmr`` sweeps.
      - The DC feedback from output to input forces the input common mode to equal the output common mode. Stepping the source then moves nothing, and a dead p pair passes both input-range rows. A gain taken at 1 Hz, inside the bandwidth of that path, measures only the feedback factor.
@@ -434,4 +434,6 @@ The wall time of ``.ci/run`` at each landing is recorded in the following table.
 | release 0.2, gm/ID tables                   | as for the repairs, with the gm/ID sweep of 36 runs (126 s), its second routes and the gmb/gm study's tests (commit 09d133d)                                                                                    | 344 s (2 cores by ``taskset -c 0,1``)                | 2       |
 +---------------------------------------------+-----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------------------+---------+
 | release 0.2, OTA sizing and schematic       | as for the gm/ID tables, with ``gribo size ota``, the OTA's block netlist, the ``op`` and ``swing`` benches at nine points and at 1.2 V (the OTA's spec check 383 s) and the OTA's build tests (commit 652e7e7) | 799 s (2 cores by ``taskset -c 0,1``)                | 2       |
++---------------------------------------------+-----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------------------+---------+
+| release 0.2, OTA compensation               | as for the OTA sizing and schematic, with the ``loop`` bench at nine points and at 1.2 V, the ``startup`` bench at nine points (the OTA's spec check 416 s) and their tests (commit 7971777)                    | 810 s (2 cores by ``taskset -c 0,1``)                | 2       |
 +---------------------------------------------+-----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------+------------------------------------------------------+---------+
