@@ -189,7 +189,7 @@ The ports of ``gribo_ota`` are listed in the following table, in the order of it
 
 The n input pair (nfet_01v8_lvt) folds into the p-side nodes Y and the p input pair (pfet_01v8_lvt) into the n-side nodes X. The n folding sinks M1 and the p folding sources M4 carry 40 uA each, and 20 uA flows in each output branch through the n cascode M2 (nfet_01v8_lvt) and the p cascode M3 (pfet_01v8_lvt). Each cascode is boosted by an auxiliary amplifier after Figure 5 of the first document. In A_auxn the body of M11n is the input at X, its gate is at V_Nrepl, and the cascodes M12 and M13 and the source M14 carry 6 uA to the gate of M2. A_auxp is the complement around M14p, whose body is Y.
 
-The loop of A_auxn closes through M2, whose source is X, and its one high-impedance node is the gate of M2. The gate of M2 on each side, and that of the replica's M2, therefore carries a MOS capacitor to ``vss`` (``xanc_p``, ``xanc_n`` and ``xanc_r``, nfet_01v8_lvt, 8/2 um), which puts the loop's unity-gain crossing below the main loop's. The capacitor's gate sits near 0.9 V, in strong inversion at every corner. A_auxp carries none, because its output already drives the gate of M3 (120/1 um).
+The loop of A_auxn closes through M2, whose source is X, and its one high-impedance node is the gate of M2. The gate of M2 on each side, and that of the replica's M2, therefore carries a MOS capacitor to ``vss`` (``xanc_p``, ``xanc_n`` and ``xanc_r``, nfet_01v8_lvt, 8/2 um), which puts the loop's unity-gain crossing below the main loop's. The capacitor's gate is that of M2, which ``gribo size ota`` puts at 0.83 to 0.91 V at the nine points (in ``make test`` at commit 7971777), well above the threshold of nfet_01v8_lvt (section 2.4), so the capacitor stays in strong inversion. A_auxp carries none, because its output already drives the gate of M3 (120/1 um).
 
 The two boost devices of a side share one source node, ``lift_n`` or ``lift_p``, so the differential body signal sees a virtual ground there. Each lift node is the source of a follower whose gate is a diode at a higher current density, so the drop is the difference of two gate-source voltages of the same device type as the folding device. It tracks the saturation voltage of M1 (nfet_01v8) and of M4 (pfet_01v8) over the corners, which a single triode device does not.
 
