@@ -419,7 +419,6 @@ OTA_BOOST_SIDES   = {"boost_n_vbs_mv": "n", "boost_p_vsb_mv": "p"}
 # Run folders of the 1.8 V points, which signoff names without a vdd
 OTA_RUN_FOLDER = "{corner}_cload_1p_temp_{temperature}"
 OTA_OP_LOG     = "command.log"
-OTA_SWING_LOG  = "run.log"
 OTA_DECK_LOG   = "run.log"
 OTA_BENCH      = "xdut"
 OTA_X_NODES    = ("xp", "xn")
@@ -714,7 +713,7 @@ def ota_block_tables(root, run):
     if report["name"] != "ota":
         raise TableError(f"{build / 'report.json'} is the report of {report['name']}, not of ota")
     op_runs = read_ota_runs(build / "spec" / "op", OTA_OP_LOG, OTA_OP_FIGURES)
-    swing_runs = read_ota_runs(build / "spec" / "swing", OTA_SWING_LOG, OTA_SWING_FIGURES)
+    swing_runs = read_ota_runs(build / "spec" / "swing", OTA_DECK_LOG, OTA_SWING_FIGURES)
     loop_runs = read_ota_runs(build / "spec" / "loop", OTA_DECK_LOG, OTA_LOOP_FIGURES)
     start_runs = read_ota_runs(build / "spec" / "startup", OTA_DECK_LOG, OTA_START_FIGURES)
     order = read_boost_order(build / "spec" / "op")
