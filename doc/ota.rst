@@ -195,7 +195,7 @@ The two boost devices of a side share one source node, ``lift_n`` or ``lift_p``,
 
 Each replica loop is a copy of one half circuit (M1, M2 and A_auxn on the n side) whose loop amplifier compares the replica's X with a target node and drives V_Nrepl. The target is made like the lift, with a second diode at a higher density, so it sits about 100 mV above ``lift_n``, and the body bias of every n boost device follows from it. The p side is the complement. The gates of M12 (A_auxn) and M13 (A_auxp) are taken from the lift nodes through a diode of the same type at a higher density (design review R18). The other cascodes of the auxiliary amplifiers have their gates at ``vcm``.
 
-Common-mode feedback acts on all of M4. Two n-channel sense pairs compare ``outp`` and ``outn`` with ``vcm``, load the outputs with gates only, and return the current of their ``vcm`` halves to a pfet_01v8 diode that M4 mirrors four times. The other halves feed a diode of the same size, so the two sides of each pair work at the same drain voltage. The loop gain holds the output common mode within a few millivolts without an integrator.
+Common-mode feedback acts on all of M4. Two n-channel sense pairs compare ``outp`` and ``outn`` with ``vcm``, load the outputs with gates only, and return the current of their ``vcm`` halves to a pfet_01v8 diode that M4 mirrors four times. The other halves feed a diode of the same size, so the two sides of each pair work at the same drain voltage. With no integrator and no mismatch, the loop gain holds the output common mode within a few millivolts of ``vcm`` (``vocm_error_mv``, section 4.1). The offsets of the sense pairs add to that error, and no bench measures it under mismatch yet.
 
 The schematic ``xschem/ota/gribo_ota.sch`` holds every matched set as an instance of a primitive's reference cell (pair, mirror, guard ring or isolated well), with the device and size of ``design/ota.sizes.toml``. It is written by ``xschem/ota/draw.py`` and netlisted by ``gribo netlist --block``, which expands each instance into its primitive's reference netlist. The sheet places the instances in titled groups (bias, input pairs, folded cascode, common-mode feedback, the auxiliary amplifiers of each side and of the replica, the replica loops, the lift and target generators and the cascode gate bias) and writes each instance's role under it. The schematic is shown in the following figure.
 
