@@ -61,7 +61,7 @@ xdown     vdd_d     vss      inp_d  inn_d  outp_d  outn_d  ibias_d  vcm_d  gribo
 * differential output, of X on both sides and of the replica's X. The end
 * error is the largest distance at the end of the run of the outputs and of
 * every bias node from the kicked copy's operating point, its first point.
-* The step is held under 1 ns so that an oscillation near 100 MHz is resolved.
+* The step is held to 1 ns or less so that an oscillation near 100 MHz is resolved.
 * Stored values sit in the constant plot, which the analysis plots can see.
 
 .control
